@@ -1,0 +1,116 @@
+raimatch HBM zap, unpowered IP
+* ==============================================================================
+* hbm.spice    HBM zap of PADP in PS, NS, PD and ND
+* ==============================================================================
+
+.include ip/raimatch.spice
+
+.param zap=1 vzap=2000
+
+* zap 1 to 4 is PS, NS, PD, ND
+.param polarity = {(zap == 1 || zap == 3) ? 1 : -1}
+.param rvss     = {(zap <= 2) ? 1m : 1g}
+.param rvdd     = {(zap >= 3) ? 1m : 1g}
+
+* ------------------------------------------------------------------------------
+* HBM source
+* ------------------------------------------------------------------------------
+* The 100 pF is charged by a step in series with it rather than by an initial
+* condition, so the operating point at t = 0 is a true DC solution of the
+* unpowered IP.  1.5 uH gives the 2 ns current rise into a short.
+Vzap   chg   0     pwl(0 0 0.5n 0 0.6n {polarity*vzap})
+Chbm   chg   hc    100p
+Rhbm   hc    hr    1.5k
+Lhbm   hr    padp  1.5u
+
+* same source into a short, for its rise time
+Vref   cref  0     pwl(0 0 0.5n 0 0.6n {polarity*vzap})
+Cref   cref  hcr   100p
+Rref   hcr   hrr   1.5k
+Lref   hrr   hls   1.5u
+Vshort hls   0     0
+
+* ------------------------------------------------------------------------------
+* Pins
+* ------------------------------------------------------------------------------
+* grounded rail at 1 mohm, every other pin floats through 1 Gohm
+Rvss   vss    0  {rvss}
+Rvdd   vdd    0  {rvdd}
+Rpadn  padn   0  1g
+Routp  outp   0  1g
+Routn  outn   0  1g
+Rspeed speed  0  1g
+Riref  iref   0  1g
+Cop    outp   0  30f
+Con    outn   0  30f
+
+Xdut  padp padn outp outn speed iref vdd vss raimatch
+
+.control
+save v(padp) v(vdd) v(vss) v(iref) i(vshort)
++    v(xdut.inp) v(xdut.sp) v(xdut.inn) v(xdut.sn)
+* The run covers the clamp's release, which lifted the rail again at 0.3 to
+* 0.6 us at tt and ff_cold (this bench, schematic).
+tran 20p 1u 0 2n
+
+* rest state before the zap
+let supply_t0 = abs(v(vdd)[0] - v(vss)[0])
+let iref_t0   = abs(v(iref)[0])
+echo "supply_t0_v = $&supply_t0"
+echo "iref_t0_v = $&iref_t0"
+
+* peak magnitudes and their times, the late supply peak showing the clamp's
+* release
+let vgs_p  = abs(v(xdut.inp) - v(xdut.sp))
+let vgs_n  = abs(v(xdut.inn) - v(xdut.sn))
+let supply = abs(v(vdd) - v(vss))
+let pad    = abs(v(padp))
+let inp    = abs(v(xdut.inp))
+meas tran vgs_p_max     max     vgs_p
+meas tran vgs_p_time    max_at  vgs_p
+meas tran vgs_n_max     max     vgs_n
+meas tran vgs_n_time    max_at  vgs_n
+meas tran supply_max    max     supply
+meas tran supply_time   max_at  supply
+meas tran pad_max       max     pad
+meas tran pad_time      max_at  pad
+meas tran inp_max       max     inp
+meas tran inp_time      max_at  inp
+meas tran late_max      max     supply  from=50n
+meas tran late_time     max_at  supply  from=50n
+
+if vgs_p_max >= vgs_n_max
+  let vgs_max  = vgs_p_max
+  let vgs_time = vgs_p_time
+else
+  let vgs_max  = vgs_n_max
+  let vgs_time = vgs_n_time
+end
+let vgs_ns    = 1e9*vgs_time
+let supply_ns = 1e9*supply_time
+let pad_ns    = 1e9*pad_time
+let inp_ns    = 1e9*inp_time
+let late_ns   = 1e9*late_time
+echo "vgs_peak_v = $&vgs_max"
+echo "vgs_peak_time_ns = $&vgs_ns"
+echo "supply_peak_v = $&supply_max"
+echo "supply_peak_time_ns = $&supply_ns"
+echo "pad_peak_v = $&pad_max"
+echo "pad_peak_time_ns = $&pad_ns"
+echo "inp_peak_v = $&inp_max"
+echo "inp_peak_time_ns = $&inp_ns"
+echo "supply_late_peak_v = $&late_max"
+echo "supply_late_peak_time_ns = $&late_ns"
+
+* source into the short
+let short = abs(i(vshort))
+meas tran short_max   max   short
+let short_10 = 0.1*short_max
+let short_90 = 0.9*short_max
+meas tran short_t10 when short=short_10 rise=1
+meas tran short_t90 when short=short_90 rise=1
+let rise_ns = 1e9*(short_t90 - short_t10)
+echo "source_peak_a = $&short_max"
+echo "source_rise_ns = $&rise_ns"
+.endc
+.end

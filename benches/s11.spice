@@ -1,0 +1,36 @@
+raimatch return loss
+* ==============================================================================
+* s11.spice    pad impedance matrix for the return loss
+* ==============================================================================
+
+.include ip/raimatch.spice
+
+.param speed=1
+
+* supply and reference
+Vdd    vdd    0     {vdd}
+Vspd   speed  0     {speed*vdd}
+Iref   vdd    iref  50u
+
+* One pad at a time is driven by a 1 A AC current while the other floats, so
+* each pad's voltages give one column of the 2x2 impedance matrix.  The pads
+* sit at VDD through the termination, so no DC current flows.
+Ipadp  0  padp  dc 0  ac 1
+Ipadn  0  padn  dc 0  ac 0
+
+Cop    outp   0     30f
+Con    outn   0     30f
+
+Xdut  padp padn outp outn speed iref vdd 0 raimatch
+
+.control
+save v(padp) v(padn)
+ac dec 100 10meg 6g
+wrdata z_padp.txt v(padp) v(padn)
+
+alter @ipadp[acmag] = 0
+alter @ipadn[acmag] = 1
+ac dec 100 10meg 6g
+wrdata z_padn.txt v(padp) v(padn)
+.endc
+.end
