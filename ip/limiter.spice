@@ -6,6 +6,12 @@
 Xs1  inp  inn  ap    an    vbn  vbc  vdd  vss  limiter_stage15
 Xs2  ap   an   bp    bn    vbn  vbc  vdd  vss  limiter_stage15
 Xs3  bp   bn   outp  outn  vbn  vbc  vdd  vss  limiter_stage20
+
+* estimated wire loads between stages
+Cw_ap  ap    vss  10f
+Cw_an  an    vss  10f
+Cw_bp  bp    vss  10f
+Cw_bn  bn    vss  10f
 .ends limiter
 
 * ------------------------------------------------------------------------------
@@ -13,16 +19,31 @@ Xs3  bp   bn   outp  outn  vbn  vbc  vdd  vss  limiter_stage20
 * ------------------------------------------------------------------------------
 
 .subckt limiter_stage15 inp inn outp outn vbn vbc vdd vss
-XRlp  vdd  outn  vss  sky130_fd_pr__res_high_po  w=2.85  l=1.67
-XRln  vdd  outp  vss  sky130_fd_pr__res_high_po  w=2.85  l=1.67
-XMp   outn  inp  s  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15  nf=2
-+     ad=1.16  as=2.32  pd=8.58  ps=17.16
-XMn   outp  inn  s  vss  sky130_fd_pr__nfet_01v8_lvt  w=8  l=0.15  nf=2
-+     ad=1.16  as=2.32  pd=8.58  ps=17.16
-XMc   s    vbc  t    vss  sky130_fd_pr__nfet_01v8  w=60  l=0.15  nf=6
-+     ad=5.22  as=6.96  pd=42.4  ps=52.58
+
+* loads
+* Kept below the gain-of-3 value, because each ohm lowers the next stage's
+* common mode and the slow corners have no tail headroom to spare.
+XRlp  vdd  outn  vss  sky130_fd_pr__res_high_po  w=2.85  l=1.3
+XRln  vdd  outp  vss  sky130_fd_pr__res_high_po  w=2.85  l=1.3
+
+* pair, lvt for headroom, 4 um fingers
+* Wide enough to limit hard at half current, where the CTLE's 1 Gb/s peaking
+* would otherwise pass as overshoot, and no wider, because the next pair is
+* the main load of each stage.
+XMp   outn  inp  s  vss  sky130_fd_pr__nfet_01v8_lvt  w=56  l=0.15  nf=14
++     ad=8.12  as=9.28  pd=60.06  ps=68.64
+XMn   outp  inn  s  vss  sky130_fd_pr__nfet_01v8_lvt  w=56  l=0.15  nf=14
++     ad=8.12  as=9.28  pd=60.06  ps=68.64
+
+* cascode, narrow to pull its source down
+* Its gate drive sets the tail drain, so the width splits the headroom
+* between cascode and tail at ss_hot.
+XMc   s    vbc  t    vss  sky130_fd_pr__nfet_01v8  w=32  l=0.15  nf=4
++     ad=4.64  as=6.96  pd=33.16  ps=49.74
+
+* tail, 30 bias units
 XMt   t    vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=120  l=0.5  nf=12
-+     ad=10.44  as=12.18  pd=84.8  ps=98.58
++     ad=17.4  as=20.3  pd=123.48  ps=144.06
 .ends limiter_stage15
 
 * ------------------------------------------------------------------------------
@@ -30,14 +51,22 @@ XMt   t    vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=120  l=0.5  nf=12
 * ------------------------------------------------------------------------------
 
 .subckt limiter_stage20 inp inn outp outn vbn vbc vdd vss
+
+* loads, the CTLE's load device
 XRlp  vdd  outn  vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
 XRln  vdd  outp  vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
-XMp   outn  inp  s  vss  sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.15  nf=2
-+     ad=1.45  as=2.9  pd=10.58  ps=21.16
-XMn   outp  inn  s  vss  sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.15  nf=2
-+     ad=1.45  as=2.9  pd=10.58  ps=21.16
-XMc   s    vbc  t    vss  sky130_fd_pr__nfet_01v8  w=80  l=0.15  nf=8
-+     ad=6.96  as=8.7  pd=56.6  ps=70.74
+
+* pair, same density as the 1.5 mA pair
+XMp   outn  inp  s  vss  sky130_fd_pr__nfet_01v8_lvt  w=72  l=0.15  nf=18
++     ad=10.44  as=11.6  pd=77.22  ps=85.8
+XMn   outp  inn  s  vss  sky130_fd_pr__nfet_01v8_lvt  w=72  l=0.15  nf=18
++     ad=10.44  as=11.6  pd=77.22  ps=85.8
+
+* cascode, scaled with the tail
+XMc   s    vbc  t    vss  sky130_fd_pr__nfet_01v8  w=44  l=0.15  nf=4
++     ad=6.38  as=9.57  pd=45.16  ps=67.74
+
+* tail, 40 bias units
 XMt   t    vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=160  l=0.5  nf=16
-+     ad=13.92  as=15.66  pd=113.1  ps=127.2
++     ad=23.2  as=26.1  pd=164.64  ps=185.22
 .ends limiter_stage20

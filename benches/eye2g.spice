@@ -1,0 +1,34 @@
+eye2g: PRBS7 at 2 Gb/s through the 6 dB channel
+* ==============================================================================
+* eye2g.spice    2 Gb/s PRBS7 eye at the limiter output
+* ==============================================================================
+
+.include ip/raimatch.spice
+.include benches/channel.spice
+.include build/prbs/prbs7_2g.spice
+.param speed=1
+
+* supply, mode and reference
+* SPEED is tied to a rail through 1 kohm. A voltage source there carries only
+* gate current, which rang at the pA level and stalled the time step.
+Vdd   vdd    0      {vdd}
+Rsph  vdd    speed  {speed > 0.5 ? 1k : 1t}
+Rspl  speed  0      {speed > 0.5 ? 1t : 1k}
+Iref  vdd    iref   50u
+
+* source, channel and receiver
+Xsrc  txp  txn  vdd  prbs7_2g
+Xch   txp  txn  padp  padn  0  channel
+Xdut  padp  padn  outp  outn  speed  iref  vdd  0  raimatch
+Cop   outp  0  30f
+Con   outn  0  30f
+
+.save v(outp) v(outn)
+
+* The record runs eight unit intervals past the last bit for the latency search.
+.control
+tran 5p 194.5n 0 5p
+let diff = v(outp) - v(outn)
+wrdata eye.txt diff
+.endc
+.end

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# eye.py    vertical eye and bit errors of a PRBS7 record
+# ==============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import prbs  # noqa: E402
+
+PHASE_STEPS   = 50        # sampling instants tried per unit interval
+MAX_LATENCY   = 8         # unit intervals searched after each sent bit
+
+
+class RecordError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+def read_record(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise RecordError(f"{path}: unreadable ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2:
+        raise RecordError(f"{path}: expected two columns (time, differential volts)")
+    time, volts = data[:, 0], data[:, 1]
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise RecordError(f"{path}: non-finite values")
+    if np.any(np.diff(time) < 0):
+        raise RecordError(f"{path}: time runs backwards")
+
+    # A step that ngspice cut many times prints as repeated times at ten
+    # digits, so keep the last value of each.
+    last = np.append(np.diff(time) > 0, True)
+    return time[last], volts[last]
+
+
+# ------------------------------------------------------------------------------
+# Measurement
+# ------------------------------------------------------------------------------
+
+def measure(time, volts, rate, bits, first=prbs.PERIOD, start=prbs.START,
+            phase_steps=PHASE_STEPS, max_latency=MAX_LATENCY):
+    """Best-phase eye over bits[first:], and the errors at that phase.
+
+    The latency runs from the centre of each sent bit to its sampling instant
+    and is searched from zero to max_latency unit intervals, or as far as the
+    record reaches.
+    """
+    bits = np.asarray(bits, dtype=int)
+    if first >= len(bits):
+        raise RecordError("no bits left after the discarded pattern")
+    ui = 1.0 / rate
+    index = np.arange(first, len(bits))
+    expected = bits[first:].astype(bool)
+    if expected.all() or not expected.any():
+        raise RecordError("pattern holds a single level")
+    centres = start + (index + 0.5) * ui
+    if time[0] > centres[0]:
+        raise RecordError("record starts after the first judged bit")
+
+    reach = int(np.floor((time[-1] - centres[-1]) / ui * phase_steps))
+    steps = min(reach, max_latency * phase_steps)
+    if steps < phase_steps:
+        raise RecordError("record ends less than one unit interval after the last bit")
+
+    best = None
+    for step in range(steps + 1):
+        latency = step * ui / phase_steps
+        sampled = np.interp(centres + latency, time, volts)
+        eye = sampled[expected].min() - sampled[~expected].max()
+        if best is None or eye > best[0]:
+            best = (eye, latency, sampled)
+
+    eye, latency, sampled = best
+    errors = int(np.count_nonzero((sampled > 0) != expected))
+    return eye, errors, latency
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Eye opening and bit errors of a PRBS7 record.")
+    parser.add_argument("--rate", type=float, required=True, help="bit rate in b/s")
+    parser.add_argument("--file", default=None,
+                        help="wrdata record of time and differential output (default $SIGNOFF_DIR/eye.txt)")
+    args = parser.parse_args(argv)
+
+    if args.file is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("eye.py: no --file and no SIGNOFF_DIR", file=sys.stderr)
+            return 2
+        args.file = os.path.join(folder, "eye.txt")
+
+    try:
+        time, volts = read_record(args.file)
+        eye, errors, latency = measure(time, volts, args.rate, prbs.pattern_bits())
+    except RecordError as error:
+        print(f"eye.py: {error}", file=sys.stderr)
+        return 1
+
+    print(f"eye_mv = {eye * 1e3:.2f}")
+    print(f"bit_errors = {errors}")
+    print(f"latency_ps = {latency * 1e12:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
