@@ -4,34 +4,60 @@
 
 .subckt bias iref speed speedb vbn vbc vdd vss
 
+* ------------------------------------------------------------------------------
 * SPEED inverter
+* ------------------------------------------------------------------------------
+
+* small, a static mode input
 XMsp  speedb  speed  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15
 +     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMsn  speedb  speed  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 
+* ------------------------------------------------------------------------------
 * IREF diode, doubled at 1 Gb/s
+* ------------------------------------------------------------------------------
+
+* Mirror unit. Every tail is a whole number of these 4/0.5 devices.
 XMd1  iref  iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* second unit switched in by SPEEDB, so every tail halves
 XMd2  dx    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58
+* full VDD of gate drive keeps its drop small beside the diode's VGS
 XMsw  iref  speedb  dx  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* cascode gate
+* long and narrow, filters the mirror gate with the VBN decoupling
+XRvb  iref  vbn  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
+
+* ------------------------------------------------------------------------------
+* Cascode gate
+* ------------------------------------------------------------------------------
+
+* one unit copies IREF, so VBC follows SPEED with the tails
 XMc1  pg    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMp1  pg    pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMp2  vbc   pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMc2  vbc   vbc   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.5
+
+* Long and narrow to lift VBC 0.46 V above VBN, which puts the CTLE tail's
+* drain at 0.30 V at tt and 0.21 V at ss_cold (ctle_ac, schematic).
+XMc2  vbc   vbc   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1.2
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* decoupling
-XMdn  vss  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=10  l=4
-+     ad=2.9  as=2.9  pd=20.58  ps=20.58
-XMdc  vss  vbc  vss  vss  sky130_fd_pr__nfet_01v8  w=10  l=4
-+     ad=2.9  as=2.9  pd=20.58  ps=20.58
-XRvb  iref  vbn  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
+* ------------------------------------------------------------------------------
+* Decoupling
+* ------------------------------------------------------------------------------
+
+* Large on purpose. VBC must be a firm AC ground, because the cascodes'
+* gate coupling lowers every tail's impedance at 100 MHz.
+XMdn  vss  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
++     ad=5.8  as=8.7  pd=41.16  ps=61.74
+XMdc  vss  vbc  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
++     ad=5.8  as=8.7  pd=41.16  ps=61.74
+
 .ends bias

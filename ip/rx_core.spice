@@ -17,16 +17,20 @@ Xsn3  n3  vdd  vss  esd_segment
 Xsn4  n4  vdd  vss  esd_segment
 
 * termination, 50 ohm a side, centre tap on VDD
-* Two 100 ohm legs a side, because one leg's heads alone are near 60 ohm.
-XRtp1  inp  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=0.75
-XRtp2  inp  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=0.75
-XRtn1  inn  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=0.75
-XRtn2  inn  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=0.75
+* Three legs of about 144 ohm a side, because the contact heads of one 5.73 um
+* leg come to about 73 ohm (DC at tt, schematic).  The line adds its 2 ohm of
+* series loss to make 50 ohm at the pad.
+XRtp1  inp  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtp2  inp  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtp3  inp  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtn1  inn  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtn2  inn  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtn3  inn  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
 
 * CTLE input pair
-XMip drp  inp  sp  vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
-+    ad=2.9  as=4.35  pd=21.16  ps=31.74
-XMin drn  inn  sn  vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  nf=4
-+    ad=2.9  as=4.35  pd=21.16  ps=31.74
+XMip drp  inp  sp  vss  sky130_fd_pr__nfet_01v8_lvt  w=40  l=0.15  nf=8
++    ad=5.8  as=7.25  pd=42.32  ps=52.9
+XMin drn  inn  sn  vss  sky130_fd_pr__nfet_01v8_lvt  w=40  l=0.15  nf=8
++    ad=5.8  as=7.25  pd=42.32  ps=52.9
 
 .ends rx_core

@@ -1,0 +1,142 @@
+===============================
+raimatch design review findings
+===============================
+
+1. Scope
+========
+
+The plan was reviewed before any circuit was designed, and a second set of
+cases was raised later by reading the plan and the specification. Each finding
+below gives the failing case, its severity, the fix taken in the design, and
+the test or run that covers it. Figures are from the schematic, from the
+``signoff sim`` run named beside them, unless the row says otherwise.
+
+2. Findings of the first review
+===============================
+
+The table lists the nine findings of the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - A 100 pF, 1.5 kohm source with no inductance steps 1.33 A into the
+       IP's few pF of rail, which passes 3.6 V within picoseconds.
+     - blocker
+     - The hbm bench adds 1.5 uH for a 2 ns current rise. The clamp gate is
+       pulled up by a 400 um pfet, and the rail carries sixteen 100/8 um
+       MOS decoupling gates.
+     - ``hbm`` prints ``source_rise_ns`` (2.01 to 2.04 ns) and the time of
+       every peak. Rows ``hbm_ps_supply``, ``hbm_nd_supply``,
+       ``hbm_ps_vgs`` and ``hbm_nd_vgs`` at every corner.
+   * - R2
+     - The supply-rejection budget could not close with single-device tails
+       carrying 100 fF or more on their drains.
+     - major
+     - Every tail is cascoded. The budget is the sum of Vo / (Ik Zk) over the
+       four stages.
+     - Row ``psr`` with 30 seeds at both speeds and every corner, printing
+       ``offset_out_mv`` per seed. ``tail_z`` at ss_cold and ss_hot, run
+       outside CI.
+   * - R3
+     - The psr row ran at tt alone.
+     - major
+     - The locked row runs its 30 seeds at all four corners.
+     - Row ``psr`` at every corner.
+   * - R4
+     - The clamp was sized for 2 kV, the line drop was left out, and the gate
+       bound was taken from the pad.
+     - minor
+     - The clamp is 5000/0.18 um for 4 kV. The hbm bench prints the pad,
+       INP and VDD to VSS peaks separately.
+     - ``hbm`` and the stretch rows ``hbm4k_vgs`` and ``hbm4k_supply`` at
+       every corner.
+   * - R5
+     - An ideal IREF source in the hbm deck forward-biases the unpowered IP.
+     - minor
+     - IREF floats through 1 Gohm in the hbm deck, like every unpowered pin.
+     - ``hbm`` prints ``supply_t0_v`` and ``iref_t0_v``, both below 3 fV at
+       every corner.
+   * - R6
+     - The extra CTLE peaking capacitor switched between the sources would
+       need a 100 um switch with only the pair's overdrive as gate drive.
+     - minor
+     - Capacitors from each source to an inner plate, with the switch
+       between the inner plates and a full VDD of gate drive (see S1).
+     - ``ctle_ac`` at both speeds, ``eye1g`` and ``psr`` at speed 0.
+   * - R7
+     - RL of 280 ohm leaves the CTLE pair out of saturation at 1.62 V with
+       passives high.
+     - minor
+     - RL is sized at the high-resistance corners and the peaking is set by
+       RS and CS.
+     - ``eye2g``, ``prbs_2g`` and ``ring`` at ss_hot and ss_cold.
+   * - R8
+     - One res_high_po leg cannot make 50 ohm because of its heads.
+     - minor
+     - Three legs of about 144 ohm in parallel on each side.
+     - Row ``s11_2g`` at every corner.
+   * - R9
+     - The model's limiting swing cannot be fitted from AC runs.
+     - minor
+     - The model bench fits each stage's limit from a DC transfer sweep.
+     - The model bench, not built yet and listed in ``signoff/pending``.
+
+3. Cases of the second review
+=============================
+
+The second review raised five cases by reading the plan. Each was run on the
+first cut where a circuit exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - Two capacitors from the CTLE sources to a midpoint switched to VSS do
+       not change the differential peaking, because the midpoint is a
+       virtual ground, and they load the tails' common mode.
+     - major
+     - The switch sits between the two inner plates, and each inner plate is
+       tied to VSS through about 200 kohm.
+     - ``ctle_ac`` toggles SPEED with the tails held.
+   * - S2
+     - With the source referenced to the rippling VDD, psr hides the ripple
+       that the termination's mismatch turns into a differential input.
+     - major
+     - The psr bench returns both 50 ohm source resistors to a quiet
+       reference at VDD's DC level.
+     - Row ``psr``.
+   * - S3
+     - The plan put the rail's rise during clamp turn-on at 13 mV. It is
+       volts, because 1.33 nC on 100 pF is 13 V.
+     - major
+     - The clamp gate is driven within about 0.33 ns of the inverters
+       starting, and the decoupling gives about 28 pF unpowered and 100 pF
+       once inverted.
+     - ``hbm`` at ss_hot, PS: the rail peaks at 1.89 V at 1.13 ns during
+       turn-on. The worst turn-on peak is 2.00 V at ss_cold.
+   * - S4
+     - A capacitance-only extraction hides the metal resistance of the
+       ESD discharge path.
+     - major
+     - Not built yet. The strap resistances must be computed from the drawn
+       metal and vias and placed in the hbm bench and the ladder tool.
+     - Listed in ``signoff/pending`` as ``strap_resistance``.
+   * - S5
+     - The fallback rail filter of 5 ohm and 100 pF gives 0.4 dB at 100 MHz.
+     - minor
+     - The fallback was dropped. The limiter pairs are nfet_01v8_lvt to keep
+       the cascode headroom.
+     - ``limiter_headroom`` at ss_cold and ss_hot, run outside CI.
