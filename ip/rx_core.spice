@@ -16,16 +16,24 @@ Xsn2  n2  vdd  vss  esd_segment
 Xsn3  n3  vdd  vss  esd_segment
 Xsn4  n4  vdd  vss  esd_segment
 
-* termination, 50 ohm a side, centre tap on VDD
+* termination, 50 ohm a side
 * Three legs of about 144 ohm a side, because the contact heads of one 5.73 um
 * leg come to about 73 ohm (DC at tt, schematic).  The line adds its 2 ohm of
 * series loss to make 50 ohm at the pad.
-XRtp1  inp  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
-XRtp2  inp  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
-XRtp3  inp  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
-XRtn1  inn  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
-XRtn2  inn  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
-XRtn3  inn  vdd  vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtp1  inp  ct   vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtp2  inp  ct   vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtp3  inp  ct   vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtn1  inn  ct   vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtn2  inn  ct   vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+XRtn3  inn  ct   vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
+
+* centre tap, filtered from VDD
+* No DC current flows in the tap, so it still sets the input common mode at
+* VDD.  The filter keeps VDD ripple off the input common mode, where the
+* legs' mismatch would turn it into a differential signal.
+XRct   ct   vdd  vss  sky130_fd_pr__res_high_po  w=1.41  l=4
+XCct1  ct   vss       sky130_fd_pr__cap_mim_m3_1  w=30  l=30
+XCct2  ct   vss       sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 * CTLE input pair
 XMip drp  inp  sp  vss  sky130_fd_pr__nfet_01v8_lvt  w=40  l=0.15  nf=8
