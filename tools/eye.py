@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import prbs  # noqa: E402
+import wrdata  # noqa: E402
 
 PHASE_STEPS   = 50        # sampling instants tried per unit interval
 MAX_LATENCY   = 8         # unit intervals searched after each sent bit
@@ -26,18 +27,8 @@ class RecordError(Exception):
 # ------------------------------------------------------------------------------
 
 def read_record(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RecordError(f"{path}: unreadable ({error})") from error
-    if data.shape[0] < 2 or data.shape[1] != 2:
-        raise RecordError(f"{path}: expected two columns (time, differential volts)")
+    data = wrdata.load(path, 2, RecordError)
     time, volts = data[:, 0], data[:, 1]
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise RecordError(f"{path}: non-finite values")
     if np.any(np.diff(time) < 0):
         raise RecordError(f"{path}: time runs backwards")
 

@@ -11,6 +11,9 @@ import numpy as np
 import skrf
 from skrf.network import z2s
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wrdata  # noqa: E402
+
 
 Z0_SINGLE = 50.0
 BANDS = (("s11_max_2g_db", 2e9), ("s11_max_4g_db", 4e9))
@@ -27,17 +30,7 @@ class InputError(Exception):
 
 def read_column(path):
     """One wrdata file of v(padp) and v(padn), as frequency and two complex columns."""
-    if not os.path.isfile(path):
-        raise InputError(f"{path}: no such file")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise InputError(f"{path}: not numeric ({error})") from None
-
-    if data.shape[0] < 2 or data.shape[1] != 6:
-        raise InputError(f"{path}: expected 6 columns and 2 rows or more, got {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise InputError(f"{path}: holds a value that is not finite")
+    data = wrdata.load(path, 6, InputError)
 
     frequency = data[:, 0]
     if not np.allclose(frequency, data[:, 3], rtol=1e-9, atol=0):
