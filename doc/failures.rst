@@ -54,3 +54,87 @@ the diode current is set by the body network, and the gate-edge junction,
 which scales with W and not with pd, remains. The patch stays in
 ``tests/faults`` as a listed miss. A second planted fault merges a segment's
 pfet instances into one device, and misses the row (3.81 V at tt).
+
+2. CTLE and bias
+================
+
+2.1 Almost no peaking
+---------------------
+
+The first cut's RS was about 70 ohm (res_high_po 5.73/0.25 um), so the CTLE
+had almost no degeneration and peaked 1.8 dB at 1 GHz (``ctle_ac``, tt). RS
+is now 5.73/4.9 um with a single 24 x 24 um CS, and the pair is 40 um wide,
+which gives 6.1 dB at 1 GHz and 3.65 dB at 500 MHz at tt.
+
+2.2 Tails out of saturation
+---------------------------
+
+The cascode gate came from a 1/0.5 um diode and sat too low, so the CTLE tail
+had 0.16 V across it against a VDSAT of 0.185 V at tt. The VBC diode is now
+1/1.2 um.
+
+2.3 Tail impedance short of the budget
+--------------------------------------
+
+An L = 0.15 um cascode over the L = 0.5 um mirror unit gave about 10 kohm at
+100 MHz against the 60 kohm budget (``tail_z``). A 40/0.25 um cascode, 40/8 um
+decoupling on VBN and VBC, and an lvt pair that lifts the tail node raised it
+to 12.7 to 22.1 kohm. The budget is still missed.
+
+2.4 Supply ripple converted at the termination
+----------------------------------------------
+
+With the source returned to a quiet reference, the termination's mismatch
+turned the input common-mode ripple (half the VDD ripple, from the centre tap
+on VDD) into about -45 dB of differential input, and the limiter's gain raised
+it to -13.4 dB at the output (``psr``, ss_cold, 2 Gb/s, worst of 30 seeds).
+The centre tap is now fed from VDD through about 1.2 kohm with 3.6 pF to VSS,
+which put the input term below -72 dB and the worst seed at -21.0 dB. The row
+is still missed, because each limiter stage left unbalanced by offset turns its
+tail's current ripple into output.
+
+2.5 Slow offset sweep
+---------------------
+
+A single 0.2 mV DC sweep took about 4 minutes a sample at tt. The offset bench
+now sweeps coarsely and then finely around the crossing. At ff_cold every DC
+point still falls back to gmin stepping, for a reason not yet found, so the
+bench takes about 4 minutes a sample there. CI runs it at tt only.
+
+3. Limiter and benches
+======================
+
+3.1 Pairs too narrow
+--------------------
+
+The first cut's 8 and 10 um lvt pairs ran at about 94 uA/um with roughly
+0.5 V of overdrive, so each stage had a gain near 1.07 and the 2 Gb/s eye was
+192 mV at tt. The pairs are now 56 and 72 um.
+
+3.2 Cascodes short of headroom
+------------------------------
+
+At ss_hot the first cut's 60/0.15 um cascodes in stages 2 and 3 had -15 to
+-22 mV of VDS less VDSAT. The loads were shortened to l = 1.3 um and the
+cascodes narrowed to 32 and 44 um, which gives +70 to +82 mV.
+
+3.3 Ringing at 1 Gb/s
+---------------------
+
+At ss_hot and 1 Gb/s the overshoot was 11.5% with 48 and 56 um pairs, because
+the CTLE's 1 Gb/s peaking passed through a chain that did not limit at half
+current. The 56 and 72 um pairs bring it to 8.3%.
+
+3.4 Time step stalled on SPEED
+------------------------------
+
+eye1g stopped with "timestep too small" at 54 ns, on the branch of a voltage
+source that drove only gate capacitance and rang at the pA level. SPEED is now
+tied to a rail through 1 kohm in every transient bench.
+
+3.5 Repeated time points
+------------------------
+
+eye.py refused a valid record, because a step that ngspice cut many times
+prints the same time at ten digits. Repeated times are now allowed, and the
+last value of each is kept.
