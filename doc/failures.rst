@@ -138,3 +138,55 @@ tied to a rail through 1 kohm in every transient bench.
 eye.py refused a valid record, because a step that ngspice cut many times
 prints the same time at ten digits. Repeated times are now allowed, and the
 last value of each is kept.
+
+4. Supply rejection
+===================
+
+4.1 Limiter stage 1 without headroom
+------------------------------------
+
+At ss_hot and 2 Gb/s the first limiter stage's cascode had -61 mV of VDS less
+VDSAT, because the CTLE output common mode sat one full CTLE load drop below
+1.62 V (``limiter_headroom``). Lowering the CTLE load at both speeds fixed the
+headroom but let the CTLE's 1 Gb/s peaking through the limiter unclipped, and
+the overshoot rose to 22 to 29% at 1 Gb/s (``ring``). A pfet that shorted part
+of the load at 2 Gb/s raised the CTLE output ripple by about 11 dB, because VDD
+ripple moved its on-resistance. The CTLE now adds a shunt leg a side at
+2 Gb/s, a long res_high_po in series with its pfet switch, and VBC comes from a
+1/1.31 um diode. Every limiter and CTLE cascode and tail keeps at least
+50.8 mV above VDSAT at ss_hot and ss_cold at both speeds.
+
+4.2 Attempts at the psr row
+---------------------------
+
+The row needs the worst of 30 seeds at -30 dB or lower at every corner and
+both speeds. Each attempt below was run with ``psr`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst seed, ss_cold, 2 Gb/s
+     - Outcome
+   * - Centre tap fed from VDD through about 1.2 kohm with 3.6 pF to VSS
+     - -21.0 dB (from -13.4 dB)
+     - kept
+   * - CTLE shunt legs at 2 Gb/s (4.1), which lower the CTLE gain and so the
+       output offset (sigma 156 mV against 207 mV)
+     - -28.6 dB (tt -35.2 dB, ss_hot -29.7 dB)
+     - kept
+   * - Limiter loads of stages 1 and 2 lowered from 271 to about 193 ohm
+     - -27.3 dB
+     - dropped, the overshoot rose to 16 to 22%
+   * - Mirror unit doubled, every tail twice as wide
+     - -20.0 dB
+     - dropped, more offset and more drain capacitance
+
+The six failing seeds are all at ss_cold and 2 Gb/s, with output offsets of
+150 to 310 mV, and the limiter's own offset now dominates them. The ripple
+grows about 13 dB a stage, as a tail impedance of about 12 kohm at 100 MHz
+predicts (about 13 kohm resistive beside about 55 fF at the pair sources),
+against the 60 kohm of the budget. The limiter gain that would close the gap
+is held up by the ``ring`` row at ss_hot and 1 Gb/s (8.0% against 10%).
+Offset cancellation in the limiter, or tails with more impedance at 100 MHz,
+is the next step, and either needs a design review.

@@ -44,9 +44,12 @@ XMp1  pg    pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
 XMp2  vbc   pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* Long and narrow to lift VBC 0.46 V above VBN, which puts the CTLE tail's
-* drain at 0.30 V at tt and 0.21 V at ss_cold (ctle_ac, schematic).
-XMc2  vbc   vbc   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1.2
+* Long and narrow, and set to split the stack between tails and cascodes. The
+* CTLE tail's drain sits at 0.32 V at tt and 0.23 V at ss_cold (ctle_ac,
+* schematic). Every limiter tail keeps at least 50 mV above VDSAT at ss_cold
+* and 1 Gb/s, and every limiter cascode 53 mV at ss_hot and 2 Gb/s
+* (limiter_headroom, schematic).
+XMc2  vbc   vbc   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1.31
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * ------------------------------------------------------------------------------

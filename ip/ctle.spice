@@ -9,18 +9,31 @@
 * ------------------------------------------------------------------------------
 
 * Near 250 ohm at tt, sized for the slow corners where res_high_po is 12 to
-* 15% high. The pair keeps 0.25 V above VDSAT at ss_hot and 0.38 V at ss_cold
-* with 1.62 V (ctle_ac, schematic).
+* 15% high. The full load is used at 1 Gb/s, where the limiter needs the DC
+* gain to clip the peaking and half the tail current keeps the drop small.
 XRlp  vdd  drp  vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
 XRln  vdd  drn  vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
+
+* 2 Gb/s shunt legs
+* They lift the first limiter stage's input common mode, which leaves its
+* cascode 54 mV above VDSAT at ss_hot (limiter_headroom, schematic), and the
+* pair 0.42 V at ss_hot and 0.54 V at ss_cold (ctle_ac, schematic). Keep each
+* switch in series with its long leg, because VDD ripple moves the switch's
+* on-resistance and the load must not follow it.
+XRhp  hp   drp  vss  sky130_fd_pr__res_high_po  w=5.73  l=4.3
+XRhn  hn   drn  vss  sky130_fd_pr__res_high_po  w=5.73  l=4.3
+XMhp  hp   speedb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=80  l=0.15  nf=8
++     ad=11.6  as=14.5  pd=82.32  ps=102.9
+XMhn  hn   speedb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=80  l=0.15  nf=8
++     ad=11.6  as=14.5  pd=82.32  ps=102.9
 
 * ------------------------------------------------------------------------------
 * Degeneration
 * ------------------------------------------------------------------------------
 
-* RS and CS set 6.1 dB of peaking at 1 GHz (ctle_ac, tt, schematic)
+* RS and CS set 6.2 dB of peaking at 1 GHz (ctle_ac, tt, schematic)
 XRs   sp   sn   vss  sky130_fd_pr__res_high_po  w=5.73  l=4.9
-XCs1  sp   sn   sky130_fd_pr__cap_mim_m3_1  w=24  l=24
+XCs1  sp   sn   sky130_fd_pr__cap_mim_m3_1  w=23  l=23
 
 * ------------------------------------------------------------------------------
 * Peaking extension for 1 Gb/s
@@ -28,10 +41,10 @@ XCs1  sp   sn   sky130_fd_pr__cap_mim_m3_1  w=24  l=24
 
 * The switch joins the two inner plates, so it adds differential capacitance.
 * A switch from a shared midpoint to VSS would move only the common mode.
-* Sized for 3.6 dB at 500 MHz with half the tail current (ctle_ac, tt,
+* Sized for 3.4 dB at 500 MHz with half the tail current (ctle_ac, tt,
 * schematic).
-XCxp  sp   xp   sky130_fd_pr__cap_mim_m3_1  w=12  l=12
-XCxn  sn   xn   sky130_fd_pr__cap_mim_m3_1  w=12  l=12
+XCxp  sp   xp   sky130_fd_pr__cap_mim_m3_1  w=13  l=13
+XCxn  sn   xn   sky130_fd_pr__cap_mim_m3_1  w=13  l=13
 
 * on-resistance small beside the series plates' reactance at 500 MHz
 XMx   xp   speedb  xn  vss  sky130_fd_pr__nfet_01v8  w=8  l=0.15  nf=2
