@@ -33,8 +33,8 @@ The table lists the nine findings of the first review.
        pulled up by a 400 um pfet, and the rail carries sixteen 100/8 um
        MOS decoupling gates.
      - ``hbm`` prints ``source_rise_ns`` (2.01 to 2.04 ns) and the time of
-       every peak. Rows ``hbm_ps_supply``, ``hbm_nd_supply``,
-       ``hbm_ps_vgs`` and ``hbm_nd_vgs`` at every corner.
+       every peak. Rows ``unpowered_hbm_*`` at every corner: worst 1.53 V
+       gate-to-source (PS) and 1.99 V VDD to VSS (ND), both at ss_cold.
    * - R2
      - The supply-rejection budget could not close with single-device tails
        carrying 100 fF or more on their drains.
@@ -42,8 +42,9 @@ The table lists the nine findings of the first review.
      - Every tail is cascoded. The budget is the sum of Vo / (Ik Zk) over the
        four stages.
      - Row ``psr`` with 30 seeds at both speeds and every corner, printing
-       ``offset_out_mv`` per seed. ``tail_z`` at ss_cold and ss_hot, run
-       outside CI.
+       ``offset_out_mv`` per seed: worst -28.6 dB at ss_cold, 2 Gb/s, so the
+       row is pending. ``tail_z`` by ``make records``: 13.3 to 24.8 kohm at
+       100 MHz with 48 to 66 fF, short of the 60 kohm budget.
    * - R3
      - The psr row ran at tt alone.
      - major
@@ -76,7 +77,9 @@ The table lists the nine findings of the first review.
      - minor
      - RL is sized at the high-resistance corners and the peaking is set by
        RS and CS.
-     - ``eye2g``, ``prbs_2g`` and ``ring`` at ss_hot and ss_cold.
+     - ``eye2g``, ``prbs_2g`` and ``ring`` at ss_hot and ss_cold. The pair
+       keeps 0.42 V above VDSAT at ss_hot (``ctle_ac`` by ``make
+       records``).
    * - R8
      - One res_high_po leg cannot make 50 ohm because of its heads.
      - minor
@@ -92,7 +95,9 @@ The table lists the nine findings of the first review.
 =============================
 
 The second review raised five cases by reading the plan. Each was run on the
-first cut where a circuit exists.
+first cut where a circuit exists. Two changes to the plan came out of these
+runs, the filtered centre tap (S2) and the CTLE's 2 Gb/s shunt legs (S5), and
+both are listed here for the same review as the rest of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -110,14 +115,18 @@ first cut where a circuit exists.
      - major
      - The switch sits between the two inner plates, and each inner plate is
        tied to VSS through about 200 kohm.
-     - ``ctle_ac`` toggles SPEED with the tails held.
+     - ``ctle_ac`` toggles SPEED with the tails held. At tt and 500 MHz the
+       switch raises the peaking from 3.27 to 3.66 dB with the 2 Gb/s tails
+       and from 3.04 to 3.42 dB with the 1 Gb/s tails.
    * - S2
      - With the source referenced to the rippling VDD, psr hides the ripple
        that the termination's mismatch turns into a differential input.
      - major
      - The psr bench returns both 50 ohm source resistors to a quiet
        reference at VDD's DC level.
-     - Row ``psr``.
+     - Row ``psr``. The term showed up (-45 dB at the input), so the
+       centre tap is now fed from VDD through about 1.2 kohm with 3.6 pF to
+       VSS, which holds it below -72 dB.
    * - S3
      - The plan put the rail's rise during clamp turn-on at 13 mV. It is
        volts, because 1.33 nC on 100 pF is 13 V.
@@ -125,8 +134,9 @@ first cut where a circuit exists.
      - The clamp gate is driven within about 0.33 ns of the inverters
        starting, and the decoupling gives about 28 pF unpowered and 100 pF
        once inverted.
-     - ``hbm`` at ss_hot, PS: the rail peaks at 1.89 V at 1.13 ns during
-       turn-on. The worst turn-on peak is 2.00 V at ss_cold.
+     - ``hbm`` at ss_hot, PS: the rail peaked at 1.89 V at 1.13 ns during
+       turn-on in the first cut. Row ``unpowered_hbm_ps_supply`` holds the
+       peak, 1.97 V at ss_cold.
    * - S4
      - A capacitance-only extraction hides the metal resistance of the
        ESD discharge path.
@@ -137,6 +147,9 @@ first cut where a circuit exists.
    * - S5
      - The fallback rail filter of 5 ohm and 100 pF gives 0.4 dB at 100 MHz.
      - minor
-     - The fallback was dropped. The limiter pairs are nfet_01v8_lvt to keep
-       the cascode headroom.
-     - ``limiter_headroom`` at ss_cold and ss_hot, run outside CI.
+     - The fallback was dropped. The limiter pairs are nfet_01v8_lvt, and at
+       2 Gb/s the CTLE adds a switched shunt leg a side, which lifts the first
+       limiter stage's input common mode.
+     - ``limiter_headroom`` by ``make records``: every limiter cascode and
+       tail keeps at least 50.8 mV above VDSAT at ss_cold and ss_hot at both
+       speeds.

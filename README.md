@@ -26,7 +26,36 @@ halves every tail and switches in more CTLE peaking.
 
 ## 1. Results
 
-RESULTS
+The figures below come from one `signoff run signoff/raimatch.toml` of the
+committed design, at the four corners of the specification (tt, ss_hot,
+ss_cold, ff_cold), on the schematic with estimated wire loads. No layout is
+drawn yet. Each worst figure names its corner.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| prbs_tt, prbs_2g: bit errors, 2 Gb/s through the 6 dB channel | 0 | 0 | every corner | met |
+| prbs_1g: bit errors, 1 Gb/s | 0 | 0 | every corner | met |
+| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 837 mV | ff_cold | met |
+| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 379 mV | ff_cold | met |
+| s11_2g: Sdd11 to 2 GHz | at most -10 dB | -18.7 dB | ss_hot, 2 Gb/s | met |
+| s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -15.9 dB | ss_hot, 2 Gb/s | met |
+| 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 1.53 V | ss_cold, PS | met (own rows, see below) |
+| 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 1.99 V | ss_cold, ND | met (own rows, see below) |
+| 4 kV HBM, gate-to-source and VDD to VSS (stretch) | at most 3.6 V | 1.95 V and 2.24 V | ss_cold | met (own rows) |
+| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -28.6 dB | ss_cold, 2 Gb/s, seed 13 | missed, pending |
+| power_2g: power at 2 Gb/s | at most 22 mW | 14.7 mW | tt | met |
+| power_1g: power at 1 Gb/s | at most 11 mW | 7.29 mW | tt | met |
+| ring: overshoot at the largest input | at most 10% | 8.0% | ss_hot, 1 Gb/s | met |
+| ramp: clamp current in a 10 us power-up ramp | at most 1 mA | 0.37 uA | ss_hot | met |
+| offset: input-referred offset, sigma of 30 seeds (reported) | none | 7.6 mV | tt | reported |
+| model_peak_2g, model_peak_1g | at most 1 dB | | | not built, pending |
+
+The locked HBM rows cannot be judged as written, because signoff refuses a
+deck that never uses the corner's supply and the locked rows give no reason
+for it. The zap is made on the unpowered IP, so the configuration carries own
+rows (`unpowered_hbm_*`) with the same figures, limits and conditions and that
+reason, and the locked rows stand in `signoff/pending` with a `tool:` reason.
+The main job's plots of the eye and S11 at tt are in `doc/plots/`.
 
 ## 2. Use
 
@@ -36,7 +65,7 @@ install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make` | Main job: the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots in `build/plots` |
+| `make` | Main job: the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots written to `doc/plots` |
 | `make check` | The tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 `.ci/run` installs what CI needs and calls `make check`.
