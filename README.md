@@ -55,7 +55,8 @@ deck that never uses the corner's supply and the locked rows give no reason
 for it. The zap is made on the unpowered IP, so the configuration carries own
 rows (`unpowered_hbm_*`) with the same figures, limits and conditions and that
 reason, and the locked rows stand in `signoff/pending` with a `tool:` reason.
-The main job's plots of the eye and S11 at tt are in `doc/plots/`.
+The main job (`make`) writes its plots of the eye and S11 at tt to
+`doc/plots/`.
 
 ## 2. Use
 
