@@ -48,10 +48,13 @@ Xdut  padp padn outp outn speed iref vdd vss raimatch
 
 .control
 save v(padp) v(vdd) v(vss) v(iref) i(vshort)
-+    v(xdut.inp) v(xdut.sp) v(xdut.inn) v(xdut.sn)
-* The run covers the clamp's release, which lifted the rail again at 0.3 to
-* 0.6 us at tt and ff_cold (this bench, schematic).
-tran 20p 1u 0 2n
++    v(xdut.inp) v(xdut.sp) v(xdut.inn) v(xdut.sn) v(xdut.xclamp.g)
+
+* The run ends 4 us after the zap, because the clamp's release lifts the rail
+* again as late as 1.6 us (ss_hot, PS, 4 kV) and the HBM source has given up
+* its charge by 3 us at every corner, PS and ND, 2 and 4 kV (6 us runs of this
+* bench, schematic).
+tran 20p 4u 0 2n
 
 * rest state before the zap
 let supply_t0 = abs(v(vdd)[0] - v(vss)[0])
@@ -101,6 +104,18 @@ echo "inp_peak_v = $&inp_max"
 echo "inp_peak_time_ns = $&inp_ns"
 echo "supply_late_peak_v = $&late_max"
 echo "supply_late_peak_time_ns = $&late_ns"
+
+* end state, showing the clamp released and the rail settled
+let gate = v(xdut.xclamp.g) - v(vss)
+meas tran supply_3u  find supply at=3u
+meas tran supply_end find supply at=4u
+meas tran gate_end   find gate   at=4u
+meas tran pad_end    find pad    at=4u
+let supply_drift = abs(supply_end - supply_3u)
+echo "supply_end_v = $&supply_end"
+echo "supply_drift_v = $&supply_drift"
+echo "clamp_gate_end_v = $&gate_end"
+echo "pad_end_v = $&pad_end"
 
 * source into the short
 let short = abs(i(vshort))
