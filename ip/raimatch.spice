@@ -9,6 +9,7 @@
 .include limiter.spice
 .include bias.spice
 .include clamp.spice
+.include offset_loop.spice
 
 .subckt raimatch padp padn outp outn speed iref vdd vss
 
@@ -44,4 +45,7 @@ Cw_sp   sp   vss  15f
 Cw_sn   sn   vss  15f
 Cw_vbn  vbn  vss  50f
 Cw_vbc  vbc  vss  50f
+
+* offset-cancellation loop, into the CTLE sources
+Xloop   outp outn sp sn vbn speedb vss                        offset_loop
 .ends raimatch

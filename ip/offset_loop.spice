@@ -1,0 +1,56 @@
+* ==============================================================================
+* offset_loop.spice    offset-cancellation loop, filter and auxiliary pair
+* ==============================================================================
+
+.subckt offset_loop outp outn sp sn vbn speedb vss
+
+* ------------------------------------------------------------------------------
+* Output low-pass, the loop's dominant pole
+* ------------------------------------------------------------------------------
+
+* The divider drops the pair's gates 18% below the output common mode. The
+* pair's drains sit on SP and SN, near 0.7 V at the slow corners, and without
+* the drop they come within 60 mV of VDSAT, where the pair's drain conductance
+* turns SP ripple into differential current.
+XRfp  outp  fp   vss  sky130_fd_pr__res_high_po  w=0.35  l=500
+XRfn  outn  fn   vss  sky130_fd_pr__res_high_po  w=0.35  l=500
+XRdp  fp    vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=2300
+XRdn  fn    vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=2300
+
+* About 410 kohm and 8.5 pF a side with the pair's gate, so 3.5 us. The caps
+* return to VSS, so the gates hold still while VDD ripples.
+XMcp  vss  fp  vss  vss  sky130_fd_pr__nfet_01v8  w=90  l=8  nf=9
++     ad=13.05  as=14.5  pd=92.61  ps=102.9
+XMcn  vss  fn  vss  vss  sky130_fd_pr__nfet_01v8  w=90  l=8  nf=9
++     ad=13.05  as=14.5  pd=92.61  ps=102.9
+
+* ------------------------------------------------------------------------------
+* Auxiliary pair
+* ------------------------------------------------------------------------------
+
+* The filtered positive output sinks current from the negative CTLE source,
+* which pulls DRN and then the output down, so the loop is negative.
+* Weak inversion for 1.4 mS from 75 uA a side.
+XMap  sn  fp  as  vss  sky130_fd_pr__nfet_01v8  w=120  l=1.5  nf=12
++     ad=17.4  as=20.3  pd=123.48  ps=144.06
+XMan  sp  fn  as  vss  sky130_fd_pr__nfet_01v8  w=120  l=1.5  nf=12
++     ad=17.4  as=20.3  pd=123.48  ps=144.06
+
+* ------------------------------------------------------------------------------
+* Tail, 150 uA at 2 Gb/s and 300 uA at 1 Gb/s
+* ------------------------------------------------------------------------------
+
+* Three bias units at 2 Gb/s and twelve at 1 Gb/s, where each unit carries
+* half. The chain's gain falls by about five at 1 Gb/s, and the doubled tail
+* keeps the loop gain within about 2 dB of the 2 Gb/s figure.
+XRt   vbn  tg   vss  sky130_fd_pr__res_high_po  w=0.35  l=100
+XMct  vss  tg   vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=8  nf=2
++     ad=2.9  as=5.8  pd=20.58  ps=41.16
+XMt1  as   tg   vss  vss  sky130_fd_pr__nfet_01v8  w=12  l=0.5  nf=2
++     ad=1.74  as=3.48  pd=12.58  ps=25.16
+XMt2  tx   tg   vss  vss  sky130_fd_pr__nfet_01v8  w=36  l=0.5  nf=6
++     ad=5.22  as=6.96  pd=37.74  ps=50.32
+XMs   as   speedb  tx  vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=4
++     ad=3.48  as=5.22  pd=25.16  ps=37.74
+
+.ends offset_loop
