@@ -71,6 +71,8 @@ Vinjn  injn   0  dc 0  ac -0.5
 op
 let offset = (v(outp) - v(outn)) * 1e3
 echo "offset_out_mv = $&offset"
+let ui_s = 1e-9 / (1 + v(speed) / v(vdd))
+set ui = $&ui_s
 ac dec 40 1 1g
 let loop = -(v(outp) - v(outn)) / (v(senp) - v(senn))
 let loop_db = db(loop)
@@ -82,5 +84,9 @@ let phase_margin = 180 + loop_deg_u
 echo "dc_loop_gain_db = $&dc_gain_db"
 echo "unity_gain_hz = $&unity_gain_hz"
 echo "phase_margin_deg = $&phase_margin"
+
+* droop over PRBS7's longest run, seven bits, from the one-pole corner
+let droop = 100 * (1 - exp(-2 * pi * unity_gain_hz * 7 * $ui))
+echo "droop_pct = $&droop"
 .endc
 .end
