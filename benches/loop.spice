@@ -79,11 +79,15 @@ let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 meas ac dc_gain_db find loop_db at=10
 meas ac unity_gain_hz when loop_db=0 fall=1
+let pole_db = dc_gain_db - 3
+meas ac pole_hz when loop_db=$&pole_db fall=1
 meas ac loop_deg_u find loop_deg at=unity_gain_hz
 let phase_margin = 180 + loop_deg_u
 echo "dc_loop_gain_db = $&dc_gain_db"
 echo "unity_gain_hz = $&unity_gain_hz"
 echo "phase_margin_deg = $&phase_margin"
+let tau = 1e6 / (2 * pi * pole_hz)
+echo "filter_tau_us = $&tau"
 
 * droop over PRBS7's longest run, seven bits, from the one-pole corner
 let droop = 100 * (1 - exp(-2 * pi * unity_gain_hz * 7 * $ui))

@@ -17,12 +17,13 @@ XRfn  outn  fn   vss  sky130_fd_pr__res_high_po  w=0.35  l=500
 XRdp  fp    vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=2300
 XRdn  fn    vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=2300
 
-* About 410 kohm and 8.5 pF a side with the pair's gate, so 3.5 us. The caps
+* 410 kohm and about 11 pF a side with the pair's gate. The loop bench reads
+* at least 3.9 us at ff_cold, where res_high_po is low (schematic). The caps
 * return to VSS, so the gates hold still while VDD ripples.
-XMcp  vss  fp  vss  vss  sky130_fd_pr__nfet_01v8  w=90  l=8  nf=9
-+     ad=13.05  as=14.5  pd=92.61  ps=102.9
-XMcn  vss  fn  vss  vss  sky130_fd_pr__nfet_01v8  w=90  l=8  nf=9
-+     ad=13.05  as=14.5  pd=92.61  ps=102.9
+XMcp  vss  fp  vss  vss  sky130_fd_pr__nfet_01v8  w=160  l=8  nf=16
++     ad=23.2  as=26.1  pd=164.64  ps=185.22
+XMcn  vss  fn  vss  vss  sky130_fd_pr__nfet_01v8  w=160  l=8  nf=16
++     ad=23.2  as=26.1  pd=164.64  ps=185.22
 
 * ------------------------------------------------------------------------------
 * Auxiliary pair
