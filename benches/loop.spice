@@ -82,7 +82,14 @@ meas ac unity_gain_hz when loop_db=0 fall=1
 let pole_db = dc_gain_db - 3
 meas ac pole_hz when loop_db=$&pole_db fall=1
 meas ac loop_deg_u find loop_deg at=unity_gain_hz
+meas ac dc_deg find loop_deg at=10
 let phase_margin = 180 + loop_deg_u
+
+* A loop that feeds back positively at DC is unstable whatever its phase at
+* the crossing, so its margin is printed below zero.
+if abs(dc_deg) > 90
+  let phase_margin = loop_deg_u - 180
+end
 echo "dc_loop_gain_db = $&dc_gain_db"
 echo "unity_gain_hz = $&unity_gain_hz"
 echo "phase_margin_deg = $&phase_margin"
