@@ -16,21 +16,23 @@ XRln  vdd  drn  vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
 
 * 2 Gb/s shunt legs
 * They lift the first limiter stage's input common mode, which leaves its
-* cascode 54 mV above VDSAT at ss_hot (limiter_headroom, schematic), and the
-* pair 0.42 V at ss_hot and 0.54 V at ss_cold (ctle_ac, schematic). Keep each
+* cascode 44 mV above VDSAT at ss_hot with the offset loop's 75 uA a side in
+* the loads (limiter_headroom, schematic), and the pair 0.42 V at ss_hot and
+* 0.54 V at ss_cold (ctle_ac, schematic, without the loop). Keep each
 * switch in series with its long leg, because VDD ripple moves the switch's
 * on-resistance and the load must not follow it.
 XRhp  hp   drp  vss  sky130_fd_pr__res_high_po  w=5.73  l=4.3
 XRhn  hn   drn  vss  sky130_fd_pr__res_high_po  w=5.73  l=4.3
-XMhp  hp   hg  vdd  vdd  sky130_fd_pr__pfet_01v8  w=80  l=0.15  nf=8
+XMhp  hp   hg   vdd  vdd  sky130_fd_pr__pfet_01v8  w=80  l=0.15  nf=8
 +     ad=11.6  as=14.5  pd=82.32  ps=102.9
-XMhn  hn   hg  vdd  vdd  sky130_fd_pr__pfet_01v8  w=80  l=0.15  nf=8
+XMhn  hn   hg   vdd  vdd  sky130_fd_pr__pfet_01v8  w=80  l=0.15  nf=8
 +     ad=11.6  as=14.5  pd=82.32  ps=102.9
 
 * shunt-leg gate drive
 * At 2 Gb/s the gate is held low through 200 kohm and tied to VDD by 2 pF of
 * gate, so at 100 MHz it follows VDD and the legs' source-gate voltage does
 * not carry the ripple. At 1 Gb/s the pull-up turns the legs off.
+* SPEED is made again here from SPEEDB, because the pull-down needs it.
 XMsp  spd  speedb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMsn  spd  speedb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
@@ -40,7 +42,7 @@ XMgu  hg   spd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 XMgd  gl   spd  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XRg   hg   gl   vss  sky130_fd_pr__res_high_po  w=0.35  l=200
-XMgc  vdd  hg  vdd  vdd  sky130_fd_pr__pfet_01v8  w=20  l=12  nf=2
+XMgc  vdd  hg   vdd  vdd  sky130_fd_pr__pfet_01v8  w=20  l=12  nf=2
 +     ad=2.9  as=5.8  pd=20.58  ps=41.16
 
 * ------------------------------------------------------------------------------
