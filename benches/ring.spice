@@ -17,10 +17,17 @@ Iref  vdd    iref   50u
 
 * launch with no channel, 400 mV open circuit behind 50 ohm a side
 * Linear 125 ps ramps, so 100 ps from 10 to 90%.
-Vsp   sp     vdd    pulse(-0.1  0.1  2n  {ramp}  {ramp}  {16*ui - ramp}  {32*ui})
-Vsn   sn     vdd    pulse( 0.1 -0.1  2n  {ramp}  {ramp}  {16*ui - ramp}  {32*ui})
+Vsp   sp     bp     pulse(-0.1  0.1  2n  {ramp}  {ramp}  {16*ui - ramp}  {32*ui})
+Vsn   sn     bn     pulse( 0.1 -0.1  2n  {ramp}  {ramp}  {16*ui - ramp}  {32*ui})
 Rsp   sp     padp   50
 Rsn   sn     padn   50
+
+* balanced start
+* The offset loop's 4 us filter takes its state from the operating point, and
+* the pattern's mean is zero, so the launch starts balanced and steps to its
+* first low level just before the first edge.
+Vbp   bp     vdd    pwl(0  0.1  1.8n  0.1  {1.8n + ramp}  0)
+Vbn   bn     vdd    pwl(0 -0.1  1.8n -0.1  {1.8n + ramp}  0)
 
 Xdut  padp  padn  outp  outn  speed  iref  vdd  0  raimatch
 Cop   outp  0  30f

@@ -75,8 +75,16 @@ def test_header_and_ports(generated):
 def test_levels_and_sign(generated):
     plus = parse(generated, "Vp")
     minus = parse(generated, "Vn")
-    assert set(np.round(plus[:, 1], 6)) == {-0.1, 0.1}
+    assert set(np.round(plus[1:, 1], 6)) == {-0.1, 0.1}
     np.testing.assert_allclose(plus, minus * [1, -1])
+
+
+def test_balanced_start(generated):
+    plus = parse(generated, "Vp")
+    assert plus[0, 0] == 0 and plus[0, 1] == 0
+    first = 0.1 if prbs.pattern_bits()[0] else -0.1
+    assert plus[1, 1] == pytest.approx(first)
+    assert 0.8 * plus[1, 0] == pytest.approx(100e-12, rel=1e-6)
 
 
 def test_bits_at_centres(generated):

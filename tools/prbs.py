@@ -52,12 +52,13 @@ def corners(bits, ui, level, ramp=RAMP, start=START):
     """Corner points (t, v) of a piecewise-linear NRZ wave of +/- level.
 
     Each transition starts at a bit boundary and ramps linearly over ramp.
+    The wave starts balanced and ramps to the first bit, because the offset
+    loop takes its state from the operating point, and a pattern's mean is 0.
     """
     if ramp >= ui:
         raise ValueError("edge ramp must be shorter than one unit interval")
-    points = []
     value = level if bits[0] else -level
-    points.append((0.0, value))
+    points = [(0.0, 0.0), (start + ramp, value)]
     for index in range(1, len(bits)):
         target = level if bits[index] else -level
         if target == value:
