@@ -68,7 +68,7 @@ records: build/requirements.stamp
 # Rows missed there are recorded, and a run that gives no figures fails.
 CROSSING_CONFIG  := benches/crossings.toml
 CROSSING_CORNERS := ff_hot_low ss_rc_low ff_rc_high
-CROSSING_BLOCKS  := rx_core:s11 ctle:ctle_ac limiter,bias:limiter_headroom clamp:ramp
+CROSSING_BLOCKS  := rx_core:s11 ctle:ctle_ac limiter,bias:limiter_headroom clamp:ramp offset_loop:loop
 CROSSING_RECORD  := doc/records/crossings.txt
 
 crossings: build/requirements.stamp prbs

@@ -190,3 +190,40 @@ against the 60 kohm of the budget. The limiter gain that would close the gap
 is held up by the ``ring`` row at ss_hot and 1 Gb/s (8.0% against 10%).
 Offset cancellation in the limiter, or tails with more impedance at 100 MHz,
 is the next step, and either needs a design review.
+
+4.3 Offset loop short of gain
+-----------------------------
+
+A first auxiliary pair of 40/4 um in strong inversion gave only 0.59 mS, so
+the loop gain was 2.3 dB at tt and 2 Gb/s (``loop``). The pair is now
+120/1.5 um in weak inversion, which gives 1.4 mS from 75 uA a side.
+
+4.4 Auxiliary pair's drain conductance
+--------------------------------------
+
+With the pair's gates at the output common mode, its drains on SP and SN sat
+only 0.14 to 0.18 V above its sources at the slow corners. The correction
+unbalances the pair (121 against 36 uA), so its drain conductance of up to
+70 uS turned the ripple on SP into about 6 uA/V of differential current, and
+psr reached only -33.0 dB at ss_cold and 2 Gb/s. A divider to VSS now drops
+the gates 18% below the output common mode. At 1 Gb/s the chain's gain is
+about five times lower, and a halved tail left the loop gain below 0 dB
+(-2.4 dB at tt), so the tail rises from 150 to 300 uA at 1 Gb/s.
+
+4.5 Filter too short at ff_cold
+-------------------------------
+
+With 90/8 um MOS capacitors the filter's time constant was 2.35 us at
+ff_cold, where res_high_po is low. The capacitors are now 160/8 um, which
+gives 3.89 us at ff_cold (``loop``). psr moved by at most 0.2 dB.
+
+4.6 Ringing from the operating point
+------------------------------------
+
+With the loop in place, ``ring`` gave 13.8% at ss_hot and 2 Gb/s and 48.6%
+at 1 Gb/s. The bench held the launch at its low level for the operating
+point, and the loop, whose filter is far slower than the run, took that
+level as offset and put its whole tail into the CTLE. A pattern's mean is
+zero, so the ring launch and the PRBS source now start balanced and step to
+their first level before the first edge. ``ring`` then gave 4.6% and 7.3% at
+ss_hot, and 7.3% is the worst of every corner.
