@@ -6,18 +6,31 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRBS    := build/prbs/prbs7_2g.spice build/prbs/prbs7_1g.spice
 
-.PHONY: all prbs test check records clean
+.PHONY: all layout prbs test check records clean
 
 # main job
 EYE_RUN := build/signoff/raimatch.sim.eye2g/spec/eye2g/tt
 S11_RUN := build/signoff/raimatch.sim.s11/spec/s11/tt_speed_1.0
 
-all: build/requirements.stamp prbs
+all: build/requirements.stamp prbs layout
 	signoff sim signoff/raimatch.toml eye2g --corner tt
 	signoff sim signoff/raimatch.toml s11 --corner tt --at speed=1
 	mkdir -p doc/plots
+	$(PYTHON) layout/rx_core.py --out $(CORE_GDS) --png doc/plots/rx_core_layout.png
 	$(PYTHON) tools/plot.py eye $(EYE_RUN) doc/plots/eye2g_tt.png --rate 2e9 --title "2 Gb/s, tt, schematic"
 	$(PYTHON) tools/plot.py s11 $(S11_RUN) doc/plots/s11_tt.png --title "Sdd11, 2 Gb/s mode, tt, schematic"
+
+# drawn core
+# The GDS and the strap resistances that ip/raimatch.spice includes, from the
+# layout script; every signoff run reads both, so the main job and the checks
+# build them first.
+CORE_GDS    := build/layout/rx_core.gds
+CORE_STRAPS := build/layout/rx_core_straps.spice
+
+layout: $(CORE_GDS) $(CORE_STRAPS)
+
+$(CORE_GDS) $(CORE_STRAPS) &: layout/rx_core.py
+	$(PYTHON) layout/rx_core.py --out $(CORE_GDS) --straps $(CORE_STRAPS)
 
 # stimulus
 prbs: $(PRBS)
@@ -37,7 +50,7 @@ build/requirements.stamp: requirements.txt
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-check: build/requirements.stamp prbs test
+check: build/requirements.stamp prbs layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -46,7 +59,7 @@ check: build/requirements.stamp prbs test
 # here and committed with the figures that the design review quotes.
 RECORD_CORNERS := tt ss_cold ss_hot ff_cold
 
-records: build/requirements.stamp
+records: build/requirements.stamp layout
 	mkdir -p doc/records build/records
 	for bench in tail_z limiter_headroom ctle_ac; do \
 	    case $$bench in limiter_headroom) speeds="1 0" ;; *) speeds="both" ;; esac; \

@@ -10,6 +10,9 @@
 .include bias.spice
 .include clamp.spice
 
+* strap resistances of the drawn core, written by layout/rx_core.py (make layout)
+.include ../build/layout/rx_core_straps.spice
+
 .subckt raimatch padp padn outp outn speed iref vdd vss
 
 * pads, met5 area and fringe
@@ -30,8 +33,24 @@ Xln2  n2    n3   vss  line_section
 Xln3  n3    n4   vss  line_section
 Xln4  n4    inn  vss  line_section  lsec=0.2n
 
+* straps of the drawn core (design-review case S4)
+* The extraction is capacitance only, so the resistance of each segment's
+* discharge path (line strap, body ties and rails inside the core) sits between
+* the line node and the core's port, and the rails from the core to the clamp
+* between the core's vdd and vss and the clamp's.
+Rsp1    p1    p1c    {r_strap_p1}
+Rsp2    p2    p2c    {r_strap_p2}
+Rsp3    p3    p3c    {r_strap_p3}
+Rsp4    p4    p4c    {r_strap_p4}
+Rsn1    n1    n1c    {r_strap_n1}
+Rsn2    n2    n2c    {r_strap_n2}
+Rsn3    n3    n3c    {r_strap_n3}
+Rsn4    n4    n4c    {r_strap_n4}
+Rsvdd   vddc  vdd    {r_strap_vdd}
+Rsvss   vssc  vss    {r_strap_vss}
+
 * cells
-Xcore   p1 p2 p3 p4 inp n1 n2 n3 n4 inn drp drn sp sn vdd vss  rx_core
+Xcore   p1c p2c p3c p4c inp n1c n2c n3c n4c inn drp drn sp sn vddc vssc  rx_core
 Xctle   drp drn sp sn vbn vbc speedb vdd vss                   ctle
 Xlim    drn drp outp outn vbn vbc vdd vss                      limiter
 Xbias   iref speed speedb vbn vbc vdd vss                      bias

@@ -1,0 +1,685 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# rx_core.py    layout of the raimatch core (rx_core) with klayout.db
+# ==============================================================================
+"""Draw rx_core of ip/rx_core.spice into a GDS, and write its strap resistances.
+
+    python3 layout/rx_core.py [--out build/layout/rx_core.gds] [--cell rx_core|segment|term|pair]
+
+The core is symmetric about the vertical axis x = 0.  Each side has a column of
+four ESD segments: the pfet block, in an n-well with an n+ ring to VDD, sits at
+the outer edge next to the line lands, and the nfet block, in a p+ ring to VSS,
+sits 8 um further in.  Segment 1 is at the top, segment 4 next to the line end.
+On the axis, from the bottom: the CTLE pair's source and drain buses, the pair,
+the inp and inn buses, the six termination legs, the two MIM capacitors and the
+centre-tap resistor, and the VDD bar across the top.
+
+The smaller cells (--cell) are the scratch drawings that tool-notes 2.14 asks
+for: one segment, the termination with its tap filter, and the pair, each with
+its own ports, extracted on their own before the whole core.
+
+Metal, per um of width, for the pulsed HBM current
+--------------------------------------------------
+The HBM pulse lasts about 150 ns (1.5 kohm and 100 pF).  AlCu lines open under
+pulses of 100 to 200 ns at about 1e8 A/cm2 (the interconnect failure data that
+ESD design guides quote).  We allow 2e7 A/cm2, a fifth of that, so that a strap
+stays well clear of melting and of latent damage.  Per um of width this is
+J times the thickness that the kit's Magic tech file gives (sky130A.tech,
+extract section, 'height'):
+
+    li1   0.10  um     20 mA/um
+    met1  0.36  um     72 mA/um
+    met2  0.36  um     72 mA/um
+    met3  0.845 um    169 mA/um
+    met4  0.845 um    169 mA/um
+    met5  1.26  um    252 mA/um
+
+The 4 kV peak is 2.6 A (the hbm bench's own short), 1.30 A at 2 kV.  Every
+strap that carries a zap is sized for 2.6 A even where the current shares
+between segments:
+- line strap, land to a segment's drains: met2 + met3 + met4 stacked
+  (410 mA/um) and 11.2 um wide, 4.6 A;
+- ring bars to the rail: met1 to met4 stacked (482 mA/um) and 1.6 um tall on
+  both sides of the block, 1.5 A a bar, 3.1 A a block; each bar drops onto
+  the rail through a row of via4;
+- rails: met5, 12.76 um (VSS) and 17.44 um (VDD) wide, 3.2 A and 4.4 A.
+
+Strap resistance (design-review case S4)
+----------------------------------------
+A capacitance-only extraction leaves out the metal of the discharge path, so
+this script computes it from what it draws, with the kit's figures from
+sky130A.tech (extract section, 'resist' in mohm/sq and 'contact' in mohm a
+cut; nominal corner):
+
+    li1 12.8, met1 0.125, met2 0.125, met3 0.047, met4 0.047, met5 0.029 ohm/sq
+    licon on n+ 185, on p+ 585, mcon 9.3, via1 4.5, via2 3.41, via3 3.41,
+    via4 0.38 ohm a cut
+
+Cut arrays are taken as parallel cuts; sheets stacked with dense via arrays as
+parallel sheets.  The figures go to build/layout/rx_core_straps.spice as .param
+lines that ip/raimatch.spice includes.
+"""
+
+import argparse
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Layers (sky130A.map): (layer, datatype)
+# ------------------------------------------------------------------------------
+NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
+LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4, VIA4, M5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
+NSDM, PSDM, NPC, RPM, POLYRES, LVTN, CAPM = (93, 44), (94, 20), (95, 20), (86, 20), (66, 13), (125, 44), (89, 44)
+BOUNDARY = (235, 4)
+METALS = [LI, M1, M2, M3, M4, M5]          # level 0 .. 5
+LABEL = {LI: (67, 5), M1: (68, 5), M2: (69, 5), M3: (70, 5), M4: (71, 5), M5: (72, 5)}
+PIN = {LI: (67, 16), M1: (68, 16), M2: (69, 16), M3: (70, 16), M4: (71, 16), M5: (72, 16)}
+
+# Cuts between level k and k+1: (layer, size, space, enclosure by both metals)
+CUTS = [(MCON, 0.17, 0.19, 0.06), (VIA1, 0.15, 0.17, 0.085), (VIA2, 0.20, 0.20, 0.085),
+        (VIA3, 0.20, 0.20, 0.09), (VIA4, 0.80, 0.80, 0.19)]
+
+# Kit figures (sky130A.tech): ohm/sq and ohm a cut
+SHEET = {LI: 12.8, M1: 0.125, M2: 0.125, M3: 0.047, M4: 0.047, M5: 0.029}
+CUT_OHM = {"licon_n": 185.0, "licon_p": 585.0, MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41, VIA4: 0.38}
+
+# ------------------------------------------------------------------------------
+# Device sizes, as in ip/esd_segment.spice and ip/rx_core.spice
+# ------------------------------------------------------------------------------
+ESD_L, ESD_W = 0.18, 5.0        # every ESD finger is 5 um, as each schematic instance is
+N_FINGERS, P_FINGERS = 12, 18   # per row; two rows make 24 x 5 = 120 um and 36 x 5 = 180 um
+SD = 0.30                       # source and drain stripe width: one licon column, as the schematic's ad
+PAIR_L, PAIR_W, PAIR_UNITS = 0.15, 5.0, "ABBAABBA"   # 2 fingers a unit: 8 x 5 = 40 um a side
+LEG_W, LEG_L, RCT_W, RCT_L, MIM = 5.73, 1.25, 1.41, 4.0, 30.0
+
+
+def nm(value):
+    """um to database units, on the 5 nm grid."""
+    return int(round(value * 200)) * 5
+
+
+class Canvas:
+    """Boxes by layer in um, labels, and a place (origin and x sign) for drawing parts."""
+
+    def __init__(self):
+        self.boxes, self.labels, self.ox, self.oy, self.sx = {}, [], 0.0, 0.0, 1
+
+    def at(self, ox, oy, sx=1):
+        part = Canvas.__new__(Canvas)
+        part.boxes, part.labels = self.boxes, self.labels
+        part.ox, part.oy, part.sx = self.ox + self.sx * ox, self.oy + oy, self.sx * sx
+        return part
+
+    def box(self, layer, x1, y1, x2, y2):
+        xa, xb = sorted((self.ox + self.sx * x1, self.ox + self.sx * x2))
+        ya, yb = sorted((self.oy + y1, self.oy + y2))
+        if xb - xa > 1e-6 and yb - ya > 1e-6:
+            self.boxes.setdefault(layer, []).append(db.Box(nm(xa), nm(ya), nm(xb), nm(yb)))
+
+    def label(self, text, metal, x, y, w=0.6, h=0.6):
+        gx, gy = self.ox + self.sx * x, self.oy + y
+        self.labels.append((text, metal, gx, gy))
+        self.box(PIN[metal], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space):
+        """A centred array of square cuts inside the box; returns how many."""
+        pitch = size + space
+        nx, ny = int((x2 - x1 + space) / pitch + 1e-9), int((y2 - y1 + space) / pitch + 1e-9)
+        if nx < 1 or ny < 1:
+            raise ValueError(f"no room for a {layer} cut in ({x1:.3f},{y1:.3f};{x2:.3f},{y2:.3f})")
+        x0 = (x1 + x2 - nx * pitch + space) / 2
+        y0 = (y1 + y2 - ny * pitch + space) / 2
+        # Snap the array's corner to the grid so every cut keeps its size.
+        x0, y0 = nm(x0) / 1000, nm(y0) / 1000
+        for i in range(nx):
+            for j in range(ny):
+                self.box(layer, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
+        return nx * ny
+
+    def stack(self, x1, y1, x2, y2, low, high, top_box=True):
+        """Metals from level low to high over the box, with a cut array between each pair.
+        Returns {cut layer: count}."""
+        counts = {}
+        for level in range(low, high + 1):
+            if level < high or top_box:
+                self.box(METALS[level], x1, y1, x2, y2)
+        for level in range(low, high):
+            layer, size, space, enc = CUTS[level]
+            counts[layer] = self.cuts(layer, x1 + enc, y1 + enc, x2 - enc, y2 - enc, size, space)
+        return counts
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+def sd_contacts(c, xc, y1, y2, mcon=True):
+    """licon, li and (where mcon is set) mcon down a source or drain stripe centred at xc over
+    diffusion y1..y2.  Returns the numbers of licon and mcon cuts."""
+    n = c.cuts(LICON, xc - 0.085, y1 + 0.12, xc + 0.085, y2 - 0.12, 0.17, 0.17)
+    c.box(LI, xc - 0.085, y1 + 0.04, xc + 0.085, y2 - 0.04)
+    m = c.cuts(MCON, xc - 0.085, y1 + 0.1, xc + 0.085, y2 - 0.1, 0.17, 0.19) if mcon else 0
+    return n, m
+
+
+def ring(c, x1, y1, x2, y2, wtb, wlr, implant, metal=True):
+    """A tap ring whose outer edge is the box, wtb tall at top and bottom and wlr wide at the sides;
+    licon and li all round, mcon and met1 on the bars where metal is set.  Returns the licon and mcon
+    counts."""
+    bars = [(x1, y1, x2, y1 + wtb), (x1, y2 - wtb, x2, y2),
+            (x1, y1 + wtb, x1 + wlr, y2 - wtb), (x2 - wlr, y1 + wtb, x2, y2 - wtb)]
+    n = m = 0
+    for k, bar in enumerate(bars):
+        a, b, cc, d = bar
+        c.box(TAP, *bar)
+        c.box(LI, *bar)
+        if k < 2:
+            n += c.cuts(LICON, a + 0.2, b + 0.12, cc - 0.2, d - 0.12, 0.17, 0.17)
+        else:
+            n += c.cuts(LICON, a + 0.215, b + 0.3, cc - 0.215, d - 0.3, 0.17, 0.17)
+    for k, (bar, on) in enumerate(zip(bars, metal if isinstance(metal, (list, tuple)) else [metal] * 4)):
+        if on:
+            a, b, cc, d = bar
+            if k < 2:
+                m += c.cuts(MCON, a + 0.2, b + 0.12, cc - 0.2, d - 0.12, 0.17, 0.19)
+            else:
+                m += c.cuts(MCON, a + 0.215, b + 0.3, cc - 0.215, d - 0.3, 0.17, 0.19)
+            c.box(M1, *bar)
+    # implant ring, 0.125 beyond the tap on both sides
+    e = 0.125
+    c.box(implant, x1 - e, y1 - e, x2 + e, y1 + wtb + e)
+    c.box(implant, x1 - e, y2 - wtb - e, x2 + e, y2 + e)
+    c.box(implant, x1 - e, y1 - e, x1 + wlr + e, y2 + e)
+    c.box(implant, x2 - wlr - e, y1 - e, x2 + e, y2 + e)
+    return n, m
+
+
+class EsdBlock:
+    """Two rows of 5 um fingers with shared drains, in a tap ring.
+
+    Local frame: the ring's outer corner at (0, 0).  The rows' drains are joined by
+    a met2 plate (with met3 and met4 over it) that the caller extends into the line
+    strap; the sources run on met1 to the ring, whose top and bottom bars climb to
+    met4 and drop onto the rail through via4.  The gates are tied to the ring by a
+    poly bar and li.
+    """
+
+    BAR, TAPW, GAP, OUT = 1.6, 0.6, 0.8, 1.0
+
+    def __init__(self, kind, fingers):
+        self.kind, self.fingers = kind, fingers
+        self.dx = self.TAPW + self.GAP                      # diffusion's left edge
+        self.dl = fingers * (SD + ESD_L) + SD               # diffusion length
+        self.width = self.dx + self.dl + self.TAPW + self.GAP
+        # rows and bars, bottom up; the tap ring's outer edge is at y = OUT
+        o = self.OUT
+        self.poly_bot = (o + self.BAR + 0.3, o + self.BAR + 0.63)
+        self.row_bot = (self.poly_bot[1] + 0.3, self.poly_bot[1] + 0.3 + ESD_W)
+        self.row_top = (self.row_bot[1] + 0.8, self.row_bot[1] + 0.8 + ESD_W)
+        self.poly_top = (self.row_top[1] + 0.3, self.row_top[1] + 0.63)
+        self.height = self.poly_top[1] + 0.3 + self.BAR + o
+        self.plate = (self.row_bot[0] - 0.2, self.row_top[1] + 0.2)
+        self.counts = {}
+
+    def draw(self, c):
+        p = self.kind == "p"
+        self.counts = {}
+        w, h, bar, t, o = self.width, self.height, self.BAR, self.TAPW, self.OUT
+        # ring: tap bars 1.6 um tall at top and bottom, 0.6 um at the sides (li only there, under the
+        # line strap); met1 covers the top and bottom bars and reaches 1 um further out, where
+        # met2 to met4 climb to the rail, away from the strap
+        self.counts["ring_licon"], self.counts["ring_mcon"] = ring(c, 0, o, w, h - o, bar, t, NSDM if p else PSDM,
+                                         metal=[True, True, False, False])
+        for y1 in (0.0, h - o - 0.6):
+            c.box(M1, 0, y1, w, y1 + o + 0.6 if y1 == 0 else h)
+            got = c.stack(0.0, y1, w, y1 + bar, 1, 5, top_box=False)
+            for layer, n in got.items():
+                self.counts[f"bar_{layer}"] = self.counts.get(f"bar_{layer}", 0) + n
+        if p:
+            c.box(NWELL, -0.18, o - 0.18, w + 0.18, h - o + 0.18)
+        # diffusion rows, implant
+        x1, x2 = self.dx, self.dx + self.dl
+        for y1, y2 in (self.row_bot, self.row_top):
+            c.box(DIFF, x1, y1, x2, y2)
+        c.box(PSDM if p else NSDM, x1 - 0.125, self.row_bot[0] - 0.125, x2 + 0.125, self.row_top[1] + 0.125)
+        # gates: fingers and a poly bar at the outer end of each row, tied to the ring by li
+        gx = [x1 + SD + i * (SD + ESD_L) for i in range(self.fingers)]
+        for (y1, y2), (b1, b2), lo in ((self.row_bot, self.poly_bot, True), (self.row_top, self.poly_top, False)):
+            for g in gx:
+                if lo:
+                    c.box(POLY, g, b1, g + ESD_L, y2 + 0.13)
+                else:
+                    c.box(POLY, g, y1 - 0.13, g + ESD_L, b2)
+            c.box(POLY, gx[0], b1, gx[-1] + ESD_L, b2)
+            c.cuts(LICON, gx[0] + 0.1, b1 + 0.08, gx[-1] + ESD_L - 0.1, b2 - 0.08, 0.17, 0.17)
+            c.box(NPC, gx[0] - 0.1, b1 - 0.1, gx[-1] + ESD_L + 0.1, b2 + 0.1)
+            if lo:
+                c.box(LI, 0, o + bar - 0.1, w, b2)
+            else:
+                c.box(LI, 0, b1, w, h - o - bar + 0.1)
+        # source and drain stripes
+        self.counts["drain_licon"] = self.counts["drain_mcon"] = self.counts["drain_via1"] = 0
+        for j in range(self.fingers + 1):
+            xc = x1 + j * (SD + ESD_L) + SD / 2
+            drain = j % 2 == 1
+            for (y1, y2), lo in ((self.row_bot, True), (self.row_top, False)):
+                n, m = sd_contacts(c, xc, y1, y2, mcon=drain)
+                if drain:
+                    self.counts["drain_licon"] += n
+                    self.counts["drain_mcon"] += m
+                else:
+                    # sources on li to the gate's li bar and the ring
+                    c.box(LI, xc - 0.085, self.poly_bot[0] if lo else y1 + 0.04, xc + 0.085,
+                          y2 - 0.04 if lo else self.poly_top[1])
+            if drain:
+                c.box(M1, xc - 0.13, self.row_bot[0] + 0.05, xc + 0.13, self.row_top[1] - 0.05)
+                self.counts["drain_via1"] += c.cuts(VIA1, xc - 0.075, self.row_bot[0] + 0.15, xc + 0.075,
+                                                    self.row_top[1] - 0.15, 0.15, 0.17)
+        self.counts["drains"] = self.fingers // 2 * 2
+        return self
+
+
+def line_plate(c, x1, x2, y1, y2):
+    """The line strap: met2, met3 and met4 with via2 and via3 arrays between them."""
+    got = c.stack(x1, y1, x2, y2, 2, 4)
+    return got
+
+
+def res_leg(c, xc, y0, w, l):
+    """A res_high_po leg drawn as the kit draws it: 0.19 x 2 um licon slots in each head.
+    Returns (bottom head met1 box, top head met1 box, licon slots a head)."""
+    head = 2.08
+    top = y0 + 2 * head + l
+    c.box(POLY, xc - w / 2, y0, xc + w / 2, top)
+    c.box(POLYRES, xc - w / 2, y0 + head, xc + w / 2, y0 + head + l)
+    c.box(RPM, xc - w / 2 - 0.2, y0 - 0.2, xc + w / 2 + 0.2, top + 0.2)
+    c.box(PSDM, xc - w / 2 - 0.11, y0 - 0.11, xc + w / 2 + 0.11, top + 0.11)
+    c.box(NPC, xc - w / 2 - 0.095, y0 - 0.095, xc + w / 2 + 0.095, top + 0.095)
+    slots = int((w - 0.19 - 0.4) / 0.71 + 1e-9) + 1
+    heads = []
+    for hy in (y0, top - head - 0.08):
+        sy = hy + 0.08 if hy == y0 else top - 2.08
+        for k in range(slots):
+            sx = xc + (k - (slots - 1) / 2) * 0.71
+            c.box(LICON, sx - 0.095, sy, sx + 0.095, sy + 2.0)
+        ly1, ly2 = (y0, y0 + 2.16) if hy == y0 else (top - 2.16, top)
+        c.box(LI, xc - w / 2, ly1, xc + w / 2, ly2)
+        c.cuts(MCON, xc - w / 2 + 0.1, ly1 + 0.1, xc + w / 2 - 0.1, ly2 - 0.1, 0.17, 0.19)
+        heads.append((xc - w / 2 + 0.02, ly1 + 0.06, xc + w / 2 - 0.02, ly2 - 0.06))
+        c.box(M1, *heads[-1])
+    return heads[0], heads[1], slots
+
+
+def clear_windows(x1, x2, obstacles, clearance, most):
+    """Stretches of x1..x2 at least clearance from every obstacle x, each at most most wide
+    (kept at the end away from the axis) and at least 0.6 um wide."""
+    cuts = sorted(x for x in obstacles if x1 - clearance < x < x2 + clearance)
+    edges = [x1] + [v for x in cuts for v in (x - clearance, x + clearance)] + [x2]
+    found = []
+    for a, b in zip(edges[::2], edges[1::2]):
+        if b - a >= 0.6:
+            found.append((a, min(b, a + most)) if a < 0 else (max(a, b - most), b))
+    return found
+
+
+def mim(c, xc, yc, side):
+    """A cap_mim_m3_1: capm over a met3 bottom plate, via3 array to a met4 top plate.
+    The bottom plate is drawn by the caller; returns the capm box."""
+    h = side / 2
+    c.box(CAPM, xc - h, yc - h, xc + h, yc + h)
+    c.box(M4, xc - h + 0.1, yc - h + 0.1, xc + h - 0.1, yc + h - 0.1)
+    c.cuts(VIA3, xc - h + 0.25, yc - h + 0.25, xc + h - 0.25, yc + h - 0.25, 0.2, 0.8)
+    return (xc - h, yc - h, xc + h, yc + h)
+
+
+class Pair:
+    """The CTLE input pair: units of two 5/0.15 um lvt fingers (S G D G S), one diffusion each,
+    in the pattern D ABBAABBA D, where the dummies D are tied to VSS.  Local frame: the pair's
+    ring outer corner at (0, 0)."""
+
+    UNIT = 2 * PAIR_L + 3 * SD
+    GAP = 0.6
+    T, INNER = 0.6, 0.8
+
+    def __init__(self):
+        self.units = "D" + PAIR_UNITS + "D"
+        self.row_w = len(self.units) * self.UNIT + (len(self.units) - 1) * self.GAP
+        self.width = 2 * (self.T + self.INNER) + self.row_w
+        self.diff = (self.T + self.INNER, self.T + self.INNER + PAIR_W)
+        self.bar = (self.diff[1] + 0.3, self.diff[1] + 0.63)
+        self.height = self.bar[1] + 0.3 + self.T
+        self.strips = []     # (unit, terminal, x centre)
+        self.gates = []      # (unit, x centre, y top of li)
+
+    def draw(self, c):
+        w, h, t = self.width, self.height, self.T
+        ring(c, 0, 0, w, h, t, t, PSDM, metal=[False, False, True, True])
+        x = t + self.INNER
+        d1, d2 = self.diff
+        c.box(NSDM, x - 0.125, d1 - 0.125, x + self.row_w + 0.125, d2 + 0.125)
+        c.box(LVTN, x - 0.3, d1 - 0.3, x + self.row_w + 0.3, self.bar[1] + 0.2)
+        for unit in self.units:
+            c.box(DIFF, x, d1, x + self.UNIT, d2)
+            g1, g2 = x + SD, x + 2 * SD + PAIR_L
+            for g in (g1, g2):
+                c.box(POLY, g, d1 - 0.13, g + PAIR_L, self.bar[1])
+            c.box(POLY, g1, self.bar[0], g2 + PAIR_L, self.bar[1])
+            c.cuts(LICON, g1 + 0.05, self.bar[0] + 0.08, g2 + PAIR_L - 0.05, self.bar[1] - 0.08, 0.17, 0.17)
+            c.box(NPC, g1 - 0.1, self.bar[0] - 0.1, g2 + PAIR_L + 0.1, self.bar[1] + 0.1)
+            gc = (g1 + g2 + PAIR_L) / 2
+            if unit == "D":
+                c.box(LI, g1, self.bar[0], g2 + PAIR_L, h)       # gate to the ring's top bar
+            else:
+                c.box(LI, g1, self.bar[0], g2 + PAIR_L, self.bar[1])
+                c.cuts(MCON, gc - 0.085, self.bar[0] + 0.08, gc + 0.085, self.bar[1] - 0.08, 0.17, 0.19)
+                self.gates.append((unit, gc))
+            for k, term in enumerate("SDS"):
+                xc = x + k * (SD + PAIR_L) + SD / 2
+                sd_contacts(c, xc, d1, d2, mcon=unit != "D")
+                if unit == "D":
+                    c.box(LI, xc - 0.085, 0, xc + 0.085, d1 + 0.1)   # to the ring's bottom bar
+                else:
+                    self.strips.append((unit, term, xc))
+            x += self.UNIT + self.GAP
+        # the ring's side bars climb to met4 and onto the VSS bar (met5)
+        for x1, x2 in ((-1.0, t), (w - t, w + 1.0)):
+            c.stack(x1, 0, x2, h, 1, 5, top_box=False)
+        return self
+
+
+# ------------------------------------------------------------------------------
+# The core
+# ------------------------------------------------------------------------------
+class Core:
+    SEG_PITCH, SEG_Y0 = 20.0, 24.0
+    NB_X = 24.0            # nfet block's inner edge, from the axis
+    LATCH = 8.0            # n-well to p+ ring
+    EDGE = 66.0            # the core's outer edge, from the axis
+
+    def __init__(self):
+        self.nb, self.pb = EsdBlock("n", N_FINGERS), EsdBlock("p", P_FINGERS)
+        self.nb_x1 = self.NB_X + self.nb.width                 # outer edge of the nfet block
+        self.pb_x2 = self.nb_x1 + self.LATCH + 0.18            # pfet ring's inner edge (n-well 0.18 beyond)
+        self.pb_x1 = self.pb_x2 + self.pb.width
+        self.land = (self.EDGE - 3.0, self.EDGE)
+        assert self.pb_x1 + 0.18 < self.land[0] + 3.0
+        self.straps = {}
+
+    # one ESD segment, for side s (+1 for n on the right, -1 for p on the left)
+    def segment(self, c, s, y0, name, rails=True):
+        nb, pb = self.nb, self.pb
+        # blocks are drawn in a frame whose x grows away from the axis
+        side = c.at(0, y0, s)
+        nb.draw(side.at(self.NB_X, 0))
+        pb.draw(side.at(self.pb_x2, 0))
+        # line strap: from the land over the pfet plate and the gap to the nfet plate
+        py1, py2 = nb.plate
+        got = side.stack(self.NB_X + nb.dx, py1, self.land[1], py2, 2, 3)
+        self.strap_via2 = got[VIA2] / (self.land[1] - self.NB_X - nb.dx)     # a um of strap
+        side.label(name, M3, self.land[1] - 1.5, (py1 + py2) / 2, 2.0, 2.0)
+        return self.strap_figures(name)
+
+    def strap_figures(self, name):
+        """Resistance of one segment's straps, in ohm, from the drawn sizes (see the module's notes).
+
+        line_p, line_n: the land to the pfet's or the nfet's drains.  The strap (met2 and met3 in
+        parallel) runs from the land's middle to the block's near end, then a third of the block's
+        drain length, as current that leaves evenly along a sheet sees; then via2, via1, mcon and
+        licon down to the diffusion.  tie_vdd, tie_vss: the body ties (the ring's licon and mcon,
+        which the diode current crosses) and the ring bars' via1 to via4 onto the rail, plus a
+        quarter of a ring bar's length, as current from the block's middle to either end sees.
+        """
+        nb, pb = self.nb, self.pb
+        stack_sq = 1 / (1 / SHEET[M2] + 1 / SHEET[M3])
+        height = nb.plate[1] - nb.plate[0]
+
+        def line(b, near, licon):
+            run = (self.land[1] - 1.5 - near) + b.dl / 3
+            cuts = (CUT_OHM[VIA2] / (self.strap_via2 * b.dl) + CUT_OHM[VIA1] / b.counts["drain_via1"]
+                    + CUT_OHM[MCON] / b.counts["drain_mcon"] + CUT_OHM[licon] / b.counts["drain_licon"])
+            return run / height * stack_sq, cuts
+
+        def ties(b, licon):
+            r = CUT_OHM[licon] / b.counts["ring_licon"] + CUT_OHM[MCON] / b.counts["ring_mcon"]
+            for layer in (VIA1, VIA2, VIA3, VIA4):
+                r += CUT_OHM[layer] / b.counts[f"bar_{layer}"]
+            bar_sq = 1 / (1 / SHEET[M1] + 1 / SHEET[M2] + 1 / SHEET[M3] + 1 / SHEET[M4])
+            return r + (b.width / 4) / b.BAR * bar_sq / 2
+
+        metal_p, cuts_p = line(pb, self.pb_x2 + pb.dx + pb.dl, "licon_p")
+        metal_n, cuts_n = line(nb, self.NB_X + nb.dx + nb.dl, "licon_n")
+        return {"line_p": metal_p + cuts_p, "line_n": metal_n + cuts_n, "line_p_metal": metal_p, "line_n_metal": metal_n,
+                "tie_vdd": ties(pb, "licon_n"), "tie_vss": ties(nb, "licon_p")}
+
+    def draw(self, c):
+        nb, pb = self.nb, self.pb
+        pitch, y0 = self.SEG_PITCH, self.SEG_Y0
+        seg_y = {k: y0 + (4 - k) * pitch for k in (1, 2, 3, 4)}
+        top_seg = seg_y[1] + nb.height
+        for s, prefix in ((-1, "p"), (1, "n")):
+            for k in (1, 2, 3, 4):
+                figures = self.segment(c, s, seg_y[k], f"{prefix}{k}")
+                # met5 rail from the segment's middle down to the core's bottom edge
+                mid = seg_y[k] + nb.height / 2
+                figures["rail_vdd"] = mid / (pb.width + 1.0) * SHEET[M5]
+                figures["rail_vss"] = mid / (nb.width + 1.0) * SHEET[M5]
+                self.straps[f"{prefix}{k}"] = figures
+        # ---------------- rails (met5) ----------------
+        vdd_top = (top_seg + 3.0, top_seg + 11.0)
+        for s in (-1, 1):
+            side = c.at(0, 0, s)
+            side.box(M5, self.NB_X - 0.5, 0, self.nb_x1 + 0.5, top_seg + 1.0)          # VSS rail
+            side.box(M5, self.pb_x2 - 0.5, 0, self.pb_x1 + 0.5, vdd_top[1])            # VDD rail
+        c.box(M5, -(self.pb_x1 + 0.5), vdd_top[0], self.pb_x1 + 0.5, vdd_top[1])      # VDD bar
+        # ---------------- centre: bottom up ----------------
+        pair = Pair()
+        px0, py0 = -pair.width / 2, 7.0
+        pair.draw(c.at(px0, py0))
+        c.box(M5, -(self.NB_X + 0.5), 0, self.NB_X + 0.5, py0 + pair.height + 1.0)   # VSS bar
+        # pair buses, top down: sp, sn (met2); drp, drn (met3)
+        buses = {"sp": (5.0, 6.0, 2), "sn": (3.5, 4.5, 2), "drp": (2.0, 3.0, 3), "drn": (0.5, 1.5, 3)}
+        bx1, bx2 = px0 + 1.0, -px0 - 1.0
+        for net, (y1, y2, level) in buses.items():
+            c.box(METALS[level], bx1, y1, bx2, y2)
+            c.label(net, METALS[level], bx1 + 0.6 if net.endswith("p") else bx2 - 0.6, (y1 + y2) / 2, 0.8, 0.8)
+        side_of = {"A": "p", "B": "n"}
+        for unit, term, xc in pair.strips:
+            x = px0 + xc
+            net = ("sp" if unit == "A" else "sn") if term == "S" else ("drp" if unit == "A" else "drn")
+            y1, y2, level = buses[net]
+            c.box(M1, x - 0.13, y1, x + 0.13, py0 + pair.diff[1] - 0.05)
+            if level == 2:
+                c.cuts(VIA1, x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1, 0.15, 0.17)
+            else:
+                c.box(M2, x - 0.2, y1, x + 0.2, y2)
+                c.cuts(VIA1, x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1, 0.15, 0.17)
+                c.cuts(VIA2, x - 0.1, y1 + 0.15, x + 0.1, y2 - 0.15, 0.2, 0.2)
+        # inp and inn buses (met2 + met3) above the pair; the straps run out to the edge lands
+        inn_bus, inp_bus = (py0 + pair.height + 1.2, py0 + pair.height + 3.2), (py0 + pair.height + 4.0, py0 + pair.height + 6.0)
+        legs_y = inp_bus[1] + 1.0
+        leg_pitch = LEG_W + 1.5
+        leg_x = [(-2.5 + k) * leg_pitch for k in range(6)]
+        leg_net = ["p", "n", "p", "n", "p", "n"]          # P N P | N P N about the axis
+        for net, (y1, y2), x_far in (("inp", inp_bus, -self.EDGE), ("inn", inn_bus, self.EDGE)):
+            xs = [x for x, n in zip(leg_x, leg_net) if n == net[-1]]
+            xa, xb = min(xs) - LEG_W / 2, max(xs) + LEG_W / 2
+            xa, xb = min(xa, x_far), max(xb, x_far)
+            c.stack(xa, y1, xb, y2, 2, 3)
+            c.label(net, M3, x_far + (1.0 if x_far < 0 else -1.0), (y1 + y2) / 2, 1.0, 1.0)
+        for unit, gc in pair.gates:
+            x = px0 + gc
+            y1, y2 = inp_bus if unit == "A" else inn_bus
+            c.box(M1, x - 0.2, py0 + pair.bar[0] + 0.02, x + 0.2, y2)
+            c.cuts(VIA1, x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1, 0.15, 0.17)
+        # termination legs
+        gate_x = [px0 + gc for _, gc in pair.gates]
+        tops = []
+        for x, n in zip(leg_x, leg_net):
+            bot, top, _ = res_leg(c, x, legs_y, LEG_W, LEG_L)
+            y1, y2 = inp_bus if n == "p" else inn_bus
+            # down to its bus in the gaps between the pair's gate strips, at most 2.4 um wide
+            for xa, xb in clear_windows(bot[0], bot[2], gate_x, 0.5, 2.4):
+                c.box(M1, xa, y1, xb, bot[3])
+                c.cuts(VIA1, xa + 0.1, y1 + 0.1, xb - 0.1, y2 - 0.1, 0.15, 0.17)
+            tops.append(top)
+        ct_bar = (tops[0][3] + 0.5, tops[0][3] + 2.1)
+        c.box(M1, leg_x[0] - LEG_W / 2, tops[0][1], leg_x[-1] + LEG_W / 2, ct_bar[1])
+        c.stack(-1.0, ct_bar[0], 1.0, ct_bar[1], 1, 4)
+        # MIM capacitors on the axis, one bottom plate (VSS) under both
+        cap_y1 = ct_bar[1] + 2.5
+        caps = [mim(c, 0, cap_y1 + 0.2 + MIM / 2, MIM), mim(c, 0, cap_y1 + 0.2 + MIM * 1.5 + 2.0, MIM)]
+        plate = (-MIM / 2 - 3.0, cap_y1, MIM / 2 + 3.0, caps[1][3] + 0.2)
+        c.box(M3, *plate)
+        for s in (-1, 1):
+            side = c.at(0, 0, s)
+            side.stack(MIM / 2 + 1.3, plate[1] + 0.5, MIM / 2 + 3.0, plate[3] - 0.5, 3, 5, top_box=False)
+            side.box(M5, MIM / 2 + 0.9, plate[1], self.NB_X + 0.5, plate[3])
+        # ct spine (met4) from the legs' bar over both top plates to the tap resistor
+        rct_y = plate[3] + 1.6
+        c.box(M4, -1.0, ct_bar[0], 1.0, rct_y + 2.2)
+        bot, top, _ = res_leg(c, 0, rct_y, RCT_W, RCT_L)
+        c.stack(bot[0], bot[1], bot[2], bot[3], 1, 4)
+        c.stack(top[0] - 0.2, top[1], top[2] + 0.2, top[3], 1, 5, top_box=False)
+        c.box(M5, -2.5, top[1] - 0.5, 2.5, vdd_top[0] + 1.0)
+        # ports on the rails
+        c.label("vdd", M5, -(self.pb_x2 + self.pb_x1) / 2, 2.0, 2.0, 2.0)
+        c.label("vss", M5, 0.0, 2.0, 2.0, 2.0)
+        self.size = (2 * self.EDGE, vdd_top[1])
+        c.box(BOUNDARY, -self.EDGE, 0, self.EDGE, vdd_top[1])
+        return self
+
+
+# ------------------------------------------------------------------------------
+# Strap resistances for the benches
+# ------------------------------------------------------------------------------
+# The rail strap from the core to the clamp is routing outside the drawn core.
+# The clamp (5000/0.18 um with sixteen 100/8 um decoupling gates, about 150 um
+# on a side when drawn) is taken to sit directly below the core, its middle
+# 100 um from the core's bottom edge, where the core's vdd and vss leave on
+# the VDD rails and the VSS bar.  Each rail runs there on met4 and met5 in
+# parallel, 20 um wide: 100 um is as short as such a clamp allows, and 20 um
+# carries 2.6 A on either metal alone (3.4 A on met4, 5.0 A on met5, at the
+# figures above).
+CLAMP_RUN, CLAMP_WIDTH = 100.0, 20.0
+
+
+def write_straps(core, path):
+    clamp = CLAMP_RUN / CLAMP_WIDTH / (1 / SHEET[M4] + 1 / SHEET[M5])
+    lines = ["* ==============================================================================",
+             "* rx_core_straps.spice    strap resistances of the drawn core, generated",
+             "* ==============================================================================",
+             "* Generated by layout/rx_core.py (make layout) from the drawn sizes: do not edit.",
+             "* Design-review case S4: the extraction is capacitance only, so the metal and",
+             "* contacts of the ESD discharge path are placed here, in ohm, at the kit's",
+             "* nominal sheet and cut figures (sky130A.tech).",
+             "*",
+             "* r_strap_<line>: a segment's line strap (land to drains, down through via2, via1,",
+             "* mcon and licon), its body ties and ring bars onto the rail, and the met5 rail down",
+             "* to the core's pins; the larger of the pfet (to VDD) and nfet (to VSS) paths,",
+             "* because the core has one vdd and one vss port, so both paths are placed on the",
+             "* line side and each zap sees at least its own.",
+             "* r_strap_vdd, r_strap_vss: the core's pins to the clamp, "
+             f"{CLAMP_RUN:g} um of met4 and met5 in parallel, {CLAMP_WIDTH:g} um wide.",
+             "*",
+             "* segment  line_p  (metal)  line_n  (metal)  tie_vdd  tie_vss  rail_vdd  rail_vss"]
+    for name, f in core.straps.items():
+        lines.append(f"* {name:8s} {f['line_p']:.3f}  ({f['line_p_metal']:.3f})   {f['line_n']:.3f}  ({f['line_n_metal']:.3f})"
+                     f"   {f['tie_vdd']:.3f}    {f['tie_vss']:.3f}    {f['rail_vdd']:.3f}     {f['rail_vss']:.3f}")
+    for name, f in core.straps.items():
+        total = max(f["line_p"] + f["tie_vdd"] + f["rail_vdd"], f["line_n"] + f["tie_vss"] + f["rail_vss"])
+        lines.append(f".param r_strap_{name} = {total:.4f}")
+    lines += [f".param r_strap_vdd = {clamp:.4f}", f".param r_strap_vss = {clamp:.4f}", ""]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+def write(canvas, name, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for layer, boxes in canvas.boxes.items():
+        region = db.Region(boxes)
+        region.merge()
+        cell.shapes(layout.layer(*layer)).insert(region)
+    for text, metal, x, y in canvas.labels:
+        cell.shapes(layout.layer(*LABEL[metal])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return cell
+
+
+def picture(gds, png):
+    """A small picture of the drawn core: its main layers from the GDS, with the ports named."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    shown = [(NWELL, "#c8e6c9", 1.0), (DIFF, "#66bb6a", 1.0), (TAP, "#2e7d32", 1.0), (POLY, "#e53935", 1.0),
+             (RPM, "#ffcc80", 0.6), (M2, "#90caf9", 0.5), (M3, "#5c6bc0", 0.45), (CAPM, "#8e24aa", 0.5),
+             (M4, "#26c6da", 0.35), (M5, "#9e9e9e", 0.25)]
+    fig, ax = plt.subplots(figsize=(7.5, 6.6), dpi=90)
+    for layer, colour, alpha in shown:
+        index = layout.find_layer(*layer)
+        if index is None:
+            continue
+        polygons = [[(pt.x / 1000, pt.y / 1000) for pt in poly.each_point_hull()]
+                    for poly in db.Region(cell.begin_shapes_rec(index)).merged().each()]
+        ax.add_collection(PolyCollection(polygons, facecolors=colour, edgecolors="none", alpha=alpha))
+    for metal in LABEL.values():
+        index = layout.find_layer(*metal)
+        if index is None:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                ax.text(shape.text_pos.x / 1000, shape.text_pos.y / 1000, shape.text_string, fontsize=7,
+                        ha="center", va="center", color="black")
+    box = cell.dbbox()
+    ax.set_xlim(box.left - 2, box.right + 2)
+    ax.set_ylim(box.bottom - 2, box.top + 2)
+    ax.set_aspect("equal")
+    ax.set_xlabel("um")
+    ax.set_title(f"rx_core, {box.width():.0f} x {box.height():.0f} um (nwell, diff, tap, poly, rpm, met2 to met5, capm)",
+                 fontsize=9)
+    fig.tight_layout()
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(png)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default="build/layout/rx_core.gds")
+    parser.add_argument("--cell", default="rx_core", choices=["rx_core", "segment"])
+    parser.add_argument("--straps", default="build/layout/rx_core_straps.spice")
+    parser.add_argument("--png", help="only draw a picture of the GDS given by --out into this file")
+    args = parser.parse_args()
+    if args.png:
+        picture(Path(args.out), Path(args.png))
+        return
+    canvas = Canvas()
+    core = Core()
+    if args.cell == "segment":
+        figures = core.segment(canvas, -1, 0.0, "line")
+        canvas.box(M5, -(core.NB_X + core.nb.width + 0.5), 0, -(core.NB_X - 0.5), core.nb.height)
+        canvas.box(M5, -(core.pb_x1 + 0.5), 0, -(core.pb_x2 - 0.5), core.nb.height)
+        canvas.label("vss", M5, -(core.NB_X + core.nb.width / 2), core.nb.height / 2, 2.0, 2.0)
+        canvas.label("vdd", M5, -(core.pb_x2 + core.pb.width / 2), core.nb.height / 2, 2.0, 2.0)
+        write(canvas, "esd_segment", Path(args.out))
+        print(figures)
+        return
+    core.draw(canvas)
+    write(canvas, "rx_core", Path(args.out))
+    write_straps(core, Path(args.straps))
+    print(f"rx_core: {core.size[0]:.2f} x {core.size[1]:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
