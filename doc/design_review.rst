@@ -141,9 +141,17 @@ both are listed here for the same review as the rest of the plan.
      - A capacitance-only extraction hides the metal resistance of the
        ESD discharge path.
      - major
-     - Not built yet. The strap resistances must be computed from the drawn
-       metal and vias and placed in the hbm bench and the ladder tool.
-     - Listed in ``signoff/pending`` as ``strap_resistance``.
+     - ``layout/rx_core.py`` computes each segment's strap resistance
+       (line strap, drain contacts, body ties, ring bars and rails inside
+       the core) and the rails from the core to the clamp (100 um assumed)
+       from the drawn sizes and the kit's sheet and cut figures, and writes
+       them to ``build/layout/rx_core_straps.spice``. ``ip/raimatch.spice``
+       places them between each line node and its segment and between the
+       core's rails and the clamp's. About 3.7 to 3.9 ohm a segment, most
+       of it the drain and ring contacts; 0.09 ohm a rail to the clamp.
+     - ``hbm`` on the extracted core with the straps, ss_cold, 2 kV: 2.78 V
+       gate-to-source (PS) and 1.96 V VDD to VSS (ND), against 1.53 V and
+       1.99 V on the schematic without them.
    * - S5
      - The fallback rail filter of 5 ohm and 100 pF gives 0.4 dB at 100 MHz.
      - minor

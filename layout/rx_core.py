@@ -4,7 +4,8 @@
 # ==============================================================================
 """Draw rx_core of ip/rx_core.spice into a GDS, and write its strap resistances.
 
-    python3 layout/rx_core.py [--out build/layout/rx_core.gds] [--cell rx_core|segment|term|pair]
+    python3 layout/rx_core.py [--out build/layout/rx_core.gds] [--straps FILE] [--cell rx_core|segment]
+    python3 layout/rx_core.py --out GDS --png PICTURE
 
 The core is symmetric about the vertical axis x = 0.  Each side has a column of
 four ESD segments: the pfet block, in an n-well with an n+ ring to VDD, sits at
@@ -14,16 +15,19 @@ On the axis, from the bottom: the CTLE pair's source and drain buses, the pair,
 the inp and inn buses, the six termination legs, the two MIM capacitors and the
 centre-tap resistor, and the VDD bar across the top.
 
-The smaller cells (--cell) are the scratch drawings that tool-notes 2.14 asks
-for: one segment, the termination with its tap filter, and the pair, each with
-its own ports, extracted on their own before the whole core.
+--cell segment draws one ESD segment alone (ports line, vdd, vss), the scratch
+drawing that tool-notes 2.14 asks for, to settle Magic's device recognition and
+the LVS match against ip/esd_segment.spice in a scratch configuration under
+build/ before the whole core.  Magic extracts each 5 um finger as a device of
+its own, so a segment comes out as 24 nfets and 36 pfets of 5/0.18 um, each
+with its own body network, as many as the schematic's 5 um instances.
 
 Metal, per um of width, for the pulsed HBM current
 --------------------------------------------------
-The HBM pulse lasts about 150 ns (1.5 kohm and 100 pF).  AlCu lines open under
-pulses of 100 to 200 ns at about 1e8 A/cm2 (the interconnect failure data that
-ESD design guides quote).  We allow 2e7 A/cm2, a fifth of that, so that a strap
-stays well clear of melting and of latent damage.  Per um of width this is
+The HBM pulse lasts about 150 ns (1.5 kohm and 100 pF).  We take AlCu lines to
+melt open under pulses of that length at about 1e8 A/cm2, the order of
+magnitude of published short-pulse interconnect failure data, and allow
+2e7 A/cm2, a fifth of it, to stay clear of melting and of latent damage.  Per um of width this is
 J times the thickness that the kit's Magic tech file gives (sky130A.tech,
 extract section, 'height'):
 
@@ -37,12 +41,15 @@ extract section, 'height'):
 The 4 kV peak is 2.6 A (the hbm bench's own short), 1.30 A at 2 kV.  Every
 strap that carries a zap is sized for 2.6 A even where the current shares
 between segments:
-- line strap, land to a segment's drains: met2 + met3 + met4 stacked
-  (410 mA/um) and 11.2 um wide, 4.6 A;
-- ring bars to the rail: met1 to met4 stacked (482 mA/um) and 1.6 um tall on
-  both sides of the block, 1.5 A a bar, 3.1 A a block; each bar drops onto
-  the rail through a row of via4;
-- rails: met5, 12.76 um (VSS) and 17.44 um (VDD) wide, 3.2 A and 4.4 A.
+- line strap, land to a segment's drains: met2 and met3 stacked (241 mA/um)
+  and 11.2 um wide, 2.7 A; over the blocks the current leaves it through
+  via2 and via1 arrays all along the drains.  It has no met4, which would
+  couple to the met5 rails above it and load the line;
+- ring bars: met1 to met4 stacked with via arrays over their whole length,
+  so the body current climbs where it enters the ring and drops onto the
+  rail through a row of via4 on each bar;
+- rails: met5, 11.86 um (VSS) and 12.74 um (VDD) wide, 3.0 A and 3.2 A;
+  the VDD bar across the top and the VSS bar across the bottom are wider.
 
 Strap resistance (design-review case S4)
 ----------------------------------------
@@ -61,7 +68,6 @@ lines that ip/raimatch.spice includes.
 """
 
 import argparse
-import math
 from pathlib import Path
 
 import klayout.db as db
@@ -396,6 +402,8 @@ class Core:
     SEG_PITCH, SEG_Y0 = 20.0, 24.0
     NB_X = 24.0            # nfet block's inner edge, from the axis
     LATCH = 8.0            # n-well to p+ ring
+    VSS_OVER = 1.5         # the VSS rail's overhang each side of the nfet block: 11.86 um of met5
+    VDD_OVER = 0.5         # the VDD rail's over the pfet block: 12.74 um of met5
     EDGE = 66.0            # the core's outer edge, from the axis
 
     def __init__(self):
@@ -463,15 +471,15 @@ class Core:
                 figures = self.segment(c, s, seg_y[k], f"{prefix}{k}")
                 # met5 rail from the segment's middle down to the core's bottom edge
                 mid = seg_y[k] + nb.height / 2
-                figures["rail_vdd"] = mid / (pb.width + 1.0) * SHEET[M5]
-                figures["rail_vss"] = mid / (nb.width + 1.0) * SHEET[M5]
+                figures["rail_vdd"] = mid / (pb.width + 2 * self.VDD_OVER) * SHEET[M5]
+                figures["rail_vss"] = mid / (nb.width + 2 * self.VSS_OVER) * SHEET[M5]
                 self.straps[f"{prefix}{k}"] = figures
         # ---------------- rails (met5) ----------------
         vdd_top = (top_seg + 3.0, top_seg + 11.0)
         for s in (-1, 1):
             side = c.at(0, 0, s)
-            side.box(M5, self.NB_X - 0.5, 0, self.nb_x1 + 0.5, top_seg + 1.0)          # VSS rail
-            side.box(M5, self.pb_x2 - 0.5, 0, self.pb_x1 + 0.5, vdd_top[1])            # VDD rail
+            side.box(M5, self.NB_X - self.VSS_OVER, 0, self.nb_x1 + self.VSS_OVER, top_seg + 1.0)   # VSS rail
+            side.box(M5, self.pb_x2 - self.VDD_OVER, 0, self.pb_x1 + self.VDD_OVER, vdd_top[1])     # VDD rail
         c.box(M5, -(self.pb_x1 + 0.5), vdd_top[0], self.pb_x1 + 0.5, vdd_top[1])      # VDD bar
         # ---------------- centre: bottom up ----------------
         pair = Pair()
@@ -496,30 +504,44 @@ class Core:
                 c.box(M2, x - 0.2, y1, x + 0.2, y2)
                 c.cuts(VIA1, x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1, 0.15, 0.17)
                 c.cuts(VIA2, x - 0.1, y1 + 0.15, x + 0.1, y2 - 0.15, 0.2, 0.2)
-        # inp and inn buses (met2 + met3) above the pair; the straps run out to the edge lands
-        inn_bus, inp_bus = (py0 + pair.height + 1.2, py0 + pair.height + 3.2), (py0 + pair.height + 4.0, py0 + pair.height + 6.0)
-        legs_y = inp_bus[1] + 1.0
+        # inp and inn buses above the pair, on two tracks (met2 + met3), twisted at the axis so
+        # that the two nets are mirror images: inp takes the upper track on the left and the
+        # lower on the right, inn the other two.  Each runs out to its edge land on the upper
+        # track.  At the axis inp crosses on met3 alone and inn on met2 alone.
+        lower = (py0 + pair.height + 1.2, py0 + pair.height + 3.2)
+        upper = (py0 + pair.height + 4.0, py0 + pair.height + 6.0)
+        legs_y = upper[1] + 1.0
         leg_pitch = LEG_W + 1.5
         leg_x = [(-2.5 + k) * leg_pitch for k in range(6)]
-        leg_net = ["p", "n", "p", "n", "p", "n"]          # P N P | N P N about the axis
-        for net, (y1, y2), x_far in (("inp", inp_bus, -self.EDGE), ("inn", inn_bus, self.EDGE)):
-            xs = [x for x, n in zip(leg_x, leg_net) if n == net[-1]]
-            xa, xb = min(xs) - LEG_W / 2, max(xs) + LEG_W / 2
-            xa, xb = min(xa, x_far), max(xb, x_far)
-            c.stack(xa, y1, xb, y2, 2, 3)
-            c.label(net, M3, x_far + (1.0 if x_far < 0 else -1.0), (y1 + y2) / 2, 1.0, 1.0)
+        leg_net = ["inp", "inn", "inp", "inn", "inp", "inn"]     # P N P | N P N about the axis
+
+        def track(net, x):
+            return upper if (net == "inp") == (x < 0) else lower
+
+        gap = 0.6
+        far = leg_x[-1] + LEG_W / 2
+        for s_ in (-1, 1):
+            side = c.at(0, 0, s_)
+            side.stack(gap, upper[0], self.EDGE, upper[1], 2, 3)     # inp on the left, inn on the right
+            side.stack(gap, lower[0], far, lower[1], 2, 3)           # inn on the left, inp on the right
+        c.label("inp", M3, -self.EDGE + 1.0, sum(upper) / 2, 1.0, 1.0)
+        c.label("inn", M3, self.EDGE - 1.0, sum(upper) / 2, 1.0, 1.0)
+        for layer, (ya, yb) in ((M3, (upper, lower)), (M2, (lower, upper))):
+            c.box(layer, -gap - 0.2, ya[0], 0.3, ya[1])
+            c.box(layer, -0.3, min(ya[0], yb[0]), 0.3, max(ya[1], yb[1]))
+            c.box(layer, -0.3, yb[0], gap + 0.2, yb[1])
         for unit, gc in pair.gates:
             x = px0 + gc
-            y1, y2 = inp_bus if unit == "A" else inn_bus
+            y1, y2 = track("inp" if unit == "A" else "inn", x)
             c.box(M1, x - 0.2, py0 + pair.bar[0] + 0.02, x + 0.2, y2)
             c.cuts(VIA1, x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1, 0.15, 0.17)
         # termination legs
         gate_x = [px0 + gc for _, gc in pair.gates]
         tops = []
-        for x, n in zip(leg_x, leg_net):
+        for x, net in zip(leg_x, leg_net):
             bot, top, _ = res_leg(c, x, legs_y, LEG_W, LEG_L)
-            y1, y2 = inp_bus if n == "p" else inn_bus
-            # down to its bus in the gaps between the pair's gate strips, at most 2.4 um wide
+            y1, y2 = track(net, x)
+            # down to its track in the gaps between the pair's gate strips, at most 2.4 um wide
             for xa, xb in clear_windows(bot[0], bot[2], gate_x, 0.5, 2.4):
                 c.box(M1, xa, y1, xb, bot[3])
                 c.cuts(VIA1, xa + 0.1, y1 + 0.1, xb - 0.1, y2 - 0.1, 0.15, 0.17)

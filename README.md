@@ -66,8 +66,9 @@ install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make` | Main job: the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots written to `doc/plots` |
-| `make check` | The tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make` | Main job: the drawn core, then the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots written to `doc/plots` |
+| `make layout` | The drawn core, `build/layout/rx_core.gds`, and its strap resistances, `build/layout/rx_core_straps.spice` |
+| `make check` | The drawn core, the tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 `.ci/run` installs what CI needs and calls `make check`.
 
@@ -84,6 +85,7 @@ The files are laid out as follows.
 |---|---|
 | `ip/` | One SPICE subcircuit a block, and the top level `raimatch.spice` |
 | `benches/` | ngspice testbenches, one a figure group |
+| `layout/` | `rx_core.py`, the klayout.db script that draws the core and writes its strap resistances |
 | `tools/` | PRBS stimulus, eye, S11 and plot scripts |
 | `tests/` | pytest tests of the tools, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
