@@ -17,8 +17,8 @@ all: build/requirements.stamp prbs layout
 	signoff sim signoff/raimatch.toml s11 --corner tt --at speed=1
 	mkdir -p doc/plots
 	$(PYTHON) layout/rx_core.py --out $(CORE_GDS) --png doc/plots/rx_core_layout.png
-	$(PYTHON) tools/plot.py eye $(EYE_RUN) doc/plots/eye2g_tt.png --rate 2e9 --title "2 Gb/s, tt, schematic"
-	$(PYTHON) tools/plot.py s11 $(S11_RUN) doc/plots/s11_tt.png --title "Sdd11, 2 Gb/s mode, tt, schematic"
+	$(PYTHON) tools/plot.py eye $(EYE_RUN) doc/plots/eye2g_tt.png --rate 2e9 --title "2 Gb/s, tt, extracted core"
+	$(PYTHON) tools/plot.py s11 $(S11_RUN) doc/plots/s11_tt.png --title "Sdd11, 2 Gb/s mode, tt, extracted core"
 
 # drawn core
 # The GDS and the strap resistances that ip/raimatch.spice includes, from the

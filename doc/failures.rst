@@ -190,3 +190,39 @@ against the 60 kohm of the budget. The limiter gain that would close the gap
 is held up by the ``ring`` row at ss_hot and 1 Gb/s (8.0% against 10%).
 Offset cancellation in the limiter, or tails with more impedance at 100 MHz,
 is the next step, and either needs a design review.
+
+5. Drawn core
+=============
+
+5.1 Wiring on the line node
+---------------------------
+
+The first drawing of one segment put 117 fF of wiring on the line node
+(``signoff extract`` on the segment alone), against the devices' 136 fF. The
+sources ran on met1 under the met2 plate that joins the drains (134 aF/um2),
+the ring's side bars carried met1 under the strap, and met4 on the strap
+faced the met5 rails. The sources now run on li to the gate's li bar, the
+ring's side bars are li alone, the strap is met2 and met3 (2.7 A), and the
+rails' via stacks sit on bars 1 um further out: 61 fF a segment (32 fF to
+VDD, 29 fF to VSS) in the whole core. Most of what is left is the drain li and
+met1 beside the gate poly, which the 0.3 um drains need.
+
+5.2 Uneven input buses
+----------------------
+
+With the inp bus above the inn bus, inp had 19.9 fF to VSS and inn 24.3 fF,
+because inn ran next to the pair and the VSS bar. The buses now take two
+tracks that swap at the axis, so that the two nets mirror each other (22.5
+and 22.3 fF).
+
+5.3 Schematic fault hidden by the extraction
+--------------------------------------------
+
+Once the core was simulated from its extraction, the planted fault
+``segment_pfet_one_instance``, which merges a segment's pfet instances in
+ip/esd_segment.spice, stopped moving ``hbm_ps_vgs``: Magic gives each drawn
+5 um finger a device and body network of its own, whatever the schematic
+says, and LVS merges parallel devices, so it passes the merged schematic too.
+The fault stands in ``signoff/pending`` as a listed miss, and the layout fault
+``core_nfet_drains_off_line`` in ``signoff/rx_core.toml``, caught by LVS,
+plants a slip in the drawing.

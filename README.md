@@ -28,35 +28,82 @@ halves every tail and switches in more CTLE peaking.
 
 The figures below come from one `signoff run signoff/raimatch.toml` of the
 committed design, at the four corners of the specification (tt, ss_hot,
-ss_cold, ff_cold), on the schematic with estimated wire loads. No layout is
-drawn yet. Each worst figure names its corner.
+ss_cold, ff_cold). The drawn core (rx_core: the ESD segments, the termination
+and the CTLE input pair) is simulated from its Magic extraction, with the
+strap resistances that the layout script computes (section 1.1); the other
+blocks are schematics with estimated wire loads. Each worst figure names its
+corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | prbs_tt, prbs_2g: bit errors, 2 Gb/s through the 6 dB channel | 0 | 0 | every corner | met |
 | prbs_1g: bit errors, 1 Gb/s | 0 | 0 | every corner | met |
-| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 837 mV | ff_cold | met |
+| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 838 mV | ff_cold | met |
 | eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 379 mV | ff_cold | met |
-| s11_2g: Sdd11 to 2 GHz | at most -10 dB | -18.7 dB | ss_hot, 2 Gb/s | met |
-| s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -15.9 dB | ss_hot, 2 Gb/s | met |
-| 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 1.53 V | ss_cold, PS | met (own rows, see below) |
-| 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 1.99 V | ss_cold, ND | met (own rows, see below) |
-| 4 kV HBM, gate-to-source and VDD to VSS (stretch) | at most 3.6 V | 1.95 V and 2.24 V | ss_cold | met (own rows) |
-| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -28.6 dB | ss_cold, 2 Gb/s, seed 13 | missed, pending |
+| s11_2g: Sdd11 to 2 GHz | at most -10 dB | -14.7 dB | ss_hot, 2 Gb/s | met |
+| s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -11.5 dB | ss_hot, 2 Gb/s | met |
+| 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 2.77 V | ss_cold, PS | met |
+| 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 1.98 V | ss_cold, ND | met |
+| 4 kV HBM, gate-to-source (stretch) | at most 3.6 V | 4.41 V | ss_cold, PD | missed (stretch) |
+| 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.26 V | ss_cold, ND | met |
+| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -25.8 dB | ss_cold, 2 Gb/s, sample 12 | missed, pending |
 | power_2g: power at 2 Gb/s | at most 22 mW | 14.7 mW | tt | met |
 | power_1g: power at 1 Gb/s | at most 11 mW | 7.29 mW | tt | met |
 | ring: overshoot at the largest input | at most 10% | 8.0% | ss_hot, 1 Gb/s | met |
 | ramp: clamp current in a 10 us power-up ramp | at most 1 mA | 0.37 uA | ss_hot | met |
-| offset: input-referred offset, sigma of 30 seeds (reported) | none | 7.6 mV | tt | reported |
-| model_peak_2g, model_peak_1g | at most 1 dB | | | not built, pending |
+| offset: input-referred offset, sigma of 30 seeds (reported) | none | 9.0 mV | tt | reported |
+| core_area: drawn core (reported) | none | 14,898 um2 | | reported |
+| model_peak_2g, model_peak_1g, loop_stability | | | | not built, pending |
 
-The locked HBM rows cannot be judged as written, because signoff refuses a
-deck that never uses the corner's supply and the locked rows give no reason
-for it. The zap is made on the unpowered IP, so the configuration carries own
-rows (`unpowered_hbm_*`) with the same figures, limits and conditions and that
-reason, and the locked rows stand in `signoff/pending` with a `tool:` reason.
-The main job (`make`) writes its plots of the eye and S11 at tt to
-`doc/plots/`.
+The HBM zap is made on the unpowered IP, and its rows say so in their reason.
+Against the schematic without straps (1.53 V and 1.99 V at 2 kV, 1.95 V at
+4 kV), the straps raise the gate-to-source peaks: about 3.8 ohm a segment, most
+of it the kit's contact resistance, in series with every segment's diodes. The
+4 kV stretch gate-to-source row is missed by every zap at every corner (3.74
+to 4.41 V, the worst PD at ss_cold).
+The main job (`make`) writes its plots of the eye and S11 at tt, and a picture
+of the drawn core, to `doc/plots/`.
+
+### 1.1 Drawn core
+
+`make layout` runs `layout/rx_core.py`, which draws the core with klayout.db
+into `build/layout/rx_core.gds` and writes the strap resistances to
+`build/layout/rx_core_straps.spice`, which `ip/raimatch.spice` includes.
+`signoff/rx_core.toml` signs it off: DRC (KLayout and Magic's full rules, 0
+errors each), LVS (491 devices and 16 ports match) and the s11 rows on the
+extraction. The picture is `doc/plots/rx_core_layout.png`.
+
+- 132 x 112.86 um (14,898 um2), symmetric about the vertical axis. Each side
+  has a column of four ESD segments, segment 1 at the top; the pfet block, in
+  an n-well with an n+ ring to VDD, sits by the line lands at the outer edge,
+  and the nfet block, in a p+ ring to VSS, 8 um further in. On the axis, from
+  the bottom: the pair's buses, the pair (D ABBAABBA D, units of two 5/0.15 um
+  fingers, dummies tied to VSS), the inp and inn buses (twisted at the axis so
+  that the nets mirror each other), the six legs P N P | N P N, the two
+  30 x 30 um MIM capacitors and the centre-tap resistor.
+- Magic extracts each 5 um finger as a device of its own, so a segment is 24
+  nfets and 36 pfets of 5/0.18 um, each with its own body network, as many as
+  the schematic's 5 um instances. Each line node carries 61 fF of wiring (32 fF
+  to VDD, 29 fF to VSS) besides the devices.
+- Line straps and rails are sized for the 2.6 A of a 4 kV zap, at 2e7 A/cm2
+  (72 mA/um of met1 and met2, 169 of met3 and met4, 252 of met5); the script's
+  notes give the reasoning.
+
+| s11 on the extraction | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| s11_2g, 2 Gb/s mode | -19.1 dB | -14.7 dB | -16.6 dB | -21.0 dB |
+| s11_2g, 1 Gb/s mode | -19.1 dB | -14.8 dB | -16.6 dB | -20.8 dB |
+| s11_4g, 2 Gb/s mode (stretch) | -15.4 dB | -11.5 dB | -13.2 dB | -20.3 dB |
+| s11_4g, 1 Gb/s mode (stretch) | -15.6 dB | -11.6 dB | -13.4 dB | -20.3 dB |
+
+Strap resistances (design-review case S4), nominal, from the drawn sizes: a
+segment's line strap 0.05 ohm of metal to the pfet drains and 0.11 ohm to the
+nfet drains, plus 2.38 and 1.19 ohm of via and contact cuts down to the
+diffusion; body ties and ring bars 0.67 ohm (VDD) and 2.32 ohm (VSS); the met5
+rails 0.08 to 0.21 ohm (VDD) and 0.08 to 0.23 ohm (VSS) down to the core's
+pins. The bench puts the larger of each segment's two paths, 3.70 to 3.85 ohm,
+between the line node and the core, and 0.09 ohm on each rail from the core to
+the clamp, which is taken to sit 100 um below the core.
 
 ## 2. Use
 
