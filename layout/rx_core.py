@@ -205,11 +205,11 @@ def ring(c, x1, y1, x2, y2, wtb, wlr, implant, metal=True):
 class EsdBlock:
     """Two rows of 5 um fingers with shared drains, in a tap ring.
 
-    Local frame: the ring's outer corner at (0, 0).  The rows' drains are joined by
-    a met2 plate (with met3 and met4 over it) that the caller extends into the line
-    strap; the sources run on met1 to the ring, whose top and bottom bars climb to
-    met4 and drop onto the rail through via4.  The gates are tied to the ring by a
-    poly bar and li.
+    Local frame: the outer corner of the ring's metal at (0, 0).  Each drain stripe
+    carries met1 with via1 up to the line strap (met2 and met3) that the caller draws
+    over the rows; the sources run on li to the gate's li bar and the ring, whose top
+    and bottom bars climb to met4 and drop onto the rail through via4.  The gates
+    are tied to the ring by a poly bar and li.
     """
 
     BAR, TAPW, GAP, OUT = 1.6, 0.6, 0.8, 1.0
@@ -283,14 +283,7 @@ class EsdBlock:
                 c.box(M1, xc - 0.13, self.row_bot[0] + 0.05, xc + 0.13, self.row_top[1] - 0.05)
                 self.counts["drain_via1"] += c.cuts(VIA1, xc - 0.075, self.row_bot[0] + 0.15, xc + 0.075,
                                                     self.row_top[1] - 0.15, 0.15, 0.17)
-        self.counts["drains"] = self.fingers // 2 * 2
         return self
-
-
-def line_plate(c, x1, x2, y1, y2):
-    """The line strap: met2, met3 and met4 with via2 and via3 arrays between them."""
-    got = c.stack(x1, y1, x2, y2, 2, 4)
-    return got
 
 
 def res_leg(c, xc, y0, w, l):
