@@ -187,14 +187,19 @@ schematic unless the row says extracted.
      - blocker
      - An offset-cancellation loop (``ip/offset_loop.spice``) filters the
        limiter output through about 410 kohm and 11 pF a side and drives a
-       120/1.5 um auxiliary pair in weak inversion (1.4 mS from 150 uA at
-       2 Gb/s, 300 uA at 1 Gb/s) into the CTLE sources. The shunt-leg pfet
-       gates sit on a node held low through 200 kohm and tied to VDD by
-       about 2 pF, which follows VDD to 0.998 at 100 MHz.
-     - Row ``psr`` at every corner and both speeds, worst -37.5 dB
-       (ss_cold, 2 Gb/s, seed 2). Row ``loop_stability``, worst 98.8
-       degrees (ss_cold, 2 Gb/s). ``psr`` prints the ripple at the input,
-       the CTLE and each limiter stage, and the offset at each stage.
+       120/1.5 um auxiliary pair near weak inversion into the CTLE sources.
+       Its tail is 300 uA at 2 Gb/s and 600 uA at 1 Gb/s, twice the plan's
+       budget, because half of it left no loop gain at ff, 105 C and 1.62 V
+       (``doc/failures.rst`` 4.7). The shunt-leg pfet gates sit on a node
+       held low through 200 kohm and tied to VDD by about 2 pF, which
+       follows VDD to 0.998 at 100 MHz.
+     - Row ``psr`` at every corner and both speeds on the extracted core,
+       worst -37.9 dB (ss_cold, 2 Gb/s, sample 29). Row ``loop_stability``,
+       worst 95.4 degrees (ss_cold, 2 Gb/s), with the closed-loop corner at
+       most 348 kHz. ``psr`` prints the ripple at the input, the CTLE and
+       each limiter stage, and the offset at each stage. The fault
+       ``loop_gates_swapped`` turns the loop positive and fails
+       ``loop_stability``.
    * - V2
      - The locked HBM rows gave no reason for a deck without a supply, so
        own copies stood in.

@@ -228,6 +228,41 @@ zero, so the ring launch and the PRBS source now start balanced and step to
 their first level before the first edge. ``ring`` then gave 4.6% and 7.3% at
 ss_hot, and 7.3% is the worst of every corner.
 
+4.7 Offset loop without gain at a crossing
+------------------------------------------
+
+At ff, 105 C and 1.62 V with passives low, the loop bench found no unity-gain
+crossing (``make crossings``, schematic). The chain's gain is lowest there,
+and the auxiliary pair's gm per amp falls with temperature. Three tails were
+tried, each run at that crossing and at ss_cold, where the loop gain is
+highest and the closed-loop corner must stay at or below 0.5 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail at 2 and 1 Gb/s
+     - DC loop gain at the crossing, 2 and 1 Gb/s
+     - Unity gain at ss_cold, 2 Gb/s
+     - Outcome
+   * - 150 and 300 uA
+     - -2.5 dB at 2 Gb/s, no crossing at 1 Gb/s
+     - 213 kHz
+     - replaced
+   * - 300 and 600 uA
+     - 1.8 and -2.5 dB
+     - 348 kHz
+     - kept
+   * - 450 and 900 uA
+     - 4.1 and -0.6 dB
+     - 450 kHz
+     - dropped, the corner nears 0.5 MHz and 1 Gb/s still has no crossing
+
+The gain grows more slowly than the tail, because the pair leaves weak
+inversion. The doubled tail is kept, and the 1 Gb/s case stays in
+``signoff/pending``. psr is -42.1 dB at that crossing, so the output still
+meets its row there. Raising the loop gain further needs a gain that tracks
+the chain's, for example a tail taken from a replica of a limiter stage.
+
 5. Drawn core
 =============
 

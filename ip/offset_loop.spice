@@ -31,27 +31,30 @@ XMcn  vss  fn  vss  vss  sky130_fd_pr__nfet_01v8  w=160  l=8  nf=16
 
 * The filtered positive output sinks current from the negative CTLE source,
 * which pulls DRN and then the output down, so the loop is negative.
-* Weak inversion for 1.4 mS from 75 uA a side.
+* Near weak inversion, so gm follows the tail: 1.4 mS from 75 uA a side at
+* half the present tail (tt, 2 Gb/s, schematic).
 XMap  sn  fp  as  vss  sky130_fd_pr__nfet_01v8  w=120  l=1.5  nf=12
 +     ad=17.4  as=20.3  pd=123.48  ps=144.06
 XMan  sp  fn  as  vss  sky130_fd_pr__nfet_01v8  w=120  l=1.5  nf=12
 +     ad=17.4  as=20.3  pd=123.48  ps=144.06
 
 * ------------------------------------------------------------------------------
-* Tail, 150 uA at 2 Gb/s and 300 uA at 1 Gb/s
+* Tail, 300 uA at 2 Gb/s and 600 uA at 1 Gb/s
 * ------------------------------------------------------------------------------
 
-* Three bias units at 2 Gb/s and twelve at 1 Gb/s, where each unit carries
+* Six bias units at 2 Gb/s and twenty-four at 1 Gb/s, where each unit carries
 * half. The chain's gain falls by about five at 1 Gb/s, and the doubled tail
-* keeps the loop gain within about 2 dB of the 2 Gb/s figure.
+* keeps the loop gain within about 2 dB of the 2 Gb/s figure. Half these
+* tails left no loop gain at ff, 105 C and 1.62 V, where the chain's gain is
+* lowest and the pair's gm per amp falls with temperature.
 XRt   vbn  tg   vss  sky130_fd_pr__res_high_po  w=0.35  l=100
 XMct  vss  tg   vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=8  nf=2
 +     ad=2.9  as=5.8  pd=20.58  ps=41.16
-XMt1  as   tg   vss  vss  sky130_fd_pr__nfet_01v8  w=12  l=0.5  nf=2
-+     ad=1.74  as=3.48  pd=12.58  ps=25.16
-XMt2  tx   tg   vss  vss  sky130_fd_pr__nfet_01v8  w=36  l=0.5  nf=6
-+     ad=5.22  as=6.96  pd=37.74  ps=50.32
-XMs   as   speedb  tx  vss  sky130_fd_pr__nfet_01v8  w=24  l=0.15  nf=4
+XMt1  as   tg   vss  vss  sky130_fd_pr__nfet_01v8  w=24  l=0.5  nf=4
 +     ad=3.48  as=5.22  pd=25.16  ps=37.74
+XMt2  tx   tg   vss  vss  sky130_fd_pr__nfet_01v8  w=72  l=0.5  nf=12
++     ad=10.44  as=12.18  pd=75.48  ps=88.06
+XMs   as   speedb  tx  vss  sky130_fd_pr__nfet_01v8  w=48  l=0.15  nf=8
++     ad=6.96  as=8.7  pd=50.32  ps=60.38
 
 .ends offset_loop

@@ -6,9 +6,12 @@ of four ESD segments and five lumped line sections, which hides the
 segments' capacitance up to about 30 GHz. The line ends in a res_high_po
 termination, whose centre tap is filtered from VDD, and in the gates of a
 source-degenerated CTLE. A three-stage CML limiter drives 30 fF per side. An
-RC-triggered clamp protects VDD to VSS, and a current mirror fed by a 50 uA
-reference sets every tail. SPEED low selects a 1 Gb/s low-power mode, which
-halves every tail and switches in more CTLE peaking.
+offset-cancellation loop low-passes the limiter output and feeds a small
+differential current back into the CTLE sources, which centres the whole chain
+and keeps VDD ripple out of the output. An RC-triggered clamp protects VDD to
+VSS, and a current mirror fed by a 50 uA reference sets every tail. SPEED low
+selects a 1 Gb/s low-power mode, which halves every tail and switches in more
+CTLE peaking.
 
 ```
            L/2        L          L          L         L/2
@@ -17,52 +20,83 @@ halves every tail and switches in more CTLE peaking.
   [ core       S1        S2        S3        S4     RTERM 50   CTLE pair ]
                                                         |            |
                                                   CT (filtered    CTLE --> LIM1 -> LIM2 -> LIM3 --> OUTP/OUTN
-                                                   from VDD)                                 30 fF each side
+                                                   from VDD)        ^                       |    30 fF each side
+                                                                    +---- offset loop <-----+
   PADN  (mirror image of PADP)
   Sk    ESD segment: nfet_01v8 to VSS and pfet_01v8 to VDD, gates off
   CLAMP RC trigger, three inverters, 5000/0.18 um nfet_01v8, rail decoupling
   BIAS  IREF mirror and SPEED decode, VBN and VBC to every tail
 ```
 
+The input must be AC-coupled, or driven by a transmitter that sets its own
+common mode at VDD and draws no DC current through the termination. The
+centre tap is fed from VDD through about 1.2 kohm with 3.6 pF to VSS, so the
+common-mode input impedance is 1224 ohm at DC and 306 ohm at 100 MHz (`s11`
+bench, tt, schematic, before the core was drawn). A DC-coupled CML transmitter that
+sinks 4 to 8 mA through the termination would pull the pads towards ground.
+
+The offset loop's filter is about 410 kohm and 11 pF a side (3.9 to 5.1 us
+over the corners), and the closed loop's corner is at most 348 kHz
+(`loop` bench, ss_cold, 2 Gb/s, schematic). Over the longest run of PRBS7 at
+1 Gb/s (seven equal bits) the loop droops the signal by at most 1.2%
+(ss_cold), taken from the measured unity-gain frequency. The residual output
+offset over the 30 psr seeds has a standard deviation of 16 to 19 mV at
+2 Gb/s (largest 36 mV, ss_hot) and 7 to 8 mV at 1 Gb/s (largest 18 mV),
+against 156 mV without the loop (`psr` at the four corners, extracted core). The input-referred offset
+is reported and not trimmed. At ff, 105 C and 1.62 V the loop has too little
+gain at 1 Gb/s to centre the chain (section 1.2).
+
 ## 1. Results
 
-The figures below come from one `signoff run signoff/raimatch.toml` of the
-committed design, at the four corners of the specification (tt, ss_hot,
-ss_cold, ff_cold). The drawn core (rx_core: the ESD segments, the termination
-and the CTLE input pair) is simulated from its Magic extraction, with the
-strap resistances that the layout script computes (section 1.1); the other
-blocks are schematics with estimated wire loads. Each worst figure names its
-corner.
+The figures below come from one `signoff run signoff/raimatch.toml`, the CI
+run of the committed design on a clean clone, at the four corners of the
+specification (tt, ss_hot, ss_cold, ff_cold). The drawn core (rx_core, with
+the ESD segments, the termination and the CTLE input pair) is simulated from
+its Magic extraction, with the strap resistances that the layout script
+computes (section 1.1). The other blocks are schematics with estimated wire
+loads, which is why signoff labels each row "on the schematic". Each worst
+figure names its corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | prbs_tt, prbs_2g: bit errors, 2 Gb/s through the 6 dB channel | 0 | 0 | every corner | met |
 | prbs_1g: bit errors, 1 Gb/s | 0 | 0 | every corner | met |
-| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 838 mV | ff_cold | met |
-| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 379 mV | ff_cold | met |
+| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 830 mV | ff_cold | met |
+| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 378 mV | ff_cold | met |
 | s11_2g: Sdd11 to 2 GHz | at most -10 dB | -14.7 dB | ss_hot, 2 Gb/s | met |
 | s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -11.5 dB | ss_hot, 2 Gb/s | met |
 | 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 2.77 V | ss_cold, PS | met |
 | 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 1.98 V | ss_cold, ND | met |
 | 4 kV HBM, gate-to-source (stretch) | at most 3.6 V | 4.41 V | ss_cold, PD | missed (stretch) |
-| 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.26 V | ss_cold, ND | met |
-| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -25.8 dB | ss_cold, 2 Gb/s, sample 12 | missed, pending |
-| power_2g: power at 2 Gb/s | at most 22 mW | 14.7 mW | tt | met |
-| power_1g: power at 1 Gb/s | at most 11 mW | 7.29 mW | tt | met |
-| ring: overshoot at the largest input | at most 10% | 8.0% | ss_hot, 1 Gb/s | met |
+| 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.40 V | tt, PS | met |
+| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -37.6 dB | ss_hot, 2 Gb/s, sample 17 | met |
+| loop_stability: offset loop phase margin | at least 60 deg | 98.8 deg | ss_cold, 2 Gb/s | met |
+| power_2g: power at 2 Gb/s | at most 22 mW | 15.0 mW | tt | met |
+| power_1g: power at 1 Gb/s | at most 11 mW | 7.86 mW | tt | met |
+| ring: overshoot at the largest input | at most 10% | 7.3% | ss_hot, 1 Gb/s | met |
 | ramp: clamp current in a 10 us power-up ramp | at most 1 mA | 0.37 uA | ss_hot | met |
-| offset: input-referred offset, sigma of 30 seeds (reported) | none | 9.0 mV | tt | reported |
+| offset: input-referred offset, sigma of 30 seeds (reported) | none | 8.6 mV | tt | reported |
 | core_area: drawn core (reported) | none | 14,898 um2 | | reported |
-| model_peak_2g, model_peak_1g, loop_stability | | | | not built, pending |
+| model_peak_2g, model_peak_1g | at most 1 dB | | | not built, pending |
+| conductance (reported) | none | | | not built, pending |
 
-The HBM zap is made on the unpowered IP, and its rows say so in their reason.
-Against the schematic without straps (1.53 V and 1.99 V at 2 kV, 1.95 V at
-4 kV), the straps raise the gate-to-source peaks: about 3.8 ohm a segment, most
-of it the kit's contact resistance, in series with every segment's diodes. The
-4 kV stretch gate-to-source row is missed by every zap at every corner (3.74
-to 4.41 V, the worst PD at ss_cold).
-The main job (`make`) writes its plots of the eye and S11 at tt, and a picture
-of the drawn core, to `doc/plots/`.
+The own rows of the configuration hold the bench channel and the HBM rest
+state. The channel's loss is 1.249, 6.003 and 10.236 dB at 0.1, 1 and 2 GHz
+against a stated 3 sqrt(f/1 GHz) + 3 (f/1 GHz) dB, and its impedance stays
+within 1.2% of 100 ohm differential from 100 MHz to 4 GHz. Before each zap,
+VDD to VSS and IREF sit below 1e-17 V.
+
+The HBM zap is made on the unpowered IP, and its rows say so in their
+reason. The source peaks at 1.30 A at 2 kV and 2.60 A at 4 kV into the
+bench's own short, with a 2 ns rise. The run lasts 4 us, past the clamp's
+release at about 1 us. Against the schematic without straps (1.53 V and
+1.99 V at 2 kV, 1.95 V at 4 kV), the straps raise the gate-to-source peaks,
+because each segment's diodes have about 3.8 ohm in series, most of it the
+kit's contact resistance. The 4 kV stretch gate-to-source row is missed by
+every zap at every corner (3.88 to 4.41 V). More contacts on the ESD drains
+and body ties are the way to recover it, at some cost in line capacitance.
+The main job (`make`) writes its plots of the eye and S11 at tt, and a
+picture of the drawn core, to `doc/plots/`.
 
 ### 1.1 Drawn core
 
@@ -88,6 +122,9 @@ extraction. The picture is `doc/plots/rx_core_layout.png`.
 - Line straps and rails are sized for the 2.6 A of a 4 kV zap, at 2e7 A/cm2
   (72 mA/um of met1 and met2, 169 of met3 and met4, 252 of met5); the script's
   notes give the reasoning.
+
+The s11 rows of `signoff/rx_core.toml` in the same CI run give the
+following return loss on the extracted core.
 
 | s11 on the extraction | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -116,6 +153,8 @@ install the Python packages of `requirements.txt` first.
 | `make` | Main job: the drawn core, then the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots written to `doc/plots` |
 | `make layout` | The drawn core, `build/layout/rx_core.gds`, and its strap resistances, `build/layout/rx_core_straps.spice` |
 | `make check` | The drawn core, the tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make crossings` | Outside CI: each block's shortest bench at the crossing corners, recorded in `doc/records/crossings.txt` |
+| `make records` | Outside CI: the design-support benches at the four corners, recorded in `doc/records/` |
 
 `.ci/run` installs what CI needs and calls `make check`.
 
