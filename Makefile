@@ -98,7 +98,9 @@ crossings: build/requirements.stamp prbs layout
 	        echo "== $$blocks $$bench $$corner $$at" >> $(CROSSING_RECORD); \
 	        figures=$$(grep -h "^[a-z_0-9]* = " $$(find $$out -name run.log) 2>/dev/null); \
 	        if [ -z "$$figures" ] || grep -q "not measured\|ngspice: Error\|gave no value" $$out.log; then \
-	            echo "run failed, see $$out.log" >> $(CROSSING_RECORD); cat $$out.log; status=1; \
+	            echo "run failed:" >> $(CROSSING_RECORD); \
+	            grep -h "found nothing\|gave no value\|not measured\|Error" $$out.log | head -3 >> $(CROSSING_RECORD); \
+	            cat $$out.log; status=1; \
 	        else \
 	            echo "$$figures" >> $(CROSSING_RECORD); \
 	            grep "^row " $$out.log >> $(CROSSING_RECORD) || true; \

@@ -142,6 +142,30 @@ pins. The bench puts the larger of each segment's two paths, 3.70 to 3.85 ohm,
 between the line node and the core, and 0.09 ohm on each rail from the core to
 the clamp, which is taken to sit 100 um below the core.
 
+### 1.2 Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, at three
+crossings that the specification's ranges allow: ff at 105 C and 1.62 V with
+passives low (ff_hot_low), ss at -40 C and 1.62 V with passives low
+(ss_rc_low), and ff at -40 C and 1.98 V with passives high (ff_rc_high). The
+corners are defined in `benches/crossings.toml`, which includes the sign-off
+configuration and stays outside `signoff/`. Every block runs from its
+schematic there, the core included. The figures are in
+`doc/records/crossings.txt`, and the worst of each are given below.
+
+| Block and bench | Worst figure | Where |
+|---|---|---|
+| rx_core, `s11` | Sdd11 to 2 GHz -21.8 dB, common-mode impedance 1017 to 1368 ohm at DC | ss_rc_low |
+| ctle, `ctle_ac` | 4.84 dB of peaking at 1 GHz, pair 0.41 V above VDSAT | ss_rc_low, ff_hot_low |
+| limiter and bias, `limiter_headroom` | tail 50.3 mV above VDSAT | ss_rc_low, 1 Gb/s |
+| clamp, `ramp` | 28.9 uA in the 10 us ramp | ff_hot_low |
+| offset_loop, `loop` | no unity-gain crossing (DC gain -2.5 dB) | ff_hot_low, 1 Gb/s |
+
+The loop case is listed in `signoff/pending`. psr is -42.1 dB at that
+crossing, and eye runs there gave 555 mV at 2 Gb/s and 213 mV at 1 Gb/s with
+no errors, with the first cut of the loop and before the balanced start of
+the PRBS source. The 1 Gb/s eye has the least margin of any run so far.
+
 ## 2. Use
 
 Two commands do all the set-up on a fresh machine of this kind (Debian with
