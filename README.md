@@ -161,10 +161,11 @@ schematic there, the core included. The figures are in
 | clamp, `ramp` | 28.9 uA in the 10 us ramp | ff_hot_low |
 | offset_loop, `loop` | no unity-gain crossing (DC gain -2.5 dB) | ff_hot_low, 1 Gb/s |
 
-The loop case is listed in `signoff/pending`. psr is -42.1 dB at that
-crossing, and eye runs there gave 555 mV at 2 Gb/s and 213 mV at 1 Gb/s with
-no errors, with the first cut of the loop and before the balanced start of
-the PRBS source. The 1 Gb/s eye has the least margin of any run so far.
+The loop case is listed in `signoff/pending`. At that crossing psr is
+-42.1 dB, and the eyes are 563 mV at 2 Gb/s and 225 mV at 1 Gb/s with no
+errors (`signoff sim benches/crossings.toml eye2g` and `eye1g --corner
+ff_hot_low`, extracted core). The 1 Gb/s eye has the least margin of any run
+so far.
 
 ## 2. Use
 
