@@ -58,6 +58,8 @@ Xbias   iref speed speedb vbn vbc vdd vss                      bias
 Xclamp  vdd vss                                                clamp
 
 * estimated wire loads
+* The drawn core's extraction holds the wiring inside it. These stand for the
+* routing that is not drawn, from the core to the CTLE and the bias lines.
 Cw_drp  drp  vss  20f
 Cw_drn  drn  vss  20f
 Cw_sp   sp   vss  15f
