@@ -62,6 +62,12 @@ def test_strong_last_segment():
     assert ratio([1] * 4, [0] * 4, [3, 3, 3, 1]) == pytest.approx(137 / 628, rel=1e-12)
 
 
+def test_shares_of_a_strong_first_segment():
+    # node voltages 97, 57, 36 and 27 over 137 for 1 A into the pad
+    shares = ladder.ladder_shares([1] * 4, [0] * 4, [1, 3, 3, 3])
+    assert shares == pytest.approx([97 / 137, 19 / 137, 12 / 137, 9 / 137], rel=1e-12)
+
+
 def test_zero_on_resistance_is_refused():
     with pytest.raises(ladder.InputError):
         ladder.ladder_conductance([1] * 4, [0] * 4, [1, 0, 1, 1])

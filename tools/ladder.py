@@ -60,6 +60,24 @@ def ladder_conductance(line, straps, on):
     return 1.0 / (line[0] + impedance)
 
 
+def ladder_shares(line, straps, on):
+    """Each segment's part of the pad current in the ladder."""
+    ladder_conductance(line, straps, on)
+    impedance = [0.0] * len(on)
+    impedance[-1] = straps[-1] + on[-1]
+    for k in range(len(on) - 2, -1, -1):
+        shunt = straps[k] + on[k]
+        series = line[k + 1] + impedance[k + 1]
+        impedance[k] = shunt * series / (shunt + series)
+
+    shares = []
+    current = 1.0
+    for k in range(len(on)):
+        shares.append(current * impedance[k] / (straps[k] + on[k]))
+        current -= shares[-1]
+    return shares
+
+
 def lumped_conductance(on):
     """The same segments on one pad, no line or strap between them."""
     return sum(1.0 / r for r in on)
@@ -170,6 +188,7 @@ def analyse(values, zap, straps, path):
     g_ladder = ladder_conductance(line, strap, on)
     g_lumped = lumped_conductance(on)
     g_line = ladder_conductance(line, [0.0] * SEGMENTS, on)
+    total = sum(current)
     return {
         "ipad_peak": need(values, "ladder_ipad_peak", path),
         "t_peak": t_peak,
@@ -182,6 +201,8 @@ def analyse(values, zap, straps, path):
         "g_lumped": g_lumped,
         "ratio": g_ladder / g_lumped,
         "ratio_line": g_line / g_lumped,
+        "share": [i / total for i in current],
+        "share_ladder": ladder_shares(line, strap, on),
     }
 
 
@@ -322,6 +343,8 @@ def report(results, straps):
                 (f"{zap}_seg{k + 1}_i_peak_a", result["current"][k]),
                 (f"{zap}_seg{k + 1}_r_on_ohm", result["on"][k]),
                 (f"{zap}_seg{k + 1}_r_chord_ohm", result["chord"][k]),
+                (f"{zap}_seg{k + 1}_share", result["share"][k]),
+                (f"{zap}_seg{k + 1}_share_ladder", result["share_ladder"][k]),
             ]
 
     first = next(iter(results.values()))
