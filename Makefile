@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRBS    := build/prbs/prbs7_2g.spice build/prbs/prbs7_1g.spice
 
-.PHONY: all layout prbs test check records crossings clean
+.PHONY: all layout prbs test check records crossings datasheet clean
 
 # main job
 EYE_RUN := build/signoff/raimatch.sim.eye2g/spec/eye2g/tt
@@ -17,8 +17,8 @@ all: build/requirements.stamp prbs layout
 	signoff sim signoff/raimatch.toml s11 --corner tt --at speed=1
 	mkdir -p doc/plots
 	$(PYTHON) layout/rx_core.py --out $(CORE_GDS) --png doc/plots/rx_core_layout.png
-	$(PYTHON) tools/plot.py eye $(EYE_RUN) doc/plots/eye2g_tt.png --rate 2e9 --title "2 Gb/s, tt, extracted core"
-	$(PYTHON) tools/plot.py s11 $(S11_RUN) doc/plots/s11_tt.png --title "Sdd11, 2 Gb/s mode, tt, extracted core"
+	$(PYTHON) tools/plot.py eye doc/plots/eye2g_tt.png $(EYE_RUN) --rate 2e9 --title "2 Gb/s, tt, extracted core"
+	$(PYTHON) tools/plot.py s11 doc/plots/s11_tt.png $(S11_RUN) --title "Sdd11, 2 Gb/s mode, tt, extracted core"
 
 # drawn core
 # The GDS and the strap resistances that ip/raimatch.spice includes, from the
@@ -107,6 +107,30 @@ crossings: build/requirements.stamp prbs layout
 	        fi; \
 	    done; done; \
 	done; exit $$status
+
+# datasheet plots, outside CI
+# The eyes at ff_cold, the corner with the smallest eye, the return loss at
+# every corner, the HBM zaps at ss_cold, where the diodes drop the most, and
+# the psr seeds at every corner, each on the extracted core.
+DS      := build/datasheet
+PLOT    := $(PYTHON) tools/plot.py
+CORNERS := tt ss_hot ss_cold ff_cold
+
+datasheet: build/requirements.stamp prbs layout
+	mkdir -p $(DS) doc/plots
+	rm -rf $(DS)/eye2g $(DS)/eye1g $(DS)/s11 $(DS)/hbm $(DS)/psr
+	signoff sim -j 4 signoff/raimatch.toml eye2g --corner ff_cold --out $(DS)/eye2g > $(DS)/eye2g.log
+	signoff sim -j 4 signoff/raimatch.toml eye1g --corner ff_cold --out $(DS)/eye1g > $(DS)/eye1g.log
+	signoff sim -j 4 signoff/raimatch.toml s11 --corner tt,ss_hot,ss_cold,ff_cold --at speed=1 --out $(DS)/s11 > $(DS)/s11.log
+	signoff sim -j 4 signoff/raimatch.toml hbm --corner ss_cold --at zap=1,4 --at vzap=2000 --out $(DS)/hbm > $(DS)/hbm.log
+	signoff sim -j 4 signoff/raimatch.toml psr --corner tt,ss_hot,ss_cold,ff_cold --at speed=0,1 --out $(DS)/psr > $(DS)/psr.log
+	$(PLOT) eye doc/plots/eye2g_ff_cold.png $(DS)/eye2g/spec/eye2g/ff_cold --rate 2e9 --title "2 Gb/s, ff_cold, extracted core"
+	$(PLOT) eye doc/plots/eye1g_ff_cold.png $(DS)/eye1g/spec/eye1g/ff_cold --rate 1e9 --title "1 Gb/s, ff_cold, extracted core"
+	$(PLOT) s11-corners doc/plots/s11_corners.png $(foreach c,$(CORNERS),$(c)=$(DS)/s11/spec/s11/$(c)_speed_1.0) \
+	    --title "Sdd11, 2 Gb/s mode, extracted core"
+	$(PLOT) hbm doc/plots/hbm_ss_cold.png "PS, 2 kV=$(DS)/hbm/spec/hbm/ss_cold_vzap_2000.0_zap_1.0" \
+	    "ND, 2 kV=$(DS)/hbm/spec/hbm/ss_cold_vzap_2000.0_zap_4.0" --title "HBM at ss_cold, extracted core with straps"
+	$(PLOT) psr doc/plots/psr_seeds.png $(DS)/psr/spec/psr --title "psr, 30 seeds, extracted core"
 
 clean:
 	rm -rf build spec

@@ -69,6 +69,7 @@ let vgs_n  = abs(v(xdut.inn) - v(xdut.sn))
 let supply = abs(v(vdd) - v(vss))
 let pad    = abs(v(padp))
 let inp    = abs(v(xdut.inp))
+wrdata hbm.txt pad inp supply vgs_p vgs_n
 meas tran vgs_p_max     max     vgs_p
 meas tran vgs_p_time    max_at  vgs_p
 meas tran vgs_n_max     max     vgs_n

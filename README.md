@@ -49,7 +49,7 @@ gain at 1 Gb/s to centre the chain (section 1.2).
 ## 1. Results
 
 The figures below come from one `signoff run signoff/raimatch.toml`, the CI
-run of the committed design on a clean clone, at the four corners of the
+run of commit 108a733 on a clean clone, at the four corners of the
 specification (tt, ss_hot, ss_cold, ff_cold). The drawn core (rx_core, with
 the ESD segments, the termination and the CTLE input pair) is simulated from
 its Magic extraction, with the strap resistances that the layout script
@@ -61,19 +61,19 @@ figure names its corner.
 |---|---|---|---|---|
 | prbs_tt, prbs_2g: bit errors, 2 Gb/s through the 6 dB channel | 0 | 0 | every corner | met |
 | prbs_1g: bit errors, 1 Gb/s | 0 | 0 | every corner | met |
-| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 830 mV | ff_cold | met |
-| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 378 mV | ff_cold | met |
+| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 831 mV | ff_cold | met |
+| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 381 mV | ff_cold | met |
 | s11_2g: Sdd11 to 2 GHz | at most -10 dB | -14.7 dB | ss_hot, 2 Gb/s | met |
 | s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -11.5 dB | ss_hot, 2 Gb/s | met |
 | 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 2.77 V | ss_cold, PS | met |
 | 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 1.98 V | ss_cold, ND | met |
 | 4 kV HBM, gate-to-source (stretch) | at most 3.6 V | 4.41 V | ss_cold, PD | missed (stretch) |
-| 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.40 V | tt, PS | met |
-| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -37.6 dB | ss_hot, 2 Gb/s, sample 17 | met |
-| loop_stability: offset loop phase margin | at least 60 deg | 98.8 deg | ss_cold, 2 Gb/s | met |
-| power_2g: power at 2 Gb/s | at most 22 mW | 15.0 mW | tt | met |
-| power_1g: power at 1 Gb/s | at most 11 mW | 7.86 mW | tt | met |
-| ring: overshoot at the largest input | at most 10% | 7.3% | ss_hot, 1 Gb/s | met |
+| 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.30 V | tt, PS | met |
+| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -37.9 dB | ss_cold, 2 Gb/s, sample 29 | met |
+| loop_stability: offset loop phase margin | at least 60 deg | 95.4 deg | ss_cold, 2 Gb/s | met |
+| power_2g: power at 2 Gb/s | at most 22 mW | 15.3 mW | tt | met |
+| power_1g: power at 1 Gb/s | at most 11 mW | 8.41 mW | tt | met |
+| ring: overshoot at the largest input | at most 10% | 6.95% | ss_hot, 1 Gb/s | met |
 | ramp: clamp current in a 10 us power-up ramp | at most 1 mA | 0.37 uA | ss_hot | met |
 | offset: input-referred offset, sigma of 30 seeds (reported) | none | 8.6 mV | tt | reported |
 | core_area: drawn core (reported) | none | 14,898 um2 | | reported |
@@ -167,6 +167,24 @@ errors (`signoff sim benches/crossings.toml eye2g` and `eye1g --corner
 ff_hot_low`, extracted core). The 1 Gb/s eye has the least margin of any run
 so far.
 
+### 1.3 Logic and planted faults
+
+The specification asks for no logic. SPEED is decoded by one
+transistor-level inverter in the bias cell, so the IP has no RTL, no
+OpenROAD flow and no logic fault.
+
+The planted faults are patches under `tests/faults/` that signoff applies to
+a copy of the project, each listed in a configuration.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `core_nfet_drains_off_line` | the line strap drawn from the pfet drains alone, leaving the nfet drains off the line | LVS of `signoff/rx_core.toml` |
+| `loop_gates_swapped` | the offset loop's filtered outputs wired to the wrong sides of its pair | `loop_stability` (-84.6 deg at ss_cold) |
+| `segment_pfet_one_instance` | a segment's pfet instances merged into one device | not caught since the core is drawn, listed miss |
+| `segment_pfet_no_junction` | the ESD pfets' drain junction areas left out | not caught, listed miss |
+
+The datasheet is `doc/datasheet.rst`.
+
 ## 2. Use
 
 Two commands do all the set-up on a fresh machine of this kind (Debian with
@@ -180,6 +198,7 @@ install the Python packages of `requirements.txt` first.
 | `make check` | The drawn core, the tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make crossings` | Outside CI: each block's shortest bench at the crossing corners, recorded in `doc/records/crossings.txt` |
 | `make records` | Outside CI: the design-support benches at the four corners, recorded in `doc/records/` |
+| `make datasheet` | Outside CI: the datasheet's bench runs and plots, written to `doc/plots/` |
 
 `.ci/run` installs what CI needs and calls `make check`.
 
