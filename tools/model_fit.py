@@ -27,7 +27,10 @@ NYQUIST   = {1: 1e9, 0: 500e6}
 MODE_NAME = {1: "2g", 0: "1g"}
 FIT_BAND  = (10e6, 4e9)
 AC_SWEEP  = "ac dec 20 10k 10g"
-DC_SWEEP  = "dc Vdrivea -0.6 0.6 0.02"
+# The transfer curves come from a slow ramp, because a DC sweep of these decks
+# falls back to gmin stepping at every point and takes five times as long.
+RAMP      = "pwl(0 0 0.2u -0.6 1.2u 0.6)"
+DC_SWEEP  = "tran 5n 1.2u 0.2u"
 STAGES    = 3
 
 OSDI_DEFAULT = "build/model/raimatch_rx.osdi"
@@ -198,7 +201,7 @@ Cw_sp{c}  sp{c}  0 15f
 Cw_sn{c}  sn{c}  0 15f
 Cw_vbn{c} vbn{c} 0 50f
 Cw_vbc{c} vbc{c} 0 50f
-Vdrive{c} drive{c} 0 dc 0 ac 1
+Vdrive{c} drive{c} ramp{c} dc 0 ac 1
 Ep{c}     inp{c} cm drive{c} 0  0.5
 En{c}     inn{c} cm drive{c} 0 -0.5
 """
@@ -225,6 +228,8 @@ Vdd    vdd    0  {{vdd}}
 Vspeed speed  0  {{speed*vdd}}
 Vcm    cm     0  {{vdd}}
 
+Vrampa rampa 0 {RAMP}
+Vrampb rampb 0 0
 {CHAIN.format(c="a")}
 {CHAIN.format(c="b")}
 Xloopb outpb outnb spb snb vbnb speedbb 0 offset_loop
