@@ -65,6 +65,20 @@ def test_swing_fit_returns_the_limit(sign):
     assert fit["gain"] == pytest.approx(sign * 3.1, rel=0.01)
 
 
+def test_swing_fit_with_a_limited_drive():
+    # the drive is itself a limited stage's output, so it dwells at its ends
+    drive = 0.45 * np.tanh(np.linspace(-6, 6, 201))
+    output = 0.52 * np.tanh(3.3 * drive / 0.52)
+    fit = model_fit.fit_swing(drive, output)
+    assert fit["swing"] == pytest.approx(0.52, rel=0.01)
+    assert fit["gain"] == pytest.approx(3.3, rel=0.02)
+
+
+def test_swing_fit_refuses_a_flat_curve():
+    with pytest.raises(model_fit.InputError):
+        model_fit.fit_swing(np.linspace(-0.5, 0.5, 21), np.full(21, 0.3))
+
+
 def test_loop_corner_of_a_high_pass():
     response = 4.0 * model_fit.highpass_response(FREQUENCY, 180e3)
     assert model_fit.loop_corner(FREQUENCY, response) == pytest.approx(180e3, rel=0.02)

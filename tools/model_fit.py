@@ -139,21 +139,30 @@ def fit_swing(drive, output):
     swing_start = 0.5 * (output.max() - output.min())
     if swing_start <= 0:
         raise InputError("the DC sweep is flat")
-    slope = np.gradient(output, drive)
-    gain_start = max(abs(slope).max(), 1e-3)
-    sign = 1.0 if slope[np.argmax(abs(slope))] > 0 else -1.0
+    # slope from the points near the middle, because a limited drive dwells at
+    # its ends, where a point-to-point slope is noise
+    centre = 0.5 * (output.max() + output.min())
+    middle = abs(output - centre) < 0.5 * swing_start
+    if middle.sum() < 2 or np.ptp(drive[middle]) <= 0:
+        raise InputError("the DC sweep has no points on its slope")
+    slope = np.polyfit(drive[middle], output[middle], 1)[0]
+    sign = 1.0 if slope > 0 else -1.0
+    gain_start = abs(slope)
+    start_x = float(np.median(drive[middle]))
 
     def shape(p):
         swing, gain, x0, y0 = p
-        return swing * np.tanh(gain * (drive - x0) / swing) + y0
+        return swing * np.tanh(sign * gain * (drive - x0) / swing) + y0
 
+    # Bounded, because a stage driven by a limited input has few points on its
+    # slope, and an open fit then runs off to a step of no swing.
     result = least_squares(
         lambda p: shape(p) - output,
-        [swing_start, sign * gain_start, 0.0, 0.5 * (output.max() + output.min())],
-        method="lm")
+        [swing_start, gain_start, start_x, centre],
+        bounds=([0.5 * swing_start, 0.05 * gain_start, drive.min(), -swing_start],
+                [2.0 * swing_start, 20.0 * gain_start, drive.max(), swing_start]))
     swing, gain, x0, y0 = result.x
-    if swing < 0:
-        swing, gain = -swing, -gain
+    gain *= sign
     return {"swing": swing, "gain": gain, "offset_in": x0, "offset_out": y0,
             "rms": float(np.sqrt(np.mean((shape(result.x) - output) ** 2)))}
 
