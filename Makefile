@@ -122,19 +122,21 @@ crossings: build/requirements.stamp prbs layout model
 # datasheet plots, outside CI
 # The eyes at ff_cold, the corner with the smallest eye, the return loss at
 # every corner, the HBM zaps at ss_cold, where the diodes drop the most, and
-# the psr seeds at every corner, each on the extracted core.
+# the psr seeds at every corner, and the model at ss_hot, where its 1 Gb/s
+# peaking error is largest, each on the extracted core.
 DS      := build/datasheet
 PLOT    := $(PYTHON) tools/plot.py
 CORNERS := tt ss_hot ss_cold ff_cold
 
 datasheet: build/requirements.stamp prbs layout model
 	mkdir -p $(DS) doc/plots
-	rm -rf $(DS)/eye2g $(DS)/eye1g $(DS)/s11 $(DS)/hbm $(DS)/psr
+	rm -rf $(DS)/eye2g $(DS)/eye1g $(DS)/s11 $(DS)/hbm $(DS)/psr $(DS)/model
 	signoff sim -j 4 signoff/raimatch.toml eye2g --corner ff_cold --out $(DS)/eye2g > $(DS)/eye2g.log
 	signoff sim -j 4 signoff/raimatch.toml eye1g --corner ff_cold --out $(DS)/eye1g > $(DS)/eye1g.log
 	signoff sim -j 4 signoff/raimatch.toml s11 --corner tt,ss_hot,ss_cold,ff_cold --at speed=1 --out $(DS)/s11 > $(DS)/s11.log
 	signoff sim -j 4 signoff/raimatch.toml hbm --corner ss_cold --at zap=1,4 --at vzap=2000 --out $(DS)/hbm > $(DS)/hbm.log
 	signoff sim -j 4 signoff/raimatch.toml psr --corner tt,ss_hot,ss_cold,ff_cold --at speed=0,1 --out $(DS)/psr > $(DS)/psr.log
+	signoff sim -j 4 signoff/raimatch.toml model --corner ss_hot --out $(DS)/model > $(DS)/model.log
 	$(PLOT) eye doc/plots/eye2g_ff_cold.png $(DS)/eye2g/spec/eye2g/ff_cold --rate 2e9 --title "2 Gb/s, ff_cold, extracted core"
 	$(PLOT) eye doc/plots/eye1g_ff_cold.png $(DS)/eye1g/spec/eye1g/ff_cold --rate 1e9 --title "1 Gb/s, ff_cold, extracted core"
 	$(PLOT) s11-corners doc/plots/s11_corners.png $(foreach c,$(CORNERS),$(c)=$(DS)/s11/spec/s11/$(c)_speed_1.0) \
@@ -142,6 +144,8 @@ datasheet: build/requirements.stamp prbs layout model
 	$(PLOT) hbm doc/plots/hbm_ss_cold.png "PS, 2 kV=$(DS)/hbm/spec/hbm/ss_cold_vzap_2000.0_zap_1.0" \
 	    "ND, 2 kV=$(DS)/hbm/spec/hbm/ss_cold_vzap_2000.0_zap_4.0" --title "HBM at ss_cold, extracted core with straps"
 	$(PLOT) psr doc/plots/psr_seeds.png $(DS)/psr/spec/psr --title "psr, 30 seeds, extracted core"
+	$(PLOT) model doc/plots/model_ss_hot.png $(DS)/model/spec/model/ss_hot \
+	    --title "Model against transistors, ss_hot, extracted core"
 
 clean:
 	rm -rf build spec

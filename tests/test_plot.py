@@ -76,3 +76,14 @@ def test_psr_plot(tmp_path):
     assert run("psr", out, CASES / "psr").returncode == 0
     assert run("psr", tmp_path / "y.png", tmp_path).returncode != 0
     assert run("psr", tmp_path / "z.png", CASES / "psr_twice").returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Model plot
+# ------------------------------------------------------------------------------
+
+def test_model_plot_refuses_missing_and_garbled(tmp_path):
+    assert run("model", tmp_path / "m.png", tmp_path).returncode != 0
+    (tmp_path / "speed1").mkdir()
+    (tmp_path / "speed1" / "ac.txt").write_text("1 2 3\nx y z\n")
+    assert run("model", tmp_path / "m.png", tmp_path).returncode != 0

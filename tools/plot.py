@@ -14,6 +14,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import eye  # noqa: E402
+import model_fit  # noqa: E402
 import prbs  # noqa: E402
 import s11  # noqa: E402
 import wrdata  # noqa: E402
@@ -175,16 +176,42 @@ def plot_psr(folder, out, title, limit=-30.0):
     figure.savefig(out, dpi=100)
 
 
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+def plot_model(folder, out, title):
+    """Chain response of the transistors (loop closed) and of the fitted model, both modes."""
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for speed, label, colour in ((1, "2 Gb/s", "tab:blue"), (0, "1 Gb/s", "tab:orange")):
+        run = Path(folder) / f"speed{speed}"
+        frequency, responses, _ = model_fit.read_runs(run)
+        model_frequency, model_chain = model_fit.read_model_run(run)
+        chain = responses["loop"] / responses["in"]
+        axes.semilogx(frequency, 20 * np.log10(np.abs(chain)), color=colour,
+                      label=f"{label}, transistors")
+        axes.semilogx(model_frequency, 20 * np.log10(np.abs(model_chain)), color=colour,
+                      linestyle="--", label=f"{label}, model")
+    axes.set_xlim(1e6, 1e10)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("INP-INN to OUTP-OUTN (dB)")
+    axes.set_title(title)
+    axes.legend(fontsize=8)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Plots of raimatch bench runs.")
-    parser.add_argument("kind", choices=("eye", "s11", "s11-corners", "hbm", "psr"))
+    parser.add_argument("kind", choices=("eye", "s11", "s11-corners", "hbm", "psr", "model"))
     parser.add_argument("out", help="PNG file to write")
     parser.add_argument("folders", nargs="+",
                         help="the bench's run folder, or LABEL=FOLDER for s11-corners and hbm")
     parser.add_argument("--rate", type=float, default=2e9, help="bit rate of an eye record")
     parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
-    single = args.kind in ("eye", "s11", "psr")
+    single = args.kind in ("eye", "s11", "psr", "model")
     if single and len(args.folders) != 1:
         parser.error(f"{args.kind} takes one run folder")
     try:
@@ -196,9 +223,11 @@ def main(argv=None):
             plot_s11_corners(args.folders, args.out, args.title or "Sdd11")
         elif args.kind == "hbm":
             plot_hbm(args.folders, args.out, args.title or "HBM")
-        else:
+        elif args.kind == "psr":
             plot_psr(args.folders[0], args.out, args.title or "supply rejection")
-    except (eye.RecordError, s11.InputError) as error:
+        else:
+            plot_model(args.folders[0], args.out, args.title or "model against transistors")
+    except (eye.RecordError, s11.InputError, model_fit.InputError) as error:
         print(f"plot.py: {error}", file=sys.stderr)
         return 1
     return 0
