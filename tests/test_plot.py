@@ -84,6 +84,4 @@ def test_psr_plot(tmp_path):
 
 def test_model_plot_refuses_missing_and_garbled(tmp_path):
     assert run("model", tmp_path / "m.png", tmp_path).returncode != 0
-    (tmp_path / "speed1").mkdir()
-    (tmp_path / "speed1" / "ac.txt").write_text("1 2 3\nx y z\n")
-    assert run("model", tmp_path / "m.png", tmp_path).returncode != 0
+    assert run("model", tmp_path / "m.png", CASES / "model_garbled").returncode != 0
