@@ -24,7 +24,7 @@ schematics.
 ==========
 
 Every figure in the table below comes from one ``signoff run
-signoff/raimatch.toml``, the CI run of commit 108a733 on a clean clone, over
+signoff/raimatch.toml``, the CI run on a clean clone named in the README, over
 the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, passives high),
 ss_cold (1.62 V, -40 C, passives high) and ff_cold (1.98 V, -40 C, passives
 low). The core is simulated from its Magic extraction with the strap
@@ -108,11 +108,22 @@ distance from the worst figure to the limit.
      - 0.37 uA
      - ss_hot
      - met
-   * - model_peak_2g, model_peak_1g: model against transistors
+   * - model_peak_2g: model against transistors, peaking at 1 GHz
      - <= 1 dB
-     - not built
-     -
-     - pending
+     - 0.081 dB
+     - ss_cold
+     - 0.92 dB
+   * - model_peak_1g: model against transistors, peaking at 500 MHz
+     - <= 1 dB
+     - 0.275 dB
+     - ss_hot
+     - 0.73 dB
+   * - model_switch_rise (own row): fitted CTLE peaking at 500 MHz, 1 Gb/s
+       less 2 Gb/s
+     - >= -0.4 dB
+     - -0.015 dB
+     - ss_hot
+     - 0.39 dB
    * - s11_4g: Sdd11 to 4 GHz (stretch)
      - <= -10 dB
      - -11.5 dB
@@ -137,6 +148,12 @@ distance from the worst figure to the limit.
      - none
      - 14,898 um2
      -
+     -
+   * - conductance: ladder against four segments lumped on the pad
+       (reported)
+     - none
+     - 0.222
+     - ff_cold, ND
      -
 
 The drawn core is signed off on its own by ``signoff run
@@ -247,7 +264,21 @@ temperature ranges, the loop's DC gain at 1 Gb/s is -2.5 dB, so it does not
 centre the chain there. psr is -42.1 dB and the 1 Gb/s eye 225 mV at that
 crossing (``make crossings`` and ``signoff sim benches/crossings.toml``).
 
-4.4 ESD
+4.4 Behavioural model
+---------------------
+
+``model/raimatch_rx.va`` is a Verilog-A model of the CTLE, the limiter and
+the offset loop for OpenVAF. The CTLE has a DC gain, one zero and two poles a
+mode, each limiter stage a tanh with its own gain, swing and pole, and the
+loop a high-pass with its own corner. The ``model`` bench fits every
+parameter at the corner it runs, from AC runs of each block loaded by the
+next and from a slow transfer ramp of each stage, and compares the chain's
+peaking at the mode's Nyquist frequency with the transistors' (section 2).
+Peaking is the gain at 1 GHz (2 Gb/s) or 500 MHz (1 Gb/s) less the gain at
+10 MHz, above the loop's corner. At ss_hot the model gives 6.65 and 4.34 dB
+against 6.62 and 4.61 dB on the transistors.
+
+4.5 ESD
 -------
 
 The HBM rows zap PADP on the unpowered IP, with every other pin floating
@@ -272,7 +303,8 @@ for the same reason.
 5. Plots
 ========
 
-The plots are written by ``make datasheet`` (eyes, return loss, HBM and psr)
+The plots are written by ``make datasheet`` (eyes, return loss, HBM, psr and
+the model)
 and by ``layout/rx_core.py --png`` (the layout). Each says in its title
 whether it comes from the schematic or the extracted core.
 
@@ -281,6 +313,7 @@ whether it comes from the schematic or the extracted core.
 .. image:: plots/s11_corners.png
 .. image:: plots/hbm_ss_cold.png
 .. image:: plots/psr_seeds.png
+.. image:: plots/model_ss_hot.png
 .. image:: plots/rx_core_layout.png
 
 6. Not run
@@ -288,7 +321,6 @@ whether it comes from the schematic or the extracted core.
 
 The following were not run or not built, and stand in ``signoff/pending``.
 
-- The Verilog-A model and its comparison with the transistors.
 - The margin records (the eye at the CTLE output, and the largest channel
   loss and smallest launch with no errors).
 - The offset row runs at tt only, as the specification sets.

@@ -89,7 +89,9 @@ The table lists the nine findings of the first review.
      - The model's limiting swing cannot be fitted from AC runs.
      - minor
      - The model bench fits each stage's limit from a DC transfer sweep.
-     - The model bench, not built yet and listed in ``signoff/pending``.
+     - ``model`` at every corner and both speeds prints each stage's fitted
+       swing beside the transistors' (at ss_hot and 2 Gb/s, 541, 512 and
+       599 mV fitted against 488, 504 and 593 mV).
 
 3. Cases of the second review
 =============================
@@ -117,7 +119,11 @@ both are listed here for the same review as the rest of the plan.
        tied to VSS through about 200 kohm.
      - ``ctle_ac`` toggles SPEED with the tails held. At tt and 500 MHz the
        switch raises the peaking from 3.27 to 3.66 dB with the 2 Gb/s tails
-       and from 3.04 to 3.42 dB with the 1 Gb/s tails.
+       and from 3.04 to 3.42 dB with the 1 Gb/s tails. Own row
+       ``model_switch_rise`` holds the 1 Gb/s mode's fitted 500 MHz peaking
+       within 0.4 dB of the 2 Gb/s mode's (-0.015 to +0.18 dB over the
+       corners, ``model``). The fault ``ctle_switch_on_speed`` puts the
+       switch on the wrong mode and moves it to -1.00 dB at tt.
    * - S2
      - With the source referenced to the rippling VDD, psr hides the ripple
        that the termination's mismatch turns into a differential input.

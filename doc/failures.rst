@@ -298,3 +298,35 @@ says, and LVS merges parallel devices, so it passes the merged schematic too.
 The fault stands in ``signoff/pending`` as a listed miss, and the layout fault
 ``core_nfet_drains_off_line`` in ``signoff/rx_core.toml``, caught by LVS,
 plants a slip in the drawing.
+
+6. Model and conductance tool
+=============================
+
+6.1 Transfer sweep in gmin stepping
+-----------------------------------
+
+The model bench's first ``.dc`` sweep of each limiter stage fell into gmin
+stepping at every point and took 98 s a corner. The transfer curves now come
+from a 1 us transient ramp, which gives the same curve within 0.3 mV in about
+6 s.
+
+6.2 Swing fit collapsed to a step
+---------------------------------
+
+An unbounded tanh fit ran off to a step with a swing near 1e-7 V at stage 3
+(ss_cold and ff_cold), because stage 3's input is already limited and few
+points lie on its slope. The fit is now bounded, and its slope is taken from
+the curve's middle points.
+
+6.3 Ladder conductance held down by the straps
+----------------------------------------------
+
+The ``ladder`` bench finds 0.22 (ND, ff_cold) to 0.26 (PS) of the conductance
+of the four segments lumped on one pad. The line alone would give about 0.45
+to 0.49. Each segment's strap is 3.70 to 3.85 ohm, almost all of it the
+contact and via stack down to the diffusion, which is nearly twice the
+segment's own 1.8 to 2.2 ohm. The same straps make the 4 kV stretch rows
+miss on gate-to-source. More cuts would lower them, but the drain stripes
+take one contact column at their 0.3 um width, and wider stripes add
+junction capacitance to the line. The figure is reported, and the layout is
+not changed.
