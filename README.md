@@ -77,8 +77,9 @@ figure names its corner.
 | ramp: clamp current in a 10 us power-up ramp | at most 1 mA | 0.37 uA | ss_hot | met |
 | offset: input-referred offset, sigma of 30 seeds (reported) | none | 8.6 mV | tt | reported |
 | core_area: drawn core (reported) | none | 14,898 um2 | | reported |
-| model_peak_2g, model_peak_1g | at most 1 dB | | | not built, pending |
-| conductance (reported) | none | | | not built, pending |
+| model_peak_2g: model against transistors, peaking at 1 GHz | at most 1 dB | 0.081 dB | ss_cold | met |
+| model_peak_1g: model against transistors, peaking at 500 MHz | at most 1 dB | 0.275 dB | ss_hot | met |
+| conductance: ladder against the segments lumped on the pad (reported) | none | 0.222 | ff_cold, ND | reported |
 
 The own rows of the configuration hold the bench channel and the HBM rest
 state. The channel's loss is 1.249, 6.003 and 10.236 dB at 0.1, 1 and 2 GHz
@@ -180,6 +181,7 @@ a copy of the project, each listed in a configuration.
 |---|---|---|
 | `core_nfet_drains_off_line` | the line strap drawn from the pfet drains alone, leaving the nfet drains off the line | LVS of `signoff/rx_core.toml` |
 | `loop_gates_swapped` | the offset loop's filtered outputs wired to the wrong sides of its pair | `loop_stability` (-84.6 deg at ss_cold) |
+| `ctle_switch_on_speed` | the CTLE's peaking switch driven by SPEED instead of SPEEDB | own row `model_switch_rise` (-1.00 dB at tt) |
 | `segment_pfet_one_instance` | a segment's pfet instances merged into one device | not caught since the core is drawn, listed miss |
 | `segment_pfet_no_junction` | the ESD pfets' drain junction areas left out | not caught, listed miss |
 
@@ -194,6 +196,7 @@ install the Python packages of `requirements.txt` first.
 | Command | What it does |
 |---|---|
 | `make` | Main job: the drawn core, then the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots written to `doc/plots` |
+| `make model` | The Verilog-A model `model/raimatch_rx.va`, compiled by OpenVAF into `build/model/raimatch_rx.osdi` |
 | `make layout` | The drawn core, `build/layout/rx_core.gds`, and its strap resistances, `build/layout/rx_core_straps.spice` |
 | `make check` | The drawn core, the tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make crossings` | Outside CI: each block's shortest bench at the crossing corners, recorded in `doc/records/crossings.txt` |
@@ -216,10 +219,11 @@ The files are laid out as follows.
 | `ip/` | One SPICE subcircuit a block, and the top level `raimatch.spice` |
 | `benches/` | ngspice testbenches, one a figure group |
 | `layout/` | `rx_core.py`, the klayout.db script that draws the core and writes its strap resistances |
-| `tools/` | PRBS stimulus, eye, S11 and plot scripts |
+| `model/` | `raimatch_rx.va`, the Verilog-A model of the CTLE, the limiter and the offset loop |
+| `tools/` | PRBS stimulus, channel fit, eye, S11, model fit, ladder conductance and plot scripts |
 | `tests/` | pytest tests of the tools, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review findings and the design failure log |
+| `doc/` | Datasheet, design review findings, design failure log, records and plots |
 
 The design follows two documents, cited by title: "Distributed ESD Protection
 for High-Speed Integrated Circuits" (IEEE Electron Device Letters, 2000),
