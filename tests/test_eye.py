@@ -200,3 +200,31 @@ def test_empty_file(tmp_path):
     record = tmp_path / "eye.txt"
     record.write_text("")
     assert exit_code("--file", str(record)) != 0
+
+
+# ------------------------------------------------------------------------------
+# Second record of one run
+# ------------------------------------------------------------------------------
+
+def test_prefix_names_every_figure(tmp_path):
+    time, volts = nrz(1.37 * UI)
+    record = tmp_path / "eye_ctle.txt"
+    np.savetxt(record, np.column_stack([time, 0.5 * volts]), fmt="%.9e")
+    result = subprocess.run([sys.executable, str(ROOT / "tools/eye.py"), "--rate", str(RATE),
+                             "--file", str(record), "--prefix", "ctle_"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"ctle_eye_mv", "ctle_bit_errors", "ctle_latency_ps"}
+    assert float(figures["ctle_eye_mv"]) == pytest.approx(0.5 * EYE * 1e3, abs=0.05)
+    assert float(figures["ctle_bit_errors"]) == 0
+
+
+def test_prefix_on_a_missing_record(tmp_path):
+    assert exit_code("--file", str(tmp_path / "eye_ctle.txt"), "--prefix", "ctle_") != 0
+
+
+def test_bad_prefix_refused(tmp_path):
+    time, volts = nrz(1.37 * UI)
+    record = tmp_path / "eye.txt"
+    np.savetxt(record, np.column_stack([time, volts]))
+    assert exit_code("--file", str(record), "--prefix", "ctle eye ") != 0

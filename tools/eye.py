@@ -89,7 +89,11 @@ def main(argv=None):
     parser.add_argument("--rate", type=float, required=True, help="bit rate in b/s")
     parser.add_argument("--file", default=None,
                         help="wrdata record of time and differential output (default $SIGNOFF_DIR/eye.txt)")
+    parser.add_argument("--prefix", default="",
+                        help="put before every figure name, for a second record of one run")
     args = parser.parse_args(argv)
+    if args.prefix and not (args.prefix + "x").isidentifier():
+        parser.error("--prefix must be letters, digits and underscores")
 
     if args.file is None:
         folder = os.environ.get("SIGNOFF_DIR")
@@ -105,9 +109,9 @@ def main(argv=None):
         print(f"eye.py: {error}", file=sys.stderr)
         return 1
 
-    print(f"eye_mv = {eye * 1e3:.2f}")
-    print(f"bit_errors = {errors}")
-    print(f"latency_ps = {latency * 1e12:.1f}")
+    print(f"{args.prefix}eye_mv = {eye * 1e3:.2f}")
+    print(f"{args.prefix}bit_errors = {errors}")
+    print(f"{args.prefix}latency_ps = {latency * 1e12:.1f}")
     return 0
 
 
