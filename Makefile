@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRBS    := build/prbs/prbs7_2g.spice build/prbs/prbs7_1g.spice
 
-.PHONY: all layout prbs test check records crossings clean
+.PHONY: all layout prbs test check records crossings margin-ctle margin-loss margin-launch margins clean
 
 # main job
 EYE_RUN := build/signoff/raimatch.sim.eye2g/spec/eye2g/tt
@@ -107,6 +107,24 @@ crossings: build/requirements.stamp prbs layout
 	        fi; \
 	    done; done; \
 	done; exit $$status
+
+# margins outside CI
+# The eye at the CTLE output, and the largest channel loss and smallest launch
+# that still give no bit error, at tt and at the eye's worst corner, on the
+# extracted core.  The margin benches take loss_scale and swing through --at.
+MARGIN_CONFIG  := benches/margins.toml
+MARGIN_CORNERS := tt,ff_cold
+MARGIN_CHANNEL := build/margin/channel_scaled.spice
+MARGIN_DEPS    := build/requirements.stamp prbs layout $(MARGIN_CHANNEL)
+
+$(MARGIN_CHANNEL): tools/channel_fit.py
+	$(PYTHON) tools/channel_fit.py --scale-param loss_scale --out $@
+
+margin-ctle margin-loss margin-launch: margin-%: $(MARGIN_DEPS)
+	$(PYTHON) tools/margin.py $* --config $(MARGIN_CONFIG) --corners $(MARGIN_CORNERS) \
+	    --out doc/records/margin_$*.txt --work build/margin/$*
+
+margins: margin-ctle margin-loss margin-launch
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# margin.py    eye margin searches through signoff sim
+# ==============================================================================
+
+import argparse
+import functools
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel_fit  # noqa: E402
+
+BENCHES      = ("margin2g", "margin1g")
+RATES        = {"margin2g": "2 Gb/s", "margin1g": "1 Gb/s"}
+FIGURES      = ("eye_mv", "bit_errors", "ctle_eye_mv", "ctle_bit_errors")
+
+# coarse grids, with the eye rows' own value as the known passing end
+LOSS_SCALES  = (1.5, 2.0, 2.5, 3.0)
+LOSS_KNOWN   = 1.0
+SWINGS       = (0.2, 0.1, 0.05, 0.025)
+SWING_KNOWN  = 0.4
+
+
+class MarginError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+RESULT_LINE = re.compile(r"^(\w+) (\w+)(?: (\S+))?: (.*)$")
+
+
+def parse_results(text, benches, corner, name=None):
+    """Figures of each run in signoff sim's summary, keyed by (bench, value).
+
+    Every run must print every figure in FIGURES, or the search has no answer.
+    """
+    runs = {}
+    for line in text.splitlines():
+        match = RESULT_LINE.match(line.strip())
+        if not match or match.group(1) not in benches or match.group(2) != corner:
+            continue
+        value = None
+        if name is not None:
+            setting = re.fullmatch(rf"{name}=([-+0-9.eE]+)", match.group(3) or "")
+            if not setting:
+                raise MarginError(f"run without {name}: {line.strip()}")
+            value = float(setting.group(1))
+        figures = {}
+        for item in match.group(4).split(","):
+            key, _, number = item.strip().partition("=")
+            try:
+                figures[key] = float(number)
+            except ValueError:
+                raise MarginError(f"unreadable figure in: {line.strip()}") from None
+        missing = [key for key in FIGURES if key not in figures]
+        if missing:
+            raise MarginError(f"{match.group(1)} {corner} {value}: no {', '.join(missing)}")
+        runs[(match.group(1), value)] = figures
+    return runs
+
+
+def passes(figures):
+    return figures["bit_errors"] == 0
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def bracket(results, known):
+    """Last passing and first failing value, walking from known outwards.
+
+    results maps a value to pass (True) or fail; known passes by definition
+    and sets the direction of the walk, so the grid may rise or fall.
+    """
+    if not results:
+        raise MarginError("no results to bracket")
+    order = sorted(results, key=lambda value: abs(value - known))
+    good = known
+    for value in order:
+        if not results[value]:
+            return good, value
+        good = value
+    return good, None
+
+
+def midpoint(good, bad):
+    return round((good + bad) / 2, 6)
+
+
+def run(config, benches, corner, name, values, out, log):
+    command = ["signoff", "sim", "-j", "2", config, *benches, "--corner", corner, "--out", str(out)]
+    if name is not None:
+        command += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    log.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    log.flush()
+    if result.returncode != 0:
+        raise MarginError(f"signoff sim failed at {corner}: see {log.name}")
+    printed = parse_results(result.stdout, benches, corner, name)
+
+    # signoff prints the swept value rounded, so match it to the nearest asked
+    runs = {}
+    for bench in benches:
+        for value in (values if name else [None]):
+            found = [key for key in printed if key[0] == bench
+                     and (value is None or abs(key[1] - value) <= 1e-3 * abs(value))]
+            if len(found) != 1:
+                raise MarginError(f"no figures for {bench} {name}={value} at {corner}")
+            runs[(bench, value)] = printed[found[0]]
+    return runs
+
+
+# ------------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=None)
+def fitted_ladder():
+    return channel_fit.fit()
+
+
+def loss_db(scale):
+    ladder = fitted_ladder()
+    loss, _ = channel_fit.measure(channel_fit.scale_ladder(ladder, scale), (1e9,))
+    return float(loss[0])
+
+
+def figure_row(label, figures):
+    return (f"{label:<22}{figures['eye_mv']:>10.2f}{figures['bit_errors']:>8.0f}"
+            f"{figures['ctle_eye_mv']:>12.2f}{figures['ctle_bit_errors']:>8.0f}")
+
+
+HEADER = f"{'':<22}{'eye_mv':>10}{'errors':>8}{'ctle_eye_mv':>12}{'errors':>8}"
+
+
+def ctle_record(config, corners, work, log):
+    lines = []
+    for corner in corners:
+        runs = run(config, BENCHES, corner, None, [], work / f"ctle_{corner}", log)
+        lines += [f"== {corner}", HEADER]
+        lines += [figure_row(RATES[bench], runs[(bench, None)]) for bench in BENCHES]
+    return lines
+
+
+def search_record(config, corners, work, log, name, grid, known, label, unit_note):
+    lines = []
+    for corner in corners:
+        runs = run(config, BENCHES, corner, name, grid, work / f"{name}_{corner}", log)
+        for bench in BENCHES:
+            results = {value: passes(runs[(bench, value)]) for value in grid}
+            good, bad = bracket(results, known)
+            if bad is not None:
+                middle = midpoint(good, bad)
+                extra = run(config, [bench], corner, name, [middle], work / f"{name}_{corner}_{bench}", log)
+                runs[(bench, middle)] = extra[(bench, middle)]
+                results[middle] = passes(extra[(bench, middle)])
+                good, bad = bracket(results, known)
+            lines += [f"== {corner} {RATES[bench]}", HEADER]
+            for value in sorted(results, key=lambda value: abs(value - known)):
+                lines.append(figure_row(label(value), runs[(bench, value)]))
+            if bad is None:
+                lines.append(f"result: no errors anywhere on the grid, so the margin is beyond {label(good)}")
+            else:
+                lines.append(f"result: no errors at {label(good)}, errors at {label(bad)}"
+                             f" ({unit_note(good, bad)})")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Eye margin records through signoff sim.")
+    parser.add_argument("kind", choices=("ctle", "loss", "launch"))
+    parser.add_argument("--config", required=True, help="configuration holding the margin benches")
+    parser.add_argument("--corners", required=True, help="corners, with commas between them")
+    parser.add_argument("--out", required=True, help="record to write")
+    parser.add_argument("--work", required=True, help="folder for the runs and their log")
+    args = parser.parse_args(argv)
+
+    corners = [corner for corner in args.corners.split(",") if corner]
+    if not corners:
+        parser.error("no corners")
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    benches = " ".join(BENCHES)
+
+    with open(work / f"{args.kind}.log", "w") as log:
+        try:
+            if args.kind == "ctle":
+                lines = [f"# generated by make margin-ctle from signoff sim {args.config} {benches}"
+                         " (extracted core)",
+                         "# 400 mV launch through the 6 dB channel; ctle_ is the CTLE output"
+                         " (drn - drp), the rest the limiter output"]
+                lines += ctle_record(args.config, corners, work, log)
+            elif args.kind == "loss":
+                scales = ",".join(f"{value:g}" for value in LOSS_SCALES)
+
+                def label(value):
+                    return f"{loss_db(value):.2f} dB ({value:g}x)"
+
+                lines = [f"# generated by make margin-loss from signoff sim {args.config} {benches}"
+                         f" --at loss_scale={scales} and one bisection step (extracted core)",
+                         "# 400 mV launch; channel loss at 1 GHz from tools/channel_fit.py's"
+                         " two-port model of the scaled ladder; 6 dB (1x) passes in margin_ctle"]
+                lines += search_record(args.config, corners, work, log, "loss_scale", LOSS_SCALES,
+                                       LOSS_KNOWN, label,
+                                       lambda good, bad: f"resolution {abs(loss_db(bad) - loss_db(good)):.2f} dB")
+            else:
+                swings = ",".join(f"{value:g}" for value in SWINGS)
+
+                def label(value):
+                    return f"{value * 1e3:.1f} mV"
+
+                lines = [f"# generated by make margin-launch from signoff sim {args.config} {benches}"
+                         f" --at swing={swings} and one bisection step (extracted core)",
+                         "# launch in mV peak-to-peak differential, open circuit behind 50 ohm a side,"
+                         " through the 6 dB channel; 400 mV passes in margin_ctle"]
+                lines += search_record(args.config, corners, work, log, "swing", SWINGS, SWING_KNOWN,
+                                       label,
+                                       lambda good, bad: f"resolution {abs(good - bad) * 1e3:.1f} mV")
+        except MarginError as error:
+            print(f"margin.py: {error}", file=sys.stderr)
+            return 1
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
