@@ -118,3 +118,48 @@ def test_failed_simulation_fails(tmp_path):
                             capture_output=True, cwd=ROOT)
     assert result.returncode != 0
     assert not (tmp_path / "r.txt").exists()
+
+
+# ------------------------------------------------------------------------------
+# Whole search, on a stand-in for the simulator
+# ------------------------------------------------------------------------------
+
+LIMITS = {"margin2g": 2.1, "margin1g": 2.8}
+
+
+def stand_in(calls):
+    def run(config, benches, corner, name, values, out, log):
+        calls.append((tuple(benches), tuple(values)))
+        runs = {}
+        for bench in benches:
+            for value in values:
+                errors = 0 if value <= LIMITS[bench] else 5
+                runs[(bench, value)] = {"eye_mv": 100.0 - 50 * value, "bit_errors": errors,
+                                        "ctle_eye_mv": 10.0, "ctle_bit_errors": 0}
+        return runs
+    return run
+
+
+def test_search_bisects_each_rate(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(margin, "run", stand_in(calls))
+    with open(tmp_path / "log", "w") as log:
+        lines = margin.search_record("x.toml", ["tt"], tmp_path, log, "loss_scale", margin.LOSS_SCALES,
+                                     margin.LOSS_KNOWN, lambda value: f"{value:g}x",
+                                     lambda good, bad: f"{bad - good:g}")
+    results = [line for line in lines if line.startswith("result")]
+    assert results == ["result: no errors at 2x, errors at 2.25x (0.25)",
+                       "result: no errors at 2.75x, errors at 3x (0.25)"]
+    # one coarse sweep of both rates, then one step each
+    assert calls[0] == (margin.BENCHES, margin.LOSS_SCALES)
+    assert sorted(calls[1:]) == [(("margin1g",), (2.75,)), (("margin2g",), (2.25,))]
+
+
+def test_search_with_no_failure_says_so(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(margin, "run", stand_in(calls))
+    with open(tmp_path / "log", "w") as log:
+        lines = margin.search_record("x.toml", ["tt"], tmp_path, log, "swing", (0.1, 0.05),
+                                     0.4, lambda value: f"{value:g}", lambda good, bad: "")
+    assert "result: no errors anywhere on the grid, so the margin is beyond 0.05" in lines
+    assert len(calls) == 1
