@@ -128,7 +128,7 @@ LIMITS = {"margin2g": 2.1, "margin1g": 2.8}
 
 
 def stand_in(calls):
-    def run(config, benches, corner, name, values, out, log):
+    def run(config, benches, corner, name, values, out, log, jobs=2):
         calls.append((tuple(benches), tuple(values)))
         runs = {}
         for bench in benches:
@@ -144,22 +144,24 @@ def test_search_bisects_each_rate(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(margin, "run", stand_in(calls))
     with open(tmp_path / "log", "w") as log:
-        lines = margin.search_record("x.toml", ["tt"], tmp_path, log, "loss_scale", margin.LOSS_SCALES,
+        grids = {"margin2g": (1.5, 2.0, 2.5, 3.0), "margin1g": (1.5, 2.0, 2.5, 3.0)}
+        lines = margin.search_record("x.toml", ["tt"], tmp_path, log, "loss_scale", grids,
                                      margin.LOSS_KNOWN, lambda value: f"{value:g}x",
                                      lambda good, bad: f"{bad - good:g}")
     results = [line for line in lines if line.startswith("result")]
     assert results == ["result: no errors at 2x, errors at 2.25x (0.25)",
                        "result: no errors at 2.75x, errors at 3x (0.25)"]
-    # one coarse sweep of both rates, then one step each
-    assert calls[0] == (margin.BENCHES, margin.LOSS_SCALES)
-    assert sorted(calls[1:]) == [(("margin1g",), (2.75,)), (("margin2g",), (2.25,))]
+    # one coarse sweep and then one step for each rate
+    assert sorted(calls[:2]) == [(("margin1g",), grids["margin1g"]), (("margin2g",), grids["margin2g"])]
+    assert sorted(calls[2:]) == [(("margin1g",), (2.75,)), (("margin2g",), (2.25,))]
 
 
 def test_search_with_no_failure_says_so(monkeypatch, tmp_path):
     calls = []
     monkeypatch.setattr(margin, "run", stand_in(calls))
     with open(tmp_path / "log", "w") as log:
-        lines = margin.search_record("x.toml", ["tt"], tmp_path, log, "swing", (0.1, 0.05),
+        lines = margin.search_record("x.toml", ["tt"], tmp_path, log, "swing",
+                                     {"margin2g": (0.1, 0.05), "margin1g": (0.1, 0.05)},
                                      0.4, lambda value: f"{value:g}", lambda good, bad: "")
     assert "result: no errors anywhere on the grid, so the margin is beyond 0.05" in lines
-    assert len(calls) == 1
+    assert len(calls) == 2
