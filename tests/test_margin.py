@@ -165,3 +165,14 @@ def test_search_with_no_failure_says_so(monkeypatch, tmp_path):
                                      0.4, lambda value: f"{value:g}", lambda good, bad: "")
     assert "result: no errors anywhere on the grid, so the margin is beyond 0.05" in lines
     assert len(calls) == 2
+
+
+def test_coarse_only_search(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(margin, "run", stand_in(calls))
+    grids = {"margin2g": (2.0, 3.0), "margin1g": (2.0, 3.0)}
+    with open(tmp_path / "log", "w") as log:
+        lines = margin.search_record("x.toml", ["tt"], tmp_path, log, "loss_scale", grids, 1.0,
+                                     lambda value: f"{value:g}x", lambda good, bad: "", bisect=False)
+    assert "result: no errors at 2x, errors at 3x ()" in lines
+    assert len(calls) == 2
