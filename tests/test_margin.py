@@ -176,3 +176,25 @@ def test_coarse_only_search(monkeypatch, tmp_path):
                                      lambda value: f"{value:g}x", lambda good, bad: "", bisect=False)
     assert "result: no errors at 2x, errors at 3x ()" in lines
     assert len(calls) == 2
+
+
+def test_failed_simulation_judges_nothing(monkeypatch, tmp_path):
+    runs = margin.parse_results((CASES / "margin_failed_run.txt").read_text(), margin.BENCHES, "tt",
+                                "loss_scale")
+    assert margin.failed(runs[("margin1g", 4.5)])
+    assert not margin.failed(runs[("margin2g", 3.75)])
+
+    def run(config, benches, corner, name, values, out, log, jobs=2):
+        return {(bench, value): ({"failed": "Timestep too small"} if value == 4.0 else
+                                 {"eye_mv": 1.0, "bit_errors": 0 if value < 4.0 else 3,
+                                  "ctle_eye_mv": 1.0, "ctle_bit_errors": 0})
+                for bench in benches for value in values}
+
+    monkeypatch.setattr(margin, "run", run)
+    grids = {"margin2g": (3.0, 4.0, 5.0), "margin1g": (3.0, 4.0, 5.0)}
+    with open(tmp_path / "log", "w") as log:
+        lines = margin.search_record("x.toml", ["tt"], tmp_path, log, "loss_scale", grids, 1.0,
+                                     lambda value: f"{value:g}x", lambda good, bad: "", bisect=False)
+    # the failed 4x neither passes nor closes the bracket
+    assert "result: no errors at 3x, errors at 5x ()" in lines
+    assert any(line.startswith("4x") and "simulation failed" in line for line in lines)
