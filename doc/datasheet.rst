@@ -300,6 +300,50 @@ miss on gate-to-source (up to 4.41 V, PD at ss_cold). The ``ladder`` bench
 finds 0.22 to 0.26 of the conductance of the four segments lumped on one pad,
 for the same reason.
 
+4.6 Margins
+-----------
+
+The eye rows are taken at the limiter's saturated output, so they show that
+the chain works but not how much margin it has. The margin records below
+come from ``make margins`` (``doc/records/margin_*.txt``), on the extracted
+core at tt and ff_cold. The searches are coarse, and each gives the grid's
+resolution.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Corner
+     - 2 Gb/s
+     - 1 Gb/s
+   * - Eye at the CTLE output, 6 dB channel, 400 mV launch
+     - tt
+     - 85.3 mV
+     - 137.3 mV
+   * - Eye at the CTLE output, 6 dB channel, 400 mV launch
+     - ff_cold
+     - 73.2 mV
+     - 120.7 mV
+   * - Largest channel loss at 1 GHz with no errors, same line shape
+     - tt
+     - 21.2 dB or more
+     - 24.2 dB (errors at 30.4 dB)
+   * - Largest channel loss at 1 GHz with no errors, same line shape
+     - ff_cold
+     - 18.1 dB (errors at 21.2 dB)
+     - 24.2 dB (errors at 30.4 dB)
+   * - Smallest launch with no errors, open circuit, 6 dB channel
+     - tt and ff_cold
+     - below 12.5 mV
+     - below 12.5 mV
+
+Errors appear where the CTLE output's eye closes, so the limiter adds no
+loss of margin of its own. ngspice's devices make no noise in transient, so
+the launch sweep holds no noise. The real floor is set by the input-referred
+noise and the residual offset, and no noise run has been made. The searches
+were not refined below the coarse grid, and none was run at the crossings.
+
 5. Plots
 ========
 
@@ -319,9 +363,10 @@ whether it comes from the schematic or the extracted core.
 6. Not run
 ==========
 
-The following were not run or not built, and stand in ``signoff/pending``.
+The following were not run. Open items stand in ``signoff/pending``: the
+offset loop's missing gain at 1 Gb/s at the ff, 105 C, 1.62 V crossing, and
+two planted faults that no check catches.
 
-- The margin records (the eye at the CTLE output, and the largest channel
-  loss and smallest launch with no errors).
+- No noise analysis (``.noise``) has been run, so no figure includes noise.
+- Long patterns (PRBS15) and fine margin sweeps on the model.
 - The offset row runs at tt only, as the specification sets.
-- ngspice's devices are silent in transient, so no eye includes noise.

@@ -258,7 +258,10 @@ schematic unless the row says extracted.
      - minor
      - Margin figures come from the CTLE output and from sweeps of the
        channel loss and the launch.
-     - Not built yet, listed in ``signoff/pending`` as ``margins``.
+     - ``make margins`` records, extracted core, tt and ff_cold. The CTLE
+       output's eye is 73.2 mV at 2 Gb/s and 120.7 mV at 1 Gb/s at
+       ff_cold. No errors up to 18.1 dB of channel loss at 2 Gb/s and
+       24.2 dB at 1 Gb/s (ff_cold), and down to a 12.5 mV launch.
    * - V8
      - A dropped ad or pd does not remove the ESD diode in this kit's
        model, so the planted junction fault was not caught.

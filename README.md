@@ -201,6 +201,7 @@ install the Python packages of `requirements.txt` first.
 | `make check` | The drawn core, the tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make crossings` | Outside CI: each block's shortest bench at the crossing corners, recorded in `doc/records/crossings.txt` |
 | `make records` | Outside CI: the design-support benches at the four corners, recorded in `doc/records/` |
+| `make margins` | Outside CI: the margin records, `doc/records/margin_*.txt` |
 | `make datasheet` | Outside CI: the datasheet's bench runs and plots, written to `doc/plots/` |
 
 `.ci/run` installs what CI needs and calls `make check`.
