@@ -56,18 +56,7 @@ def plot_eye(folder, rate, out, title):
 # ------------------------------------------------------------------------------
 
 def plot_s11(folder, out, title):
-    frequency, z = s11.read_impedance(folder)
-    reflection = 20 * np.log10(np.maximum(np.abs(s11.sdd11(frequency, z)), 1e-15))
-    figure, axes = plt.subplots(figsize=(6, 4))
-    axes.plot(frequency / 1e9, reflection, color="tab:blue")
-    axes.axhline(-10, color="tab:red", linestyle="--", linewidth=1)
-    axes.axvline(2, color="gray", linestyle=":")
-    axes.set_xlabel("frequency (GHz)")
-    axes.set_ylabel("Sdd11 (dB)")
-    axes.set_title(title)
-    axes.grid(True, alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out, dpi=100)
+    plot_s11_corners([f"={folder}"], out, title)
 
 
 def plot_s11_corners(folders, out, title):
@@ -79,13 +68,14 @@ def plot_s11_corners(folders, out, title):
             raise s11.InputError(f"{entry}: expected LABEL=FOLDER")
         frequency, z = s11.read_impedance(folder)
         reflection = 20 * np.log10(np.maximum(np.abs(s11.sdd11(frequency, z)), 1e-15))
-        axes.plot(frequency / 1e9, reflection, label=label)
+        axes.plot(frequency / 1e9, reflection, label=label or None)
     axes.axhline(-10, color="tab:red", linestyle="--", linewidth=1)
     axes.axvline(2, color="gray", linestyle=":")
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("Sdd11 (dB)")
     axes.set_title(title)
-    axes.legend(fontsize=8)
+    if len(folders) > 1:
+        axes.legend(fontsize=8)
     axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=100)
