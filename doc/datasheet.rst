@@ -24,7 +24,7 @@ schematics.
 ==========
 
 Every figure in the table below comes from one ``signoff run
-signoff/raimatch.toml``, the CI run on a clean clone named in the README, over
+signoff/raimatch.toml``, the CI run of commit b8f2093 on a clean clone, over
 the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, passives high),
 ss_cold (1.62 V, -40 C, passives high) and ff_cold (1.98 V, -40 C, passives
 low). The core is simulated from its Magic extraction with the strap
@@ -155,6 +155,38 @@ distance from the worst figure to the limit.
      - 0.222
      - ff_cold, ND
      -
+
+The configuration's own rows hold the testbench and the rest state of the
+HBM zaps, and are met in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 20 16 18
+
+   * - Own row
+     - Limit
+     - Figure
+     - Where
+   * - channel_loss_1g: bench channel loss at 1 GHz
+     - 5.9 to 6.1 dB
+     - 6.003 dB
+     - tt
+   * - channel_loss_0g1: at 100 MHz, within 10% of 1.249 dB
+     - 1.124 to 1.374 dB
+     - 1.249 dB
+     - tt
+   * - channel_loss_2g: at 2 GHz, within 10% of 10.24 dB
+     - 9.22 to 11.27 dB
+     - 10.236 dB
+     - tt
+   * - channel_impedance: deviation from 100 ohm, 100 MHz to 4 GHz
+     - <= 5%
+     - 1.17%
+     - tt
+   * - hbm_supply_t0, hbm_iref_t0: VDD and IREF before the zap
+     - <= 10 mV
+     - 7.4e-15 V
+     - ss_hot, PD
 
 The drawn core is signed off on its own by ``signoff run
 signoff/rx_core.toml`` in the same CI run: zero DRC errors in KLayout's deck

@@ -49,7 +49,7 @@ gain at 1 Gb/s to centre the chain (section 1.2).
 ## 1. Results
 
 The figures below come from one `signoff run signoff/raimatch.toml`, the CI
-run of commit 108a733 on a clean clone, at the four corners of the
+run of commit b8f2093 on a clean clone (9.7 minutes on 8 cores), at the four corners of the
 specification (tt, ss_hot, ss_cold, ff_cold). The drawn core (rx_core, with
 the ESD segments, the termination and the CTLE input pair) is simulated from
 its Magic extraction, with the strap resistances that the layout script
