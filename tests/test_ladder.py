@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+import printed
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "ladder.py"
 CASES = ROOT / "tests" / "cases" / "ladder"
@@ -25,13 +27,7 @@ def run(*arguments, environment=None):
 
 
 def figures(*arguments):
-    result = run(*arguments)
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        values[name.strip()] = float(value)
-    return values
+    return printed.figures(run(*arguments))
 
 
 def ratio(line, straps, on):

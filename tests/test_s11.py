@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+import printed
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "s11.py"
 CASES = ROOT / "tests" / "cases"
@@ -21,13 +23,7 @@ def run(folder, environment=None):
 
 
 def figures(case):
-    result = run(CASES / case)
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        values[name.strip()] = float(value)
-    return values
+    return printed.figures(run(CASES / case))
 
 
 def reflection_db(resistance_per_side):
