@@ -88,6 +88,24 @@ def test_both_zaps_and_the_worst():
     assert values["nd_seg1_r_chord_ohm"] == pytest.approx(4, rel=1e-5)
 
 
+def test_contacts_counted_in_the_segments():
+    # the same runs with 0.3 ohm of each 0.5 ohm strap counted in the segment:
+    # the ladder is unchanged and the lumped reference holds 2.3 and 1.3 ohm
+    values = figures("--straps", CASES / "straps.spice",
+                     "--ps", CASES / "ps.log", "--nd", CASES / "nd.log")
+    assert values["conductance_ratio_contacts_ps"] == pytest.approx(6486 / 18965, rel=1e-5)
+    assert values["conductance_ratio_contacts_nd"] == pytest.approx(1196 / 4885, rel=1e-5)
+    assert values["conductance_ratio_contacts"] == values["conductance_ratio_contacts_nd"]
+    assert values["contact1_ohm"] == pytest.approx(0.3)
+
+
+def test_contacts_worst_when_ps_is_lower():
+    values = figures("--straps", CASES / "straps.spice",
+                     "--ps", CASES / "ps.log", "--nd", CASES / "nd_stiff.log")
+    assert values["conductance_ratio_contacts_nd"] > values["conductance_ratio_contacts_ps"]
+    assert values["conductance_ratio_contacts"] == values["conductance_ratio_contacts_ps"]
+
+
 def test_worst_when_ps_is_lower():
     # 8 ohm segments in ND make PS the worst
     values = figures("--straps", CASES / "straps.spice",
@@ -111,6 +129,8 @@ def test_segment_order_in_the_log():
     ("missing.spice", "ps.log"),
     ("straps_short.spice", "ps.log"),
     ("straps_zero.spice", "ps.log"),
+    ("straps_no_contact.spice", "ps.log"),
+    ("straps_contact_over.spice", "ps.log"),
     ("straps.spice", "missing.log"),
     ("straps.spice", "ps_garbled.log"),
     ("straps.spice", "ps_truncated.log"),

@@ -102,7 +102,8 @@ def read_straps(path):
         except ValueError:
             raise InputError(f"{path}: {name} is not a number: {match.group(2)}")
 
-    wanted = [f"r_strap_{side}{k}" for side in "pn" for k in range(1, SEGMENTS + 1)]
+    wanted = [f"r_{part}_{side}{k}" for part in ("strap", "contact") for side in "pn"
+              for k in range(1, SEGMENTS + 1)]
     wanted += ["r_strap_vdd", "r_strap_vss"]
     missing = [name for name in wanted if name not in values]
     if missing:
@@ -110,6 +111,10 @@ def read_straps(path):
     for name in wanted:
         if not values[name] >= 0 or not math.isfinite(values[name]):
             raise InputError(f"{path}: {name} = {values[name]} is not a resistance")
+    for side in "pn":
+        for k in range(1, SEGMENTS + 1):
+            if values[f"r_contact_{side}{k}"] > values[f"r_strap_{side}{k}"]:
+                raise InputError(f"{path}: r_contact_{side}{k} is larger than r_strap_{side}{k}")
     return values
 
 
@@ -161,7 +166,7 @@ def analyse(values, zap, straps, path):
         raise InputError(f"{path}: peak at {t_peak:.4g} s and 90% at {t_90:.4g} s, "
                          "so the peak was not inside the run")
 
-    on, chord, current, line, strap = [], [], [], [], []
+    on, chord, current, line, strap, contact = [], [], [], [], [], []
     for k in range(1, SEGMENTS + 1):
         di = need(values, f"seg{k}_di", path)
         dv = need(values, f"seg{k}_dv_{rail}", path)
@@ -184,9 +189,14 @@ def analyse(values, zap, straps, path):
             raise InputError(f"{path}: strap {k} is {simulated} ohm in the run and "
                              f"{written} ohm in the straps file")
         strap.append(written)
+        contact.append(straps[f"r_contact_p{k}"])
 
+    # Counted as a measured device would hold them, each segment's own
+    # contacts join its on-resistance, in the ladder and in the reference
+    # alike, so only the lumped reference changes.
     g_ladder = ladder_conductance(line, strap, on)
     g_lumped = lumped_conductance(on)
+    g_device = lumped_conductance([r + c for r, c in zip(on, contact)])
     g_line = ladder_conductance(line, [0.0] * SEGMENTS, on)
     total = sum(current)
     return {
@@ -200,6 +210,8 @@ def analyse(values, zap, straps, path):
         "g_ladder": g_ladder,
         "g_lumped": g_lumped,
         "ratio": g_ladder / g_lumped,
+        "ratio_contacts": g_ladder / g_device,
+        "contact": contact,
         "ratio_line": g_line / g_lumped,
         "share": [i / total for i in current],
         "share_ladder": ladder_shares(line, strap, on),
@@ -328,6 +340,9 @@ def report(results, straps):
     lines = []
     for zap, result in results.items():
         lines.append((f"conductance_ratio_{zap}", result["ratio"]))
+    for zap, result in results.items():
+        lines.append((f"conductance_ratio_contacts_{zap}", result["ratio_contacts"]))
+    lines.insert(0, ("conductance_ratio_contacts", min(r["ratio_contacts"] for r in results.values())))
     lines.insert(0, ("conductance_ratio", min(r["ratio"] for r in results.values())))
 
     for zap, result in results.items():
@@ -352,6 +367,8 @@ def report(results, straps):
         lines.append((f"line{k + 1}_ohm", first["line"][k]))
     for k in range(SEGMENTS):
         lines.append((f"strap{k + 1}_ohm", first["strap"][k]))
+    for k in range(SEGMENTS):
+        lines.append((f"contact{k + 1}_ohm", first["contact"][k]))
     lines += [("strap_vdd_ohm", straps["r_strap_vdd"]), ("strap_vss_ohm", straps["r_strap_vss"])]
     return "\n".join(f"{name} = {value:.6g}" for name, value in lines)
 

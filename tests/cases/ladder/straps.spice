@@ -1,5 +1,5 @@
 * ==============================================================================
-* straps.spice    strap resistances of a made-up core, for tests/test_ladder.py
+* straps.spice    strap and contact resistances of a made-up core, for tests/test_ladder.py
 * ==============================================================================
 .param r_strap_p1 = 0.5
 .param r_strap_p2 = 0.5
@@ -9,5 +9,13 @@
 .param r_strap_n2 = 0.5
 .param r_strap_n3 = 0.5
 .param r_strap_n4 = 0.5
+.param r_contact_p1 = 0.3
+.param r_contact_p2 = 0.3
+.param r_contact_p3 = 0.3
+.param r_contact_p4 = 0.3
+.param r_contact_n1 = 0.3
+.param r_contact_n2 = 0.3
+.param r_contact_n3 = 0.3
+.param r_contact_n4 = 0.3
 .param r_strap_vdd = 0.1
 .param r_strap_vss = 0.1

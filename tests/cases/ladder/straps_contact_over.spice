@@ -1,0 +1,21 @@
+* ==============================================================================
+* straps_contact_over.spice    made-up straps whose contacts exceed them, for tests/test_ladder.py
+* ==============================================================================
+.param r_strap_p1 = 0.5
+.param r_strap_p2 = 0.5
+.param r_strap_p3 = 0.5
+.param r_strap_p4 = 0.5
+.param r_strap_n1 = 0.5
+.param r_strap_n2 = 0.5
+.param r_strap_n3 = 0.5
+.param r_strap_n4 = 0.5
+.param r_contact_p1 = 0.3
+.param r_contact_p2 = 0.3
+.param r_contact_p3 = 0.3
+.param r_contact_p4 = 0.3
+.param r_contact_n1 = 0.3
+.param r_contact_n2 = 0.7
+.param r_contact_n3 = 0.3
+.param r_contact_n4 = 0.3
+.param r_strap_vdd = 0.1
+.param r_strap_vss = 0.1
