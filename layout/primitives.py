@@ -114,6 +114,45 @@ def sd_contacts(c, xc, y1, y2, mcon=True):
     return n, m
 
 
+def fingers(c, x0, y0, nf, w, l, sd, kind, bars=(True, True), cols=1, bar=0.33):
+    """A row of nf MOS fingers on one diffusion, lower-left corner (x0, y0), w tall with vertical
+    gates l wide; sd-wide source and drain stripes (sources at even index) carry cols licon and
+    mcon columns, li and met1; poly bars below (bars[0]) and above (bars[1]) the diffusion carry
+    licon and li.  Returns (stripe x centres, {"bottom"|"top": bar li box}, licon and mcon counts
+    a stripe)."""
+    dl = nf * (sd + l) + sd
+    c.box(DIFF, x0, y0, x0 + dl, y0 + w)
+    implant = NSDM if kind == "n" else PSDM
+    c.box(implant, x0 - 0.125, y0 - 0.125, x0 + dl + 0.125, y0 + w + 0.125)
+    gx = [x0 + sd + i * (sd + l) for i in range(nf)]
+    boxes = {}
+    spans = {"bottom": (y0 - 0.3 - bar, y0 - 0.3), "top": (y0 + w + 0.3, y0 + w + 0.3 + bar)}
+    lo = spans["bottom"][0] if bars[0] else y0 - 0.13
+    hi = spans["top"][1] if bars[1] else y0 + w + 0.13
+    for g in gx:
+        c.box(POLY, g, lo, g + l, hi)
+    for side, on in zip(("bottom", "top"), bars):
+        if on:
+            b1, b2 = spans[side]
+            c.box(POLY, gx[0], b1, gx[-1] + l, b2)
+            c.cuts(LICON, gx[0] + 0.05, b1 + 0.08, gx[-1] + l - 0.05, b2 - 0.08, 0.17, 0.17)
+            c.box(NPC, gx[0] - 0.1, b1 - 0.1, gx[-1] + l + 0.1, b2 + 0.1)
+            c.box(LI, gx[0], b1, gx[-1] + l, b2)
+            boxes[side] = (gx[0], b1, gx[-1] + l, b2)
+    half_licon = 0.085 + (cols - 1) * 0.17
+    half_mcon = 0.085 + (cols - 1) * 0.18
+    half_li = max(half_licon, half_mcon)
+    stripes = []
+    for j in range(nf + 1):
+        xc = x0 + j * (sd + l) + sd / 2
+        n = c.cuts(LICON, xc - half_licon, y0 + 0.12, xc + half_licon, y0 + w - 0.12, 0.17, 0.17)
+        c.box(LI, xc - half_li, y0 + 0.04, xc + half_li, y0 + w - 0.04)
+        m = c.cuts(MCON, xc - half_mcon, y0 + 0.1, xc + half_mcon, y0 + w - 0.1, 0.17, 0.19)
+        c.box(M1, xc - half_mcon - 0.045, y0 + 0.03, xc + half_mcon + 0.045, y0 + w - 0.03)
+        stripes.append(xc)
+    return stripes, boxes, (n, m)
+
+
 def ring(c, x1, y1, x2, y2, wtb, wlr, implant, metal=True):
     """A tap ring whose outer edge is the box, wtb tall at top and bottom and wlr wide at the sides;
     licon and li all round, mcon and met1 on the bars where metal is set.  Returns the licon and mcon
@@ -157,6 +196,8 @@ def res_leg(c, xc, y0, w, l):
     c.box(PSDM, xc - w / 2 - 0.11, y0 - 0.11, xc + w / 2 + 0.11, top + 0.11)
     c.box(NPC, xc - w / 2 - 0.095, y0 - 0.095, xc + w / 2 + 0.095, top + 0.095)
     slots = int((w - 0.19 - 0.4) / 0.71 + 1e-9) + 1
+    # heads of a narrow leg are widened on li and met1 so that a row of mcon fits
+    hw = max(w / 2, 0.29)
     heads = []
     for hy in (y0, top - head - 0.08):
         sy = hy + 0.08 if hy == y0 else top - 2.08
@@ -164,9 +205,9 @@ def res_leg(c, xc, y0, w, l):
             sx = xc + (k - (slots - 1) / 2) * 0.71
             c.box(LICON, sx - 0.095, sy, sx + 0.095, sy + 2.0)
         ly1, ly2 = (y0, y0 + 2.16) if hy == y0 else (top - 2.16, top)
-        c.box(LI, xc - w / 2, ly1, xc + w / 2, ly2)
-        c.cuts(MCON, xc - w / 2 + 0.1, ly1 + 0.1, xc + w / 2 - 0.1, ly2 - 0.1, 0.17, 0.19)
-        heads.append((xc - w / 2 + 0.02, ly1 + 0.06, xc + w / 2 - 0.02, ly2 - 0.06))
+        c.box(LI, xc - hw, ly1, xc + hw, ly2)
+        c.cuts(MCON, xc - hw + 0.1, ly1 + 0.1, xc + hw - 0.1, ly2 - 0.1, 0.17, 0.19)
+        heads.append((xc - hw + 0.02, ly1 + 0.06, xc + hw - 0.02, ly2 - 0.06))
         c.box(M1, *heads[-1])
     return heads[0], heads[1], slots
 
