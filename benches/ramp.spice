@@ -23,11 +23,13 @@ Con    outn   0     30f
 Xdut  padp padn outp outn speed iref vdd 0 raimatch
 
 .control
-* The clamp current is read from the device itself.  The probe holds only while
-* the clamp stays schematic, and a renamed device stops the run with an error.
-save @m.xdut.xclamp.xmc.msky130_fd_pr__nfet_01v8[id] v(vdd) v(xdut.xclamp.g)
+* The clamp current is read in the clamp's own VDD strap, because the drawn
+* clamp's devices are renumbered in its extraction.  It holds the decoupling
+* gates' charging current too, about C dV/dt, so it bounds the clamp device's
+* current from above.
+save @r.xdut.rcvdd[i] v(vdd) v(xdut.xclamp.g)
 tran 5n 13u 0 20n
-let clamp = abs(@m.xdut.xclamp.xmc.msky130_fd_pr__nfet_01v8[id])
+let clamp = abs(@r.xdut.rcvdd[i])
 meas tran clamp_max max clamp
 meas tran gate_max max v(xdut.xclamp.g)
 echo "clamp_peak_a = $&clamp_max"

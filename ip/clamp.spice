@@ -37,46 +37,48 @@ XMn3  g  b     vss  vss  sky130_fd_pr__nfet_01v8  w=40   l=0.15  nf=4
 * ------------------------------------------------------------------------------
 * Clamp
 * ------------------------------------------------------------------------------
-* sized for the 2.67 A of a 4 kV zap
-XMc   vdd  g  vss  vss  sky130_fd_pr__nfet_01v8  w=5000  l=0.18  nf=50
-+     ad=725  as=739.5  pd=10029  ps=10229
+* Sized for the 2.6 A of a 4 kV zap.  Drawn as 100 fingers of 50 um on 0.66 um
+* stripes with two licon columns each, so the junctions are those of the layout.
+XMc   vdd  g  vss  vss  sky130_fd_pr__nfet_01v8  w=5000  l=0.18  nf=100
++     ad=1650  as=1815  pd=5066  ps=5573
 
 * ------------------------------------------------------------------------------
 * Rail decoupling
 * ------------------------------------------------------------------------------
 * Sixteen 100/8 um gates give about 100 pF once inverted but only about 28 pF
 * on an unpowered rail (AC at tt, schematic), because the gates sit below
-* threshold when a zap starts.
-XMd1  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd2  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd3  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd4  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd5  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd6  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd7  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd8  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd9  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd10 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd11 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd12 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd13 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd14 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd15 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
-XMd16 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=5
-+      ad=5.8  as=8.7  pd=41.16  ps=61.74
+* threshold when a zap starts.  Each is drawn as two 50 um fingers, which keeps
+* every point of the channel within reach of a p+ tap.
+XMd1  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd2  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd3  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd4  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd5  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd6  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd7  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd8  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd9  vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd10 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd11 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd12 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd13 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd14 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd15 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
+XMd16 vss  vdd  vss  vss  sky130_fd_pr__nfet_01v8  w=100  l=8  nf=2
++      ad=25   as=50   pd=101   ps=202
 .ends clamp

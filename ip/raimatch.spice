@@ -11,8 +11,10 @@
 .include clamp.spice
 .include offset_loop.spice
 
-* strap resistances of the drawn core, written by layout/rx_core.py (make layout)
+* strap resistances of the drawn core and clamp, written by layout/rx_core.py
+* and layout/clamp.py (make layout)
 .include ../build/layout/rx_core_straps.spice
+.include ../build/layout/clamp_straps.spice
 
 .subckt raimatch padp padn outp outn speed iref vdd vss
 
@@ -50,12 +52,17 @@ Rsn4    n4    n4c    {r_strap_n4}
 Rsvdd   vddc  vdd    {r_strap_vdd}
 Rsvss   vssc  vss    {r_strap_vss}
 
+* the drawn clamp's own bars, buses, straps and contacts, from each port down to
+* its diffusion
+Rcvdd   vdd   vddk   {r_clamp_vdd}
+Rcvss   vssk  vss    {r_clamp_vss}
+
 * cells
 Xcore   p1c p2c p3c p4c inp n1c n2c n3c n4c inn drp drn sp sn vddc vssc  rx_core
 Xctle   drp drn sp sn vbn vbc speedb vdd vss                   ctle
 Xlim    drn drp outp outn vbn vbc vdd vss                      limiter
 Xbias   iref speed speedb vbn vbc vdd vss                      bias
-Xclamp  vdd vss                                                clamp
+Xclamp  vddk vssk                                              clamp
 
 * estimated wire loads
 * The drawn core's extraction holds the wiring inside it. These stand for the

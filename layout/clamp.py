@@ -8,15 +8,18 @@
     python3 layout/clamp.py --out GDS --png PICTURE
 
 The clamp nfet sits in the middle of the cell in a p+ ring, between two fields
-of decoupling gates: the upper field lies under the VDD bar (met4 and met5)
-and the lower one under the VSS bar.  Left of the clamp are the trigger's
-res_high_po serpentine and MIM, and at the left edge the three inverters,
-their pfets in an n-well with an n+ ring to VDD, 8 um from every p+ ring.
+of eight decoupling gates each: the upper field lies under the VDD bar (met4
+and met5) and the lower one under the VSS bar.  Left of the clamp are the
+trigger's res_high_po serpentine and MIM, and at the left edge the three
+inverters, their pfets in an n-well with an n+ ring to VDD, 8 um from every
+p+ ring.  The ports vdd and vss are labelled on met5 in the middle of their
+bars.
 
 Clamp nfet and its straps
 -------------------------
-100 fingers of 50/0.18 um on one diffusion, gates contacted at both ends.
-Every source and drain stripe is 0.66 um wide with two licon columns, because
+100 fingers of 50/0.18 um in five diffusions of 20, with a p+ tap column
+between neighbours, because no n+ may lie more than 15 um from a p+ tap (rule
+LU.2); the gates are contacted at both ends.  Every source and drain stripe is 0.66 um wide with two licon columns, because
 a licon on n+ is 185 ohm and the stripes carry the whole 2.6 A of a 4 kV zap.
 Over the stripes, met2 and met3 straps run across the fingers, drain and source
 in turn, and eight met4 and met5 buses run along them, drain and source in
@@ -30,8 +33,8 @@ each bar's port to the clamp's diffusion are computed here from the drawn
 sizes, with the kit's nominal figures of layout/primitives.py, and written as
 r_clamp_vdd and r_clamp_vss.  Current is taken to enter the fingers evenly:
 a bus or a stripe that collects it along its length counts a third of its
-resistance (half of that where it is fed from both ends), and a cut array
-counts its cuts in parallel.
+resistance (a twelfth where it is fed from both ends), and a cut array counts
+its cuts in parallel.
 """
 
 import argparse
@@ -61,9 +64,17 @@ LATCH = 8.0           # n-well to any p+ ring
 STRAPS = 20           # met2 and met3 straps across the clamp's fingers
 BUSES = 8             # met4 and met5 buses along them
 STRAP_GAP, BUS_GAP = 0.5, 1.6
+TAP_W, TAP_GAP = 0.8, 0.4     # p+ tap column between finger groups, and its gap to the diffusion
 
 STACK_SQ = 1 / (1 / SHEET[M2] + 1 / SHEET[M3])
 BUS_SQ = 1 / (1 / SHEET[M4] + 1 / SHEET[M5])
+
+
+def loaded_line(resistance, ends):
+    """Resistance that a line of the given end-to-end resistance adds to the current that enters
+    it evenly along its length and leaves at one end (ends=1) or at both (ends=2), counted by the
+    power it dissipates."""
+    return resistance / 3 if ends == 1 else resistance / 12
 
 
 def cut_array(c, layer, x1, y1, x2, y2):
@@ -72,8 +83,6 @@ def cut_array(c, layer, x1, y1, x2, y2):
                    MCON: (0.17, 0.19)}[layer]
     return c.cuts(layer, x1, y1, x2, y2, size, space)
 
-
-TAP_W, TAP_GAP = 0.8, 0.4
 
 
 def finger_groups(c, x0, y0, groups, nf, w, l, sd, bar=0.33, cols=1):
@@ -211,20 +220,20 @@ class ClampArray:
         per_um = 1 / (1 / (SHEET[M1] / (CLAMP_SD - 0.04)) + 1 / (SHEET[LI] / (CLAMP_SD - 0.12)))
         inner, end = pitch + STRAP_GAP, pitch
         share = 1 / stripes
-        parts["stripes"] = stripes * ((STRAPS / 2 - 1) * (share * inner / CLAMP_W) ** 2 * per_um * inner / 12
-                                      + (share * end / CLAMP_W) ** 2 * per_um * end / 3)
+        parts["stripes"] = stripes * ((STRAPS / 2 - 1) * (share * inner / CLAMP_W) ** 2 * loaded_line(per_um * inner, 2)
+                                      + (share * end / CLAMP_W) ** 2 * loaded_line(per_um * end, 1))
 
         # straps: a stretch between two buses of its net is fed from both ends, the stretch
         # beyond the last one from one end
         inner, end = self.bus_w + 2 * BUS_GAP, self.bus_w + BUS_GAP
         share = 1 / (STRAPS / 2)
         per_um = STACK_SQ / self.strap_h
-        parts["straps"] = STRAPS / 2 * ((BUSES / 2 - 1) * (share * inner / self.dl) ** 2 * per_um * inner / 12
-                                        + (share * end / self.dl) ** 2 * per_um * end / 3)
+        parts["straps"] = STRAPS / 2 * ((BUSES / 2 - 1) * (share * inner / self.dl) ** 2 * loaded_line(per_um * inner, 2)
+                                        + (share * end / self.dl) ** 2 * loaded_line(per_um * end, 1))
 
-        # buses: the run from the bar to the diffusion, then a third of the finger length
+        # buses: the run from the bar to the diffusion, then the fingers' length loaded evenly
         width = BUSES / 2 * self.bus_w
-        parts["buses"] = BUS_SQ * (bar_run + CLAMP_W / 3) / width
+        parts["buses"] = BUS_SQ * bar_run / width + loaded_line(BUS_SQ * CLAMP_W / width, 1)
         return parts
 
 
@@ -466,7 +475,6 @@ class Clamp:
             if net == "s" and y1 > plate[1] + 0.5 and y2 < plate[3] - 0.5:
                 c.box(M3, plate[2] - 1.0, y1, array.xd + 1.0, y2)
                 break
-        self.cap = cap
 
         # nets between the inverters and the trigger and clamp
         tx, ty = inverters.pins["trig"]
@@ -480,14 +488,14 @@ class Clamp:
         mid_x = array.xd + array.dl / 2
         c.label("vdd", M5, mid_x, (vdd_bottom + top) / 2, 2.0, 2.0)
         c.label("vss", M5, mid_x, vss_top / 2, 2.0, 2.0)
-        self.probes = {"g": (M2, array.gate_x + 0.55, (array.gate_span[0] + array.gate_span[1]) / 2),
-                       "trig": (M2, (spine[0] + spine[1]) / 2, (th[3] + island_y[0]) / 2)}
-        for name, (metal, x, y) in self.probes.items():
+        # Inner nets get a text label alone, with no pin shape, so that the benches can probe
+        # them under a layout fault and they stay out of the port list.
+        probes = {"g": (M2, array.gate_x + 0.55, (array.gate_span[0] + array.gate_span[1]) / 2),
+                  "trig": (M2, (spine[0] + spine[1]) / 2, (th[3] + island_y[0]) / 2)}
+        for name, (metal, x, y) in probes.items():
             c.labels.append((name, metal, x, y))
         c.box(BOUNDARY, 0, 0, width, top)
         self.size = (width, top)
-        self.rails = {"d": (top - vdd_bottom) / 2 + (vdd_bottom - (array.yd + CLAMP_W)),
-                      "s": vss_top / 2 + (array.yd - vss_top)}
         self.rail_runs = {"d": vdd_bottom - (array.yd + CLAMP_W), "s": array.yd - vss_top}
         self.bar = {"d": top - vdd_bottom, "s": vss_top}
         return self
