@@ -7,13 +7,17 @@
     python3 layout/clamp.py [--out build/layout/clamp.gds] [--straps build/layout/clamp_straps.spice]
     python3 layout/clamp.py --out GDS --png PICTURE
 
-The clamp nfet sits in the middle of the cell in a p+ ring, between two fields
-of eight decoupling gates each: the upper field lies under the VDD bar (met4
-and met5) and the lower one under the VSS bar.  Left of the clamp are the
-trigger's res_high_po serpentine and MIM, and at the left edge the three
-inverters, their pfets in an n-well with an n+ ring to VDD, 8 um from every
-p+ ring.  The ports vdd and vss are labelled on met5 in the middle of their
-bars.
+The VSS strip (met4 and met5) runs down the left side of the cell over a
+field of eight decoupling gates, and the VDD strip down the right side over
+the other eight.  Between them the clamp nfet sits at the top in a p+ ring,
+below it the trigger's MIM and res_high_po serpentine, and at the bottom the
+three inverters, their pfets in an n-well with an n+ ring to VDD, 8 um from
+every p+ ring.  The ports vdd and vss are labelled on met5 at the top ends of
+their strips, where the run from the core above arrives.
+
+The script draws in a frame whose x and y are swapped when the GDS is
+written: there the strips are bars along the bottom (VSS) and the top (VDD),
+and the clamp lies at the right-hand end.
 
 Clamp nfet and its straps
 -------------------------
@@ -23,13 +27,13 @@ LU.2); the gates are contacted at both ends.  Every source and drain stripe is 0
 a licon on n+ is 185 ohm and the stripes carry the whole 2.6 A of a 4 kV zap.
 Over the stripes, met2 and met3 straps run across the fingers, drain and source
 in turn, and eight met4 and met5 buses run along them, drain and source in
-turn.  The drain buses end in the VDD bar above and the source buses in the
-VSS bar below, so every finger sees about the same length of bus.
+turn.  The drain buses end in the VDD strip and the source buses in the VSS
+strip on the other side, so every finger sees about the same length of bus.
 
 Discharge path resistance
 -------------------------
 The extraction is capacitance only, so the metal and cuts of the path from
-each bar's port to the clamp's diffusion are computed here from the drawn
+each port to the clamp's diffusion are computed here from the drawn
 sizes, with the kit's nominal figures of layout/primitives.py, and written as
 r_clamp_vdd and r_clamp_vss.  Current is taken to enter the fingers evenly:
 a bus or a stripe that collects it along its length counts a third of its
@@ -40,6 +44,8 @@ its cuts in parallel.
 import argparse
 import sys
 from pathlib import Path
+
+import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (  # noqa: E402
@@ -484,10 +490,10 @@ class Clamp:
         c.box(M1, gx, gy - 0.3, array.gate_x + 1.1, gy + 0.3)
         cut_array(c, VIA1, array.gate_x + 0.1, gy - 0.2, array.gate_x + 1.0, gy + 0.2)
 
-        # ports and probes
-        mid_x = array.xd + array.dl / 2
-        c.label("vdd", M5, mid_x, (vdd_bottom + top) / 2, 2.0, 2.0)
-        c.label("vss", M5, mid_x, vss_top / 2, 2.0, 2.0)
+        # ports at the bars' ends beside the clamp
+        port_x = width - 1.5
+        c.label("vdd", M5, port_x, (vdd_bottom + top) / 2, 2.0, 2.0)
+        c.label("vss", M5, port_x, vss_top / 2, 2.0, 2.0)
         # Inner nets get a text label alone, with no pin shape, so that the benches can probe
         # them under a layout fault and they stay out of the port list.
         probes = {"g": (M2, array.gate_x + 0.55, (array.gate_span[0] + array.gate_span[1]) / 2),
@@ -498,15 +504,17 @@ class Clamp:
         self.size = (width, top)
         self.rail_runs = {"d": vdd_bottom - (array.yd + CLAMP_W), "s": array.yd - vss_top}
         self.bar = {"d": top - vdd_bottom, "s": vss_top}
+        self.port_run = port_x - (array.xd + array.dl)
         return self
 
     def straps(self):
-        """Port to diffusion, each side, in ohm, by part.  The port sits in the middle of its bar;
-        the bar counts from there to the buses' ends over the buses' span."""
+        """Port to diffusion, each side, in ohm, by part.  The port sits at its bar's end, and
+        the buses leave the bar evenly along the clamp's length."""
         figures = {}
         for net in ("d", "s"):
             parts = self.array.resistance(net, self.rail_runs[net])
-            parts["bar"] = BUS_SQ * (self.bar[net] / 2) / self.array.dl
+            width = self.bar[net]
+            parts["bar"] = BUS_SQ * self.port_run / width + loaded_line(BUS_SQ * self.array.dl / width, 1)
             figures[net] = parts
         return figures
 
@@ -533,6 +541,15 @@ def write_straps(clamp, path):
     return total
 
 
+def transposed(canvas):
+    """The drawing with x and y swapped."""
+    swapped = Canvas()
+    for layer, boxes in canvas.boxes.items():
+        swapped.boxes[layer] = [db.Box(b.bottom, b.left, b.top, b.right) for b in boxes]
+    swapped.labels = [(text, metal, y, x) for text, metal, x, y in canvas.labels]
+    return swapped
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default="build/layout/clamp.gds")
@@ -544,9 +561,9 @@ def main():
         return
     canvas = Canvas()
     clamp = Clamp().draw(canvas)
-    write(canvas, "clamp", Path(args.out))
+    write(transposed(canvas), "clamp", Path(args.out))
     total = write_straps(clamp, Path(args.straps))
-    print(f"clamp: {clamp.size[0]:.2f} x {clamp.size[1]:.2f} um, "
+    print(f"clamp: {clamp.size[1]:.2f} x {clamp.size[0]:.2f} um, "
           f"r_clamp_vdd {total['d'] * 1e3:.1f} mohm, r_clamp_vss {total['s'] * 1e3:.1f} mohm")
 
 

@@ -54,17 +54,22 @@ def test_loaded_line_against_a_ladder(ends):
 def test_ports_and_probes(drawn):
     layout, _ = drawn
     cell = layout.top_cell()
-    texts, pins = {}, set()
+    texts, pins, places = {}, set(), {}
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         for shape in cell.shapes(index).each():
             if shape.is_text():
                 texts[shape.text_string] = (info.layer, info.datatype)
+                places[shape.text_string] = (shape.text_pos.x / 1000, shape.text_pos.y / 1000)
         if info.datatype == 16 and not cell.shapes(index).is_empty():
             pins.add(info.layer)
     assert sorted(texts) == ["g", "trig", "vdd", "vss"]
     assert texts["vdd"] == texts["vss"] == (72, 5)
     assert pins == {72}
+    # both ports at the top edge, where the rails from the core arrive, VSS on the left
+    top = cell.dbbox().top
+    assert top - places["vdd"][1] < 2 and top - places["vss"][1] < 2
+    assert places["vss"][0] < places["vdd"][0]
 
 
 def test_strap_netlist(drawn):
