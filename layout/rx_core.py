@@ -55,7 +55,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (  # noqa: E402
     BOUNDARY, CUT_OHM, Canvas, DIFF, LI, LICON, LVTN, M1, M2, M3, M4, M5, MCON, METALS, NPC, NSDM,
-    NWELL, POLY, PSDM, SHEET, VIA1, VIA2, VIA3, VIA4, mim, nm, picture, res_leg, ring, sd_contacts,
+    NWELL, POLY, PSDM, SHEET, TAP, VIA1, VIA2, VIA3, VIA4, mim, nm, picture, res_leg, ring, sd_contacts,
     write)
 
 
@@ -64,7 +64,9 @@ from primitives import (  # noqa: E402
 # ------------------------------------------------------------------------------
 ESD_L, ESD_W = 0.18, 5.0        # every ESD finger is 5 um, as each schematic instance is
 N_FINGERS, P_FINGERS = 12, 18   # per row; two rows make 24 x 5 = 120 um and 36 x 5 = 180 um
-SD = 0.30                       # source and drain stripe width: one licon column, as the schematic's ad
+N_COLUMNS, P_COLUMNS = 2, 3     # licon columns on each drain stripe
+BAR, N_PAD = 4.0, 8.0           # ring bar height, the nfet's inner tap pad
+SD = 0.30                       # source stripe width: one licon column
 PAIR_L, PAIR_W, PAIR_UNITS = 0.15, 5.0, "ABBAABBA"   # 2 fingers a unit: 8 x 5 = 40 um a side
 LEG_W, LEG_L, RCT_W, RCT_L, MIM = 5.73, 1.25, 1.41, 4.0, 30.0
 
@@ -72,53 +74,92 @@ LEG_W, LEG_L, RCT_W, RCT_L, MIM = 5.73, 1.25, 1.41, 4.0, 30.0
 class EsdBlock:
     """Two rows of 5 um fingers with shared drains, in a tap ring.
 
-    Local frame: the outer corner of the ring's metal at (0, 0).  Each drain stripe
-    carries met1 with via1 up to the line strap (met2 and met3) that the caller draws
-    over the rows; the sources run on li to the gate's li bar and the ring, whose top
-    and bottom bars climb to met4 and drop onto the rail through via4.  The gates
-    are tied to the ring by a poly bar and li.
+    Local frame: the ring's outer corner at (0, 0).  Each drain stripe carries several
+    licon columns, li, mcon and met1 with via1 up to the line strap (met2 and met3) that
+    the caller draws over the rows.  The sources run on li to the gate's li bar and the
+    ring.  The ring's top and bottom bars are contacted over their whole area, and their
+    outer part climbs to met4 and drops onto the rail through via4.  Where pad is set,
+    the inner side bar widens into a contacted tap pad that climbs the same way, outside
+    the line strap.  The gates are tied to the ring by a poly bar and li.
     """
 
-    BAR, TAPW, GAP, OUT = 1.6, 0.6, 0.8, 1.0
+    TAPW, GAP, CLEAR, WELL_Y = 0.6, 0.8, 1.0, 0.5
 
-    def __init__(self, kind, fingers):
-        self.kind, self.fingers = kind, fingers
-        self.dx = self.TAPW + self.GAP                      # diffusion's left edge
-        self.dl = fingers * (SD + ESD_L) + SD               # diffusion length
-        self.width = self.dx + self.dl + self.TAPW + self.GAP
-        # rows and bars, bottom up; the tap ring's outer edge is at y = OUT
-        o = self.OUT
-        self.poly_bot = (o + self.BAR + 0.3, o + self.BAR + 0.63)
+    def __init__(self, kind, fingers, columns, bar, pad=0.0):
+        self.kind, self.fingers, self.columns, self.bar, self.pad = kind, fingers, columns, bar, pad
+        # licon columns at 0.34 um pitch, 0.065 um from the gates on each side
+        self.drain = 0.34 * columns - 0.04
+        self.inner = pad or self.TAPW
+        self.dx = self.inner + self.GAP                      # diffusion's left edge
+        self.stripes = []                                    # (x centre, width, is a drain)
+        x = self.dx
+        for j in range(fingers + 1):
+            width = self.drain if j % 2 else SD
+            self.stripes.append((x + width / 2, width, j % 2 == 1))
+            x += width + ESD_L
+        self.dl = x - ESD_L - self.dx                        # diffusion length
+        self.width = self.dx + self.dl + self.GAP + self.TAPW
+        # rows and bars, bottom up
+        self.poly_bot = (bar + 0.3, bar + 0.63)
         self.row_bot = (self.poly_bot[1] + 0.3, self.poly_bot[1] + 0.3 + ESD_W)
         self.row_top = (self.row_bot[1] + 0.8, self.row_bot[1] + 0.8 + ESD_W)
         self.poly_top = (self.row_top[1] + 0.3, self.row_top[1] + 0.63)
-        self.height = self.poly_top[1] + 0.3 + self.BAR + o
+        self.height = self.poly_top[1] + 0.3 + bar
         self.plate = (self.row_bot[0] - 0.2, self.row_top[1] + 0.2)
         self.counts = {}
+
+    def count(self, got):
+        for layer, n in got.items():
+            self.counts[layer] = self.counts.get(layer, 0) + n
+
+    def tap(self, c, x1, y1, x2, y2):
+        """Tap, li, licon, mcon and met1 over a box; returns {layer: cuts}."""
+        c.box(TAP, x1, y1, x2, y2)
+        c.box(LI, x1, y1, x2, y2)
+        c.box(M1, x1, y1, x2, y2)
+        return {"tie_licon": c.cuts(LICON, x1 + 0.2, y1 + 0.12, x2 - 0.2, y2 - 0.12, 0.17, 0.17),
+                MCON: c.cuts(MCON, x1 + 0.2, y1 + 0.12, x2 - 0.2, y2 - 0.12, 0.17, 0.19)}
 
     def draw(self, c):
         p = self.kind == "p"
         self.counts = {}
-        w, h, bar, t, o = self.width, self.height, self.BAR, self.TAPW, self.OUT
-        # ring: tap bars 1.6 um tall at top and bottom, 0.6 um at the sides (li only there, under the
-        # line strap); met1 covers the top and bottom bars and reaches 1 um further out, where
-        # met2 to met4 climb to the rail, away from the strap
-        self.counts["ring_licon"], self.counts["ring_mcon"] = ring(c, 0, o, w, h - o, bar, t, NSDM if p else PSDM,
-                                         metal=[True, True, False, False])
-        for y1 in (0.0, h - o - 0.6):
-            c.box(M1, 0, y1, w, y1 + o + 0.6 if y1 == 0 else h)
-            got = c.stack(0.0, y1, w, y1 + bar, 1, 5, top_box=False)
-            for layer, n in got.items():
-                self.counts[f"bar_{layer}"] = self.counts.get(f"bar_{layer}", 0) + n
+        w, h, bar, t, clear = self.width, self.height, self.bar, self.TAPW, self.CLEAR
+        implant = NSDM if p else PSDM
+
+        # tap ring
+        # The bars and the pad are contacted all over; the outer side bar lies under the
+        # line strap, so it carries li alone and its licon is not counted.
+        for box in ((0, 0, w, bar), (0, h - bar, w, h)) + (((0, bar, self.pad, h - bar),) if self.pad else ()):
+            self.count(self.tap(c, *box))
+        sides = [(w - t, bar, w, h - bar)] + ([] if self.pad else [(0, bar, t, h - bar)])
+        for x1, y1, x2, y2 in sides:
+            c.box(TAP, x1, y1, x2, y2)
+            c.box(LI, x1, y1, x2, y2)
+            c.cuts(LICON, x1 + 0.215, y1 + 0.3, x2 - 0.215, y2 - 0.3, 0.17, 0.17)
+        e = 0.125
+        for x1, y1, x2, y2 in ((0, 0, w, bar), (0, h - bar, w, h), (0, 0, self.inner, h), (w - t, 0, w, h)):
+            c.box(implant, x1 - e, y1 - e, x2 + e, y2 + e)
+
+        # via stacks onto the rail
+        # The stacks keep 1 um inside the bars' inner edges and the pad's, away from the strap.
+        for y1, y2 in ((0.0, bar - clear), (h - bar + clear, h)):
+            self.count(c.stack(0.0, y1, w, y2, 1, 5, top_box=False))
+        if self.pad:
+            for level in (2, 3, 4):
+                c.box(METALS[level], 0, 0, self.pad - clear, h)
+            self.count(c.stack(0.0, bar - clear + 0.8, self.pad - clear, h - bar + clear - 0.8, 1, 5, top_box=False))
         if p:
-            c.box(NWELL, -0.18, o - 0.18, w + 0.18, h - o + 0.18)
+            # the wells of neighbouring segments meet in the gap between them
+            c.box(NWELL, -0.18, -self.WELL_Y, w + 0.18, h + self.WELL_Y)
+
         # diffusion rows, implant
         x1, x2 = self.dx, self.dx + self.dl
         for y1, y2 in (self.row_bot, self.row_top):
             c.box(DIFF, x1, y1, x2, y2)
         c.box(PSDM if p else NSDM, x1 - 0.125, self.row_bot[0] - 0.125, x2 + 0.125, self.row_top[1] + 0.125)
+
         # gates: fingers and a poly bar at the outer end of each row, tied to the ring by li
-        gx = [x1 + SD + i * (SD + ESD_L) for i in range(self.fingers)]
+        gx = [xc + width / 2 for xc, width, _ in self.stripes[:-1]]
         for (y1, y2), (b1, b2), lo in ((self.row_bot, self.poly_bot, True), (self.row_top, self.poly_top, False)):
             for g in gx:
                 if lo:
@@ -129,28 +170,40 @@ class EsdBlock:
             c.cuts(LICON, gx[0] + 0.1, b1 + 0.08, gx[-1] + ESD_L - 0.1, b2 - 0.08, 0.17, 0.17)
             c.box(NPC, gx[0] - 0.1, b1 - 0.1, gx[-1] + ESD_L + 0.1, b2 + 0.1)
             if lo:
-                c.box(LI, 0, o + bar - 0.1, w, b2)
+                c.box(LI, 0, bar - 0.1, w, b2)
             else:
-                c.box(LI, 0, b1, w, h - o - bar + 0.1)
+                c.box(LI, 0, b1, w, h - bar + 0.1)
+
         # source and drain stripes
-        self.counts["drain_licon"] = self.counts["drain_mcon"] = self.counts["drain_via1"] = 0
-        for j in range(self.fingers + 1):
-            xc = x1 + j * (SD + ESD_L) + SD / 2
-            drain = j % 2 == 1
+        for layer in ("drain_licon", "drain_mcon", "drain_via1"):
+            self.counts[layer] = 0
+        for xc, width, drain in self.stripes:
             for (y1, y2), lo in ((self.row_bot, True), (self.row_top, False)):
-                n, m = sd_contacts(c, xc, y1, y2, mcon=drain)
                 if drain:
+                    n, m = self.drain_contacts(c, xc, y1, y2)
                     self.counts["drain_licon"] += n
                     self.counts["drain_mcon"] += m
                 else:
+                    sd_contacts(c, xc, y1, y2, mcon=False)
                     # sources on li to the gate's li bar and the ring
                     c.box(LI, xc - 0.085, self.poly_bot[0] if lo else y1 + 0.04, xc + 0.085,
                           y2 - 0.04 if lo else self.poly_top[1])
             if drain:
-                c.box(M1, xc - 0.13, self.row_bot[0] + 0.05, xc + 0.13, self.row_top[1] - 0.05)
-                self.counts["drain_via1"] += c.cuts(VIA1, xc - 0.075, self.row_bot[0] + 0.15, xc + 0.075,
+                half = 0.18 * self.columns - 0.095 + 0.045
+                c.box(M1, xc - half, self.row_bot[0] + 0.05, xc + half, self.row_top[1] - 0.05)
+                self.counts["drain_via1"] += c.cuts(VIA1, xc - half + 0.055, self.row_bot[0] + 0.15, xc + half - 0.055,
                                                     self.row_top[1] - 0.15, 0.15, 0.17)
         return self
+
+    def drain_contacts(self, c, xc, y1, y2):
+        """licon columns, li and as many mcon columns down a drain stripe; returns the cut counts.
+        The li widens past the licon to hold the mcon columns at their wider pitch."""
+        half = self.drain / 2
+        n = c.cuts(LICON, xc - half + 0.065, y1 + 0.12, xc + half - 0.065, y2 - 0.12, 0.17, 0.17)
+        li = max(half - 0.065, 0.18 * self.columns - 0.095 + 0.01)
+        c.box(LI, xc - li, y1 + 0.04, xc + li, y2 - 0.04)
+        m = c.cuts(MCON, xc - li + 0.005, y1 + 0.1, xc + li - 0.005, y2 - 0.1, 0.17, 0.19)
+        return n, m
 
 
 def clear_windows(x1, x2, obstacles, clearance, most):
@@ -224,20 +277,24 @@ class Pair:
 # The core
 # ------------------------------------------------------------------------------
 class Core:
-    SEG_PITCH, SEG_Y0 = 20.0, 24.0
-    NB_X = 24.0            # nfet block's inner edge, from the axis
+    SEG_Y0, SEG_GAP = 24.0, 1.0
+    NB_X = 24.0            # nfet block's inner edge (its tap pad), from the axis
     LATCH = 8.0            # n-well to p+ ring
-    VSS_OVER = 1.5         # the VSS rail's overhang each side of the nfet block: 11.86 um of met5
-    VDD_OVER = 0.5         # the VDD rail's over the pfet block: 12.74 um of met5
-    EDGE = 66.0            # the core's outer edge, from the axis
+    VSS_OVER = 1.5         # the VSS rail's overhang each side of the nfet block
+    VDD_OVER = 0.5         # the VDD rail's overhang on the inner side of the pfet block
+    LAND = 3.0             # the line land, beyond the pfet block's n-well
 
     def __init__(self):
-        self.nb, self.pb = EsdBlock("n", N_FINGERS), EsdBlock("p", P_FINGERS)
+        self.nb = EsdBlock("n", N_FINGERS, N_COLUMNS, BAR, pad=N_PAD)
+        self.pb = EsdBlock("p", P_FINGERS, P_COLUMNS, BAR)
+        self.pitch = self.nb.height + self.SEG_GAP
         self.nb_x1 = self.NB_X + self.nb.width                 # outer edge of the nfet block
         self.pb_x2 = self.nb_x1 + self.LATCH + 0.18            # pfet ring's inner edge (n-well 0.18 beyond)
         self.pb_x1 = self.pb_x2 + self.pb.width
-        self.land = (self.EDGE - 3.0, self.EDGE)
-        assert self.pb_x1 + 0.18 < self.land[0] + 3.0
+        self.edge = self.pb_x1 + 1.0 + self.LAND              # the core's outer edge, from the axis
+        self.land = (self.edge - self.LAND, self.edge)
+        self.vss_rail = (self.NB_X - self.VSS_OVER, self.nb_x1 + self.VSS_OVER)
+        self.vdd_rail = (self.pb_x2 - self.VDD_OVER, self.edge)
         self.straps = {}
 
     # one ESD segment, for side s (+1 for n on the right, -1 for p on the left)
@@ -275,11 +332,11 @@ class Core:
             return run / height * stack_sq, cuts
 
         def ties(b, licon):
-            r = CUT_OHM[licon] / b.counts["ring_licon"] + CUT_OHM[MCON] / b.counts["ring_mcon"]
-            for layer in (VIA1, VIA2, VIA3, VIA4):
-                r += CUT_OHM[layer] / b.counts[f"bar_{layer}"]
+            r = CUT_OHM[licon] / b.counts["tie_licon"]
+            for layer in (MCON, VIA1, VIA2, VIA3, VIA4):
+                r += CUT_OHM[layer] / b.counts[layer]
             bar_sq = 1 / (1 / SHEET[M1] + 1 / SHEET[M2] + 1 / SHEET[M3] + 1 / SHEET[M4])
-            return r + (b.width / 4) / b.BAR * bar_sq / 2
+            return r + (b.width / 4) / (b.bar - b.CLEAR) * bar_sq / 2
 
         metal_p, cuts_p = line(pb, self.pb_x2 + pb.dx + pb.dl, "licon_p")
         metal_n, cuts_n = line(nb, self.NB_X + nb.dx + nb.dl, "licon_n")
@@ -288,7 +345,7 @@ class Core:
 
     def draw(self, c):
         nb, pb = self.nb, self.pb
-        pitch, y0 = self.SEG_PITCH, self.SEG_Y0
+        pitch, y0 = self.pitch, self.SEG_Y0
         seg_y = {k: y0 + (4 - k) * pitch for k in (1, 2, 3, 4)}
         top_seg = seg_y[1] + nb.height
         for s, prefix in ((-1, "p"), (1, "n")):
@@ -296,15 +353,15 @@ class Core:
                 figures = self.segment(c, s, seg_y[k], f"{prefix}{k}")
                 # met5 rail from the segment's middle down to the core's bottom edge
                 mid = seg_y[k] + nb.height / 2
-                figures["rail_vdd"] = mid / (pb.width + 2 * self.VDD_OVER) * SHEET[M5]
-                figures["rail_vss"] = mid / (nb.width + 2 * self.VSS_OVER) * SHEET[M5]
+                figures["rail_vdd"] = mid / (self.vdd_rail[1] - self.vdd_rail[0]) * SHEET[M5]
+                figures["rail_vss"] = mid / (self.vss_rail[1] - self.vss_rail[0]) * SHEET[M5]
                 self.straps[f"{prefix}{k}"] = figures
         # ---------------- rails (met5) ----------------
         vdd_top = (top_seg + 3.0, top_seg + 11.0)
         for s in (-1, 1):
             side = c.at(0, 0, s)
-            side.box(M5, self.NB_X - self.VSS_OVER, 0, self.nb_x1 + self.VSS_OVER, top_seg + 1.0)   # VSS rail
-            side.box(M5, self.pb_x2 - self.VDD_OVER, 0, self.pb_x1 + self.VDD_OVER, vdd_top[1])     # VDD rail
+            side.box(M5, self.vss_rail[0], 0, self.vss_rail[1], top_seg + 1.0)
+            side.box(M5, self.vdd_rail[0], 0, self.vdd_rail[1], vdd_top[1])
         c.box(M5, -(self.pb_x1 + 0.5), vdd_top[0], self.pb_x1 + 0.5, vdd_top[1])      # VDD bar
         # ---------------- centre: bottom up ----------------
         pair = Pair()
@@ -347,10 +404,10 @@ class Core:
         far = leg_x[-1] + LEG_W / 2
         for s_ in (-1, 1):
             side = c.at(0, 0, s_)
-            side.stack(gap, upper[0], self.EDGE, upper[1], 2, 3)     # inp on the left, inn on the right
+            side.stack(gap, upper[0], self.edge, upper[1], 2, 3)     # inp on the left, inn on the right
             side.stack(gap, lower[0], far, lower[1], 2, 3)           # inn on the left, inp on the right
-        c.label("inp", M3, -self.EDGE + 1.0, sum(upper) / 2, 1.0, 1.0)
-        c.label("inn", M3, self.EDGE - 1.0, sum(upper) / 2, 1.0, 1.0)
+        c.label("inp", M3, -self.edge + 1.0, sum(upper) / 2, 1.0, 1.0)
+        c.label("inn", M3, self.edge - 1.0, sum(upper) / 2, 1.0, 1.0)
         for layer, (ya, yb) in ((M3, (upper, lower)), (M2, (lower, upper))):
             c.box(layer, -gap - 0.2, ya[0], 0.3, ya[1])
             c.box(layer, -0.3, min(ya[0], yb[0]), 0.3, max(ya[1], yb[1]))
@@ -393,8 +450,8 @@ class Core:
         # ports on the rails
         c.label("vdd", M5, -(self.pb_x2 + self.pb_x1) / 2, 2.0, 2.0, 2.0)
         c.label("vss", M5, 0.0, 2.0, 2.0, 2.0)
-        self.size = (2 * self.EDGE, vdd_top[1])
-        c.box(BOUNDARY, -self.EDGE, 0, self.EDGE, vdd_top[1])
+        self.size = (2 * self.edge, vdd_top[1])
+        c.box(BOUNDARY, -self.edge, 0, self.edge, vdd_top[1])
         return self
 
 
