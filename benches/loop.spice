@@ -22,16 +22,16 @@ Rsn    vdd  padn  50
 * placed here again with the loop's sense input brought out to the break.
 Cpadp  padp  0  100f
 Cpadn  padn  0  100f
-Xlp0   padp  p1   0  line_section  lsec=0.2n
+Xlp0   padp  p1   0  line_section  part=0.5
 Xlp1   p1    p2   0  line_section
 Xlp2   p2    p3   0  line_section
 Xlp3   p3    p4   0  line_section
-Xlp4   p4    inp  0  line_section  lsec=0.2n
-Xln0   padn  n1   0  line_section  lsec=0.2n
+Xlp4   p4    inp  0  line_section  part=0.5
+Xln0   padn  n1   0  line_section  part=0.5
 Xln1   n1    n2   0  line_section
 Xln2   n2    n3   0  line_section
 Xln3   n3    n4   0  line_section
-Xln4   n4    inn  0  line_section  lsec=0.2n
+Xln4   n4    inn  0  line_section  part=0.5
 
 Xcore   p1 p2 p3 p4 inp n1 n2 n3 n4 inn drp drn sp sn vdd 0  rx_core
 Xctle   drp drn sp sn vbn vbc speedb vdd 0                   ctle

@@ -14,6 +14,12 @@
 * strap resistances of the drawn core, written by layout/rx_core.py (make layout)
 .include ../build/layout/rx_core_straps.spice
 
+* line node capacitance
+* Every line section takes its L from this.  A segment with its drawn wiring
+* is 262 fF at tt on the extraction (line at VDD), and the sections add a
+* tenth of the node.  Any further load on the line nodes adds its share here.
+.param cnode_line = 291f
+
 .subckt raimatch padp padn outp outn speed iref vdd vss
 
 * pads, met5 area and fringe
@@ -21,18 +27,18 @@ Cpadp  padp  vss  100f
 Cpadn  padn  vss  100f
 
 * artificial line, positive side
-Xlp0  padp  p1   vss  line_section  lsec=0.2n
+Xlp0  padp  p1   vss  line_section  part=0.5
 Xlp1  p1    p2   vss  line_section
 Xlp2  p2    p3   vss  line_section
 Xlp3  p3    p4   vss  line_section
-Xlp4  p4    inp  vss  line_section  lsec=0.2n
+Xlp4  p4    inp  vss  line_section  part=0.5
 
 * artificial line, negative side
-Xln0  padn  n1   vss  line_section  lsec=0.2n
+Xln0  padn  n1   vss  line_section  part=0.5
 Xln1  n1    n2   vss  line_section
 Xln2  n2    n3   vss  line_section
 Xln3  n3    n4   vss  line_section
-Xln4  n4    inn  vss  line_section  lsec=0.2n
+Xln4  n4    inn  vss  line_section  part=0.5
 
 * straps of the drawn core (design-review case S4)
 * The extraction is capacitance only, so the resistance of each segment's

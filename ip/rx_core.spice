@@ -18,8 +18,8 @@ Xsn4  n4  vdd  vss  esd_segment
 
 * termination, 50 ohm a side
 * Three legs of about 144 ohm a side, because the contact heads of one 5.73 um
-* leg come to about 73 ohm (DC at tt, schematic).  The line adds its 2 ohm of
-* series loss to make 50 ohm at the pad.
+* leg come to about 73 ohm (DC at tt, schematic).  The line's sections add
+* 3.7 ohm of series loss in all (R1 of line_section.spice at cnode_line).
 XRtp1  inp  ct   vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
 XRtp2  inp  ct   vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
 XRtp3  inp  ct   vss  sky130_fd_pr__res_high_po  w=5.73  l=1.25
