@@ -67,7 +67,7 @@ N_FINGERS, P_FINGERS = 12, 18   # per row; two rows make 24 x 5 = 120 um and 36 
 N_COLUMNS, P_COLUMNS = 2, 3     # licon columns on each drain stripe
 BAR, N_PAD = 4.0, 8.0           # ring bar height, the nfet's inner tap pad
 SD = 0.30                       # source stripe width: one licon column
-PAIR_L, PAIR_W, PAIR_UNITS = 0.15, 5.0, "ABBAABBA"   # 2 fingers a unit: 8 x 5 = 40 um a side
+PAIR_L, PAIR_W, PAIR_UNITS = 0.15, 5.0, "ABBABAAB"   # 2 fingers a unit: 8 x 5 = 40 um a side
 LEG_W, LEG_L, RCT_W, RCT_L, MIM = 5.73, 1.25, 1.41, 4.0, 30.0
 
 
@@ -220,7 +220,7 @@ def clear_windows(x1, x2, obstacles, clearance, most):
 
 class Pair:
     """The CTLE input pair: units of two 5/0.15 um lvt fingers (S G D G S), one diffusion each,
-    in the pattern D ABBAABBA D, where the dummies D are tied to VSS.  Local frame: the pair's
+    in the pattern D ABBABAAB D, where the dummies D are tied to VSS.  Local frame: the pair's
     ring outer corner at (0, 0)."""
 
     UNIT = 2 * PAIR_L + 3 * SD
@@ -368,23 +368,43 @@ class Core:
         px0, py0 = -pair.width / 2, 7.0
         pair.draw(c.at(px0, py0))
         c.box(M5, -(self.NB_X + 0.5), 0, self.NB_X + 0.5, py0 + pair.height + 1.0)   # VSS bar
-        # pair buses, top down: sp, sn (met2); drp, drn (met3)
-        buses = {"sp": (5.0, 6.0, 2), "sn": (3.5, 4.5, 2), "drp": (2.0, 3.0, 3), "drn": (0.5, 1.5, 3)}
+        # pair buses: sp and sn on two met2 tracks, drp and drn on two met3 tracks below them
+        # The units ABBA BAAB mirror A onto B, and both pairs of buses twist at the axis as the
+        # input buses do, so that each P net is the mirror image of its N net: sp and drp take
+        # the upper tracks on the left and the lower ones on the right.  At the axis sp and drp
+        # cross on their own metal, sn on a met3 bridge and drn on a met2 bridge.
+        upper_s, lower_s, upper_d, lower_d = (5.0, 6.0), (3.5, 4.5), (2.0, 3.0), (0.5, 1.5)
         bx1, bx2 = px0 + 1.0, -px0 - 1.0
-        for net, (y1, y2, level) in buses.items():
-            c.box(METALS[level], bx1, y1, bx2, y2)
-            c.label(net, METALS[level], bx1 + 0.6 if net.endswith("p") else bx2 - 0.6, (y1 + y2) / 2, 0.8, 0.8)
-        side_of = {"A": "p", "B": "n"}
+
+        def track(net, x):
+            upper, lower = (upper_s, lower_s) if net[0] == "s" else (upper_d, lower_d)
+            return upper if net.endswith("p") == (x < 0) else lower
+
+        for upper, lower, metal, half, near in ((upper_s, lower_s, M2, 0.14, 0.29), (upper_d, lower_d, M3, 0.15, 0.45)):
+            c.box(metal, bx1, upper[0], half, upper[1])
+            c.box(metal, -half, lower[0], half, upper[1])
+            c.box(metal, -half, lower[0], bx2, lower[1])
+            c.box(metal, near, upper[0], bx2, upper[1])
+        c.box(M2, bx1, lower_s[0], -1.75, lower_s[1])
+        c.box(M3, bx1, lower_d[0], -2.4, lower_d[1])
+        for metal, x1, x2 in ((M3, -2.15, 0.9), (M2, -2.9, 1.1)):
+            lower, upper = (lower_s, upper_s) if metal == M3 else (lower_d, upper_d)
+            c.box(metal, x1, lower[0], 0.15, lower[1])
+            c.box(metal, -0.15, lower[0], 0.15, upper[1])
+            c.box(metal, -0.15, upper[0], x2, upper[1])
+        for xa, (y1, y2) in ((-2.05, lower_s), (0.6, upper_s)):
+            c.cuts(VIA2, xa, y1 + 0.15, xa + 0.2, y2 - 0.15, 0.2, 0.2)
+        for net in ("sp", "sn", "drp", "drn"):
+            x = bx1 + 0.6 if net.endswith("p") else bx2 - 0.6
+            c.label(net, METALS[2 if net[0] == "s" else 3], x, sum(track(net, x)) / 2, 0.8, 0.8)
         for unit, term, xc in pair.strips:
             x = px0 + xc
             net = ("sp" if unit == "A" else "sn") if term == "S" else ("drp" if unit == "A" else "drn")
-            y1, y2, level = buses[net]
+            y1, y2 = track(net, x)
             c.box(M1, x - 0.13, y1, x + 0.13, py0 + pair.diff[1] - 0.05)
-            if level == 2:
-                c.cuts(VIA1, x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1, 0.15, 0.17)
-            else:
+            c.cuts(VIA1, x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1, 0.15, 0.17)
+            if term == "D":
                 c.box(M2, x - 0.2, y1, x + 0.2, y2)
-                c.cuts(VIA1, x - 0.075, y1 + 0.1, x + 0.075, y2 - 0.1, 0.15, 0.17)
                 c.cuts(VIA2, x - 0.1, y1 + 0.15, x + 0.1, y2 - 0.15, 0.2, 0.2)
         # inp and inn buses above the pair, on two tracks (met2 + met3), twisted at the axis so
         # that the two nets are mirror images: inp takes the upper track on the left and the
