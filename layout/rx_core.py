@@ -32,11 +32,20 @@ between segments:
   and 11.2 um wide, 2.7 A; over the blocks the current leaves it through
   via2 and via1 arrays all along the drains.  It has no met4, which would
   couple to the met5 rails above it and load the line;
-- ring bars: met1 to met4 stacked with via arrays over their whole length,
-  so the body current climbs where it enters the ring and drops onto the
-  rail through a row of via4 on each bar;
-- rails: met5, 11.86 um (VSS) and 12.74 um (VDD) wide, 3.0 A and 3.2 A;
+- ring bars and the nfet's tap pad: met1 to met4 stacked with via arrays
+  over all but their inner 1 um, so the body current climbs where it enters
+  the ring and drops onto the rail through via4;
+- rails: met5, 21.3 um (VSS) and 22.36 um (VDD) wide, 5.4 A and 5.6 A;
   the VDD bar across the top and the VSS bar across the bottom are wider.
+
+Contacts for the pulse
+----------------------
+licon is 585 ohm a cut on p+ and 185 ohm on n+, and its density is about 8.7
+cuts per um2 whatever the stripe, so each segment's contacts are sized by
+area.  The pfet's p+ drains, which load the line, take three licon columns
+(0.98 um stripes) and the nfet's n+ drains two (0.64 um).  The body ties sit
+at a rail and load nothing, so they take the area instead: 4 um ring bars on
+both blocks and an 8 um p+ pad on the nfet's inner side, outside the strap.
 
 Strap resistance (design-review case S4)
 ----------------------------------------

@@ -54,6 +54,6 @@ def test_strap_netlist(drawn):
     assert sorted(values) == sorted([f"r_strap_{name}" for name in PORTS[:4] + PORTS[5:9]] + ["r_strap_vdd", "r_strap_vss"])
     for k in "1234":
         assert values[f"r_strap_p{k}"] == values[f"r_strap_n{k}"]
-        assert 0 < float(values[f"r_strap_p{k}"]) < 10
+        assert 0 < float(values[f"r_strap_p{k}"]) <= 1.2
     # segment 1, at the top, has the longest rail down to the core's pins
     assert float(values["r_strap_p1"]) > float(values["r_strap_p4"])
