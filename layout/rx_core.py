@@ -326,9 +326,10 @@ class Core:
         line_p, line_n: the land to the pfet's or the nfet's drains.  The strap (met2 and met3 in
         parallel) runs from the land's middle to the block's near end, then a third of the block's
         drain length, as current that leaves evenly along a sheet sees; then via2, via1, mcon and
-        licon down to the diffusion.  tie_vdd, tie_vss: the body ties (the ring's licon and mcon,
-        which the diode current crosses) and the ring bars' via1 to via4 onto the rail, plus a
-        quarter of a ring bar's length, as current from the block's middle to either end sees.
+        licon down to the diffusion.  tie_vdd, tie_vss: the body ties (the licon and mcon of the
+        ring bars and the pad, which the diode current crosses; the outer side bar's li-only
+        licon is left out) and their via1 to via4 onto the rail, plus a quarter of a ring bar's
+        length in its stacked part, as current from the block's middle to either end sees.
         """
         nb, pb = self.nb, self.pb
         stack_sq = 1 / (1 / SHEET[M2] + 1 / SHEET[M3])
@@ -394,6 +395,7 @@ class Core:
             c.box(metal, -half, lower[0], half, upper[1])
             c.box(metal, -half, lower[0], bx2, lower[1])
             c.box(metal, near, upper[0], bx2, upper[1])
+        # sn and drn leave their lower tracks just past their own strips nearest the axis
         c.box(M2, bx1, lower_s[0], -1.75, lower_s[1])
         c.box(M3, bx1, lower_d[0], -2.4, lower_d[1])
         for metal, x1, x2 in ((M3, -2.15, 0.9), (M2, -2.9, 1.1)):
