@@ -1,16 +1,18 @@
 raimatch HBM zap, unpowered IP
 * ==============================================================================
-* hbm.spice    HBM zap of PADP in PS, NS, PD and ND
+* hbm.spice    HBM zap of PADP to a rail or to PADN
 * ==============================================================================
 
 .include ip/raimatch.spice
 
 .param zap=1 vzap=2000
 
-* zap 1 to 4 is PS, NS, PD, ND
-.param polarity = {(zap == 1 || zap == 3) ? 1 : -1}
+* zap 1 to 4 is PS, NS, PD, ND, and zap 5 and 6 are PADP positive and
+* negative against a grounded PADN with both rails floating
+.param polarity = {(zap == 1 || zap == 3 || zap == 5) ? 1 : -1}
 .param rvss     = {(zap <= 2) ? 1m : 1g}
-.param rvdd     = {(zap >= 3) ? 1m : 1g}
+.param rvdd     = {(zap == 3 || zap == 4) ? 1m : 1g}
+.param rpadn    = {(zap >= 5) ? 1m : 1g}
 
 * ------------------------------------------------------------------------------
 * HBM source
@@ -33,10 +35,10 @@ Vshort hls   0     0
 * ------------------------------------------------------------------------------
 * Pins
 * ------------------------------------------------------------------------------
-* grounded rail at 1 mohm, every other pin floats through 1 Gohm
+* grounded rail or pad at 1 mohm, every other pin floats through 1 Gohm
 Rvss   vss    0  {rvss}
 Rvdd   vdd    0  {rvdd}
-Rpadn  padn   0  1g
+Rpadn  padn   0  {rpadn}
 Routp  outp   0  1g
 Routn  outn   0  1g
 Rspeed speed  0  1g
@@ -48,7 +50,8 @@ Xdut  padp padn outp outn speed iref vdd vss raimatch
 
 .control
 save v(padp) v(vdd) v(vss) v(iref) i(vshort)
-+    v(xdut.inp) v(xdut.sp) v(xdut.inn) v(xdut.sn) v(xdut.xclamp.g)
++    v(xdut.inp) v(xdut.sp) v(xdut.drp) v(xdut.inn) v(xdut.sn) v(xdut.drn)
++    v(xdut.vssc) v(xdut.xclamp.g)
 
 * The run ends 4 us after the zap, because the clamp's release lifts the rail
 * again as late as 1.6 us (ss_hot, PS, 4 kV) and the HBM source has given up
@@ -83,6 +86,21 @@ meas tran inp_time      max_at  inp
 meas tran late_max      max     supply  from=50n
 meas tran late_time     max_at  supply  from=50n
 
+* gate oxide of the pair at the drain edge and to the body
+let vgd_p  = abs(v(xdut.inp) - v(xdut.drp))
+let vgd_n  = abs(v(xdut.inn) - v(xdut.drn))
+let vgb_p  = abs(v(xdut.inp) - v(xdut.vssc))
+let vgb_n  = abs(v(xdut.inn) - v(xdut.vssc))
+meas tran vgd_p_max     max     vgd_p
+meas tran vgd_p_time    max_at  vgd_p
+meas tran vgd_n_max     max     vgd_n
+meas tran vgd_n_time    max_at  vgd_n
+meas tran vgb_p_max     max     vgb_p
+meas tran vgb_p_time    max_at  vgb_p
+meas tran vgb_n_max     max     vgb_n
+meas tran vgb_n_time    max_at  vgb_n
+
+* larger of the two devices
 if vgs_p_max >= vgs_n_max
   let vgs_max  = vgs_p_max
   let vgs_time = vgs_p_time
@@ -90,13 +108,52 @@ else
   let vgs_max  = vgs_n_max
   let vgs_time = vgs_n_time
 end
+if vgd_p_max >= vgd_n_max
+  let vgd_max  = vgd_p_max
+  let vgd_time = vgd_p_time
+else
+  let vgd_max  = vgd_n_max
+  let vgd_time = vgd_n_time
+end
+if vgb_p_max >= vgb_n_max
+  let vgb_max  = vgb_p_max
+  let vgb_time = vgb_p_time
+else
+  let vgb_max  = vgb_n_max
+  let vgb_time = vgb_n_time
+end
+
 let vgs_ns    = 1e9*vgs_time
+let vgs_p_ns  = 1e9*vgs_p_time
+let vgs_n_ns  = 1e9*vgs_n_time
+let vgd_ns    = 1e9*vgd_time
+let vgd_p_ns  = 1e9*vgd_p_time
+let vgd_n_ns  = 1e9*vgd_n_time
+let vgb_ns    = 1e9*vgb_time
+let vgb_p_ns  = 1e9*vgb_p_time
+let vgb_n_ns  = 1e9*vgb_n_time
 let supply_ns = 1e9*supply_time
 let pad_ns    = 1e9*pad_time
 let inp_ns    = 1e9*inp_time
 let late_ns   = 1e9*late_time
 echo "vgs_peak_v = $&vgs_max"
 echo "vgs_peak_time_ns = $&vgs_ns"
+echo "vgs_p_peak_v = $&vgs_p_max"
+echo "vgs_p_peak_time_ns = $&vgs_p_ns"
+echo "vgs_n_peak_v = $&vgs_n_max"
+echo "vgs_n_peak_time_ns = $&vgs_n_ns"
+echo "vgd_peak_v = $&vgd_max"
+echo "vgd_peak_time_ns = $&vgd_ns"
+echo "vgd_p_peak_v = $&vgd_p_max"
+echo "vgd_p_peak_time_ns = $&vgd_p_ns"
+echo "vgd_n_peak_v = $&vgd_n_max"
+echo "vgd_n_peak_time_ns = $&vgd_n_ns"
+echo "vgb_peak_v = $&vgb_max"
+echo "vgb_peak_time_ns = $&vgb_ns"
+echo "vgb_p_peak_v = $&vgb_p_max"
+echo "vgb_p_peak_time_ns = $&vgb_p_ns"
+echo "vgb_n_peak_v = $&vgb_n_max"
+echo "vgb_n_peak_time_ns = $&vgb_n_ns"
 echo "supply_peak_v = $&supply_max"
 echo "supply_peak_time_ns = $&supply_ns"
 echo "pad_peak_v = $&pad_max"
