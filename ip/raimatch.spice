@@ -10,6 +10,7 @@
 .include bias.spice
 .include clamp.spice
 .include offset_loop.spice
+.include esd_cross.spice
 
 * strap resistances of the drawn core, written by layout/rx_core.py (make layout)
 .include ../build/layout/rx_core_straps.spice
@@ -19,6 +20,16 @@
 * pads, met5 area and fringe
 Cpadp  padp  vss  100f
 Cpadn  padn  vss  100f
+
+* pin-to-pin diodes at the pads
+* The cell is not drawn, so its contacts are placed here as an estimate at the
+* kit's cut figures.  Each direction passes 66 licon on p+ (8.86 ohm) and 66 on
+* the n+ taps (2.80 ohm) with the mcon and via1 above them (0.40 ohm), 12.06
+* ohm in all, split between the two ports.  The n-well's spreading resistance
+* between the fingers and the taps is not counted.
+Rxp    padp  xp   6.03
+Rxn    padn  xn   6.03
+Xcross xp    xn   vss    esd_cross
 
 * artificial line, positive side
 Xlp0  padp  p1   vss  line_section  lsec=0.2n

@@ -1,0 +1,24 @@
+* ==============================================================================
+* esd_cross.spice    anti-parallel pin-to-pin diodes between the lines
+* ==============================================================================
+
+.subckt esd_cross p n vss
+
+* Each diode is two p+ fingers of 1 x 4 um in an n-well of its own, 5.33 x
+* 4.36 um, with n+ tap stripes between and beside the fingers.  The well is the
+* cathode and is tied to the other line, so each line also carries one well's
+* junction to the substrate.
+*
+* rs_int is set to 0 because the kit's 600e-12 reaches ngspice as about 1e-10
+* ohm after the area scaling, an internal node that only slows the solver.  The
+* contacts' resistance is placed outside the cell, in ip/raimatch.spice.
+
+* P to N, anode on p, well on n
+XDpn  p    n  sky130_fd_pr__diode_pd2nw_05v5  area=8  perim=20  rs_int=0
+XWn   vss  n  sky130_fd_pr__model__parasitic__diode_pd2nw  area=23.24  perim=19.38
+
+* N to P, anode on n, well on p
+XDnp  n    p  sky130_fd_pr__diode_pd2nw_05v5  area=8  perim=20  rs_int=0
+XWp   vss  p  sky130_fd_pr__model__parasitic__diode_pd2nw  area=23.24  perim=19.38
+
+.ends esd_cross
