@@ -53,13 +53,6 @@ save v(padp) v(vdd) v(vss) v(iref) i(vshort)
 +    v(xdut.inp) v(xdut.sp) v(xdut.drp) v(xdut.inn) v(xdut.sn) v(xdut.drn)
 +    v(xdut.vssc) v(xdut.xclamp.g)
 
-* Zaps 5 and 6 float both rails, and the kit's n-well junction model (a series
-* resistance near 1e-11 ohm) then stalls the trapezoidal step during the clamp's
-* release.  Those two zaps integrate with gear.
-if @rpadn[resistance] < 1
-  option method=gear
-end
-
 * The run ends 4 us after the zap, because the clamp's release lifts the rail
 * again as late as 1.6 us (ss_hot, PS, 4 kV) and the HBM source has given up
 * its charge by 3 us at every corner, PS and ND, 2 and 4 kV (6 us runs of this
