@@ -346,12 +346,15 @@ class Core:
             for layer in (MCON, VIA1, VIA2, VIA3, VIA4):
                 r += CUT_OHM[layer] / b.counts[layer]
             bar_sq = 1 / (1 / SHEET[M1] + 1 / SHEET[M2] + 1 / SHEET[M3] + 1 / SHEET[M4])
-            return r + (b.width / 4) / (b.bar - b.CLEAR) * bar_sq / 2
+            return r, (b.width / 4) / (b.bar - b.CLEAR) * bar_sq / 2
 
         metal_p, cuts_p = line(pb, self.pb_x2 + pb.dx + pb.dl, "licon_p")
         metal_n, cuts_n = line(nb, self.NB_X + nb.dx + nb.dl, "licon_n")
+        tie_cuts_p, tie_metal_p = ties(pb, "licon_n")
+        tie_cuts_n, tie_metal_n = ties(nb, "licon_p")
         return {"line_p": metal_p + cuts_p, "line_n": metal_n + cuts_n, "line_p_metal": metal_p, "line_n_metal": metal_n,
-                "tie_vdd": ties(pb, "licon_n"), "tie_vss": ties(nb, "licon_p")}
+                "tie_vdd": tie_cuts_p + tie_metal_p, "tie_vss": tie_cuts_n + tie_metal_n,
+                "contact_p": cuts_p + tie_cuts_p, "contact_n": cuts_n + tie_cuts_n}
 
     def draw(self, c):
         nb, pb = self.nb, self.pb
@@ -515,6 +518,9 @@ def write_straps(core, path):
              "* to the core's pins; the larger of the pfet (to VDD) and nfet (to VSS) paths,",
              "* because the core has one vdd and one vss port, so both paths are placed on the",
              "* line side and each zap sees at least its own.",
+             "* r_contact_<line>: the part of r_strap_<line> that is the segment's own cuts",
+             "* (licon, mcon and vias of its drains and body ties), which a measured device",
+             "* resistance would hold; the rest is line and rail metal.",
              "* r_strap_vdd, r_strap_vss: the core's pins to the clamp, "
              f"{CLAMP_RUN:g} um of met4 and met5 in parallel, {CLAMP_WIDTH:g} um wide.",
              "*",
@@ -523,8 +529,11 @@ def write_straps(core, path):
         lines.append(f"* {name:8s} {f['line_p']:.3f}  ({f['line_p_metal']:.3f})   {f['line_n']:.3f}  ({f['line_n_metal']:.3f})"
                      f"   {f['tie_vdd']:.3f}    {f['tie_vss']:.3f}    {f['rail_vdd']:.3f}     {f['rail_vss']:.3f}")
     for name, f in core.straps.items():
-        total = max(f["line_p"] + f["tie_vdd"] + f["rail_vdd"], f["line_n"] + f["tie_vss"] + f["rail_vss"])
+        paths = [(f["line_p"] + f["tie_vdd"] + f["rail_vdd"], f["contact_p"]),
+                 (f["line_n"] + f["tie_vss"] + f["rail_vss"], f["contact_n"])]
+        total, contact = max(paths)
         lines.append(f".param r_strap_{name} = {total:.4f}")
+        lines.append(f".param r_contact_{name} = {contact:.4f}")
     lines += [f".param r_strap_vdd = {clamp:.4f}", f".param r_strap_vss = {clamp:.4f}", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))

@@ -57,3 +57,15 @@ def test_strap_netlist(drawn):
         assert 0 < float(values[f"r_strap_p{k}"]) <= 1.2
     # segment 1, at the top, has the longest rail down to the core's pins
     assert float(values["r_strap_p1"]) > float(values["r_strap_p4"])
+
+
+def test_contacts_are_part_of_each_strap(drawn):
+    _, text = drawn
+    straps = dict(re.findall(r"^\.param r_strap_(\w+) = ([\d.]+)$", text, re.M))
+    contacts = dict(re.findall(r"^\.param r_contact_(\w+) = ([\d.]+)$", text, re.M))
+    assert sorted(contacts) == sorted(name for name in straps if name not in ("vdd", "vss"))
+    for name, value in contacts.items():
+        # the cuts dominate, and the line and rail metal make up the rest
+        assert 0.5 * float(straps[name]) < float(value) < float(straps[name])
+    # every segment has the same contacts, whatever its rail length
+    assert len(set(contacts.values())) == 1
