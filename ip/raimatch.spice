@@ -30,13 +30,14 @@ Cpadp  padp  vss  100f
 Cpadn  padn  vss  100f
 
 * pin-to-pin diodes at the pads
-* The cell is not drawn, so its contacts are placed here as an estimate at the
-* kit's cut figures.  Each direction passes 66 licon on p+ (8.86 ohm) and 66 on
-* the n+ taps (2.80 ohm) with the mcon and via1 above them (0.40 ohm), 12.06
-* ohm in all, split between the two ports.  The n-well's spreading resistance
-* between the fingers and the taps is not counted.
-Rxp    padp  xp   6.03
-Rxn    padn  xn   6.03
+* The cell is not drawn, so its contacts and well are placed here as an
+* estimate at the kit's figures.  Each direction passes 66 licon on p+
+* (8.86 ohm) and 66 on the n+ taps (2.80 ohm) with the mcon and via1 above
+* them (0.40 ohm), and about 0.5 um of n-well (950 ohm/sq) under 16 um of
+* finger edge between the anodes and the taps (30 ohm), 42.06 ohm in all,
+* split between the two ports.
+Rxp    padp  xp   21.03
+Rxn    padn  xn   21.03
 Xcross xp    xn   vss    esd_cross
 
 * artificial line, positive side
