@@ -17,19 +17,20 @@ current. SPEED low selects a 1 Gb/s low-power mode with half the tail
 currents and more CTLE peaking.
 
 The drawn core (the eight ESD segments, the termination and the CTLE input
-pair) measures 132.00 x 112.86 um (14,898 um2). The other blocks are
-schematics.
+pair) measures 144.68 x 120.64 um (17,454 um2), and the drawn rail clamp
+174.60 x 187.68 um (32,838 um2). The other blocks, the pin-to-pin diodes
+among them, are schematics.
 
 2. Summary
 ==========
 
 Every figure in the table below comes from one ``signoff run
-signoff/raimatch.toml``, the CI run of commit b8f2093 on a clean clone, over
+signoff/raimatch.toml``, the CI run of commit 3461abf on a clean clone, over
 the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, passives high),
 ss_cold (1.62 V, -40 C, passives high) and ff_cold (1.98 V, -40 C, passives
-low). The core is simulated from its Magic extraction with the strap
-resistances of the drawing, and the other blocks from their schematics with
-estimated wire loads. The run leaves the same figures in ``spec/table.md``
+low). The core and the clamp are simulated from their Magic extractions with
+the strap resistances of their drawings, and the other blocks from their
+schematics with estimated wire loads. The run leaves the same figures in ``spec/table.md``
 and ``spec/values.csv`` under ``build/signoff/raimatch``. The margin is the
 distance from the worst figure to the limit.
 
@@ -55,34 +56,34 @@ distance from the worst figure to the limit.
      - met
    * - eye_2g: vertical eye at the limiter output
      - >= 150 mV
-     - 831 mV
+     - 828.0 mV
      - ff_cold
-     - 681 mV
+     - 678.0 mV
    * - eye_1g: vertical eye at the limiter output
      - >= 200 mV
-     - 381 mV
+     - 379.1 mV
      - ff_cold
-     - 181 mV
+     - 179.1 mV
    * - s11_2g: Sdd11, DC to 2 GHz
      - <= -10 dB
-     - -14.7 dB
+     - -16.1 dB
      - ss_hot, 2 Gb/s
-     - 4.7 dB
+     - 6.1 dB
    * - 2 kV HBM, CTLE gate-to-source, PS NS PD ND
      - <= 3.6 V
-     - 2.77 V
+     - 1.76 V
      - ss_cold, PS
-     - 0.83 V
+     - 1.84 V
    * - 2 kV HBM, VDD to VSS, PS NS PD ND
      - <= 3.6 V
-     - 1.98 V
+     - 2.16 V
      - ss_cold, ND
-     - 1.62 V
+     - 1.44 V
    * - psr: 100 MHz VDD ripple at the output, worst of 30 seeds
      - <= -30 dB
-     - -37.9 dB
-     - ss_cold, 2 Gb/s, seed 29
-     - 7.9 dB
+     - -36.0 dB
+     - ss_hot, 2 Gb/s, seed 18
+     - 6.0 dB
    * - loop_stability: offset loop phase margin
      - >= 60 deg
      - 95.4 deg
@@ -100,13 +101,13 @@ distance from the worst figure to the limit.
      - 2.59 mW
    * - ring: overshoot at the largest input
      - <= 10%
-     - 6.95%
+     - 7.23%
      - ss_hot, 1 Gb/s
-     - 3.05%
-   * - ramp: clamp current in a 10 us power-up ramp
+     - 2.77%
+   * - ramp: current in the clamp's VDD strap in a 10 us power-up ramp
      - <= 1 mA
-     - 0.37 uA
-     - ss_hot
+     - 21.6 uA
+     - ff_cold
      - met
    * - model_peak_2g: model against transistors, peaking at 1 GHz
      - <= 1 dB
@@ -115,49 +116,51 @@ distance from the worst figure to the limit.
      - 0.92 dB
    * - model_peak_1g: model against transistors, peaking at 500 MHz
      - <= 1 dB
-     - 0.275 dB
+     - 0.276 dB
      - ss_hot
-     - 0.73 dB
+     - 0.72 dB
    * - model_switch_rise (own row): fitted CTLE peaking at 500 MHz, 1 Gb/s
        less 2 Gb/s
      - >= -0.4 dB
-     - -0.015 dB
+     - -0.017 dB
      - ss_hot
-     - 0.39 dB
+     - 0.38 dB
    * - s11_4g: Sdd11 to 4 GHz (stretch)
      - <= -10 dB
-     - -11.5 dB
+     - -15.6 dB
      - ss_hot, 2 Gb/s
-     - 1.5 dB
+     - 5.6 dB
    * - hbm4k_vgs: 4 kV HBM, gate-to-source (stretch)
      - <= 3.6 V
-     - 4.41 V
+     - 2.42 V
      - ss_cold, PD
-     - missed by 0.81 V
+     - 1.18 V
    * - hbm4k_supply: 4 kV HBM, VDD to VSS (stretch)
      - <= 3.6 V
-     - 2.30 V
-     - tt, PS
-     - 1.30 V
+     - 2.47 V
+     - ss_cold, ND
+     - 1.13 V
    * - offset: input-referred offset, sigma of 30 seeds (reported)
      - none
-     - 8.6 mV
+     - 10.1 mV
      - tt
      -
    * - core_area (reported)
      - none
-     - 14,898 um2
+     - 17,454 um2
      -
      -
    * - conductance: ladder against four segments lumped on the pad
        (reported)
      - none
-     - 0.222
+     - 0.263
      - ff_cold, ND
      -
 
-The configuration's own rows hold the testbench and the rest state of the
-HBM zaps, and are met in the same run.
+The configuration's own rows hold the testbench, the rest state of the HBM
+zaps, the CTLE pair's gate-to-drain in every zap and the pin-to-pin zaps
+(section 4.5). They are met in the same run, except the three 4 kV stretch
+rows marked below.
 
 .. list-table::
    :header-rows: 1
@@ -183,15 +186,45 @@ HBM zaps, and are met in the same run.
      - <= 5%
      - 1.17%
      - tt
-   * - hbm_supply_t0, hbm_iref_t0: VDD and IREF before the zap
+   * - hbm_supply_t0, hbm_iref_t0: VDD and IREF before each of the six
+       zaps
      - <= 10 mV
-     - 7.4e-15 V
-     - ss_hot, PD
+     - 4.4e-18 V
+     - every corner
+   * - hbm_vgd: 2 kV, CTLE gate-to-drain, PS NS PD ND
+     - <= 3.6 V
+     - 3.22 V
+     - ss_cold, ND
+   * - hbm_p2p_vgs, hbm_p2p_vgd: 2 kV pin-to-pin, gate-to-source and
+       gate-to-drain
+     - <= 3.6 V
+     - 2.83 V, 2.98 V
+     - ss_cold, PADP negative
+   * - hbm4k_vgd: 4 kV, gate-to-drain (stretch, missed)
+     - <= 3.6 V
+     - 4.30 V
+     - ss_hot, ND
+   * - hbm4k_p2p_vgs, hbm4k_p2p_vgd: 4 kV pin-to-pin (stretch, missed)
+     - <= 3.6 V
+     - 3.98 V, 3.99 V
+     - ss_hot, PADP negative
+   * - cross_leakage: pin-to-pin diodes, lines at VDD and 100 mV apart
+       (reported)
+     - none
+     - 1.39 nA
+     - ss_hot
+   * - cross_c_diff: their differential capacitance a side (reported)
+     - none
+     - 47.4 fF
+     - ss_hot
 
-The drawn core is signed off on its own by ``signoff run
-signoff/rx_core.toml`` in the same CI run: zero DRC errors in KLayout's deck
-and in Magic's full rules, an LVS match, and s11_2g of -14.7 dB on the
-extraction (SIGNOFF PASS).
+The drawn core and the drawn clamp are signed off on their own by ``signoff
+run signoff/rx_core.toml`` and ``signoff run signoff/clamp.toml`` in the same
+CI run: zero DRC errors in KLayout's deck and in Magic's full rules and an
+LVS match for each, s11_2g of -16.1 dB on the core's extraction, and
+VDD to VSS of at most 2.38 V across the clamp under a 2.6 A pulse (own row
+``clamp_zap``, limit 2.5 V). Both give SIGNOFF PASS, and each catches its
+planted layout fault.
 
 3. Ports and operating conditions
 =================================
@@ -262,8 +295,9 @@ The input must be AC-coupled, or driven by a transmitter that sets its own
 common mode at VDD and draws no DC current through the termination. The
 centre tap is fed from VDD through about 1.2 kohm with 3.6 pF to VSS, which
 keeps VDD ripple off the input common mode. The common-mode input impedance
-is therefore 1224 ohm at DC and 306 ohm at 100 MHz (``s11`` bench, tt,
-schematic), and 1017 to 1368 ohm at DC over the crossings. A DC-coupled CML
+is therefore 1225 ohm at DC and 242 ohm at 100 MHz (``s11`` bench, tt,
+extracted core, run by ``make``), and 1018 to 1369 ohm at DC over the
+crossings (schematic). A DC-coupled CML
 transmitter that sinks 4 to 8 mA through the termination would pull the pads
 towards ground.
 
@@ -287,8 +321,9 @@ corner at most 348 kHz (``loop`` bench, every corner, schematic). The loop
 removes DC from the data path below that corner. Over the longest run of
 PRBS7 at 1 Gb/s (seven equal bits) the signal droops by at most 1.2%
 (ss_cold), taken from the measured unity-gain frequency. The residual output
-offset over the 30 psr seeds has a standard deviation of 16 to 19 mV at
-2 Gb/s and 7 to 8 mV at 1 Gb/s (``psr``, extracted core). The input-referred
+offset over the 30 psr seeds has a standard deviation of 18 to 22 mV at
+2 Gb/s and 8 to 10 mV at 1 Gb/s (``psr``, extracted core, CI run of commit
+3461abf). The input-referred
 offset is not trimmed.
 
 At ff, 105 C and 1.62 V with passives low, a crossing inside the supply and
@@ -316,21 +351,101 @@ against 6.62 and 4.61 dB on the transistors.
 The HBM rows zap PADP on the unpowered IP, with every other pin floating
 through 1 Gohm, from a 100 pF, 1.5 kohm source with a series inductance for a
 2 ns current rise. The source peaks at 1.30 A at 2 kV and 2.60 A at 4 kV
-into the bench's own short. The four zaps follow "Electrostatic Discharge
-Protection Circuit Design in Deep Sub-Micron Technology for Automotive
-Application", section 2.2, with VSS grounded in PS and NS and VDD grounded
-in PD and ND. A positive zap (PS, PD) flows through the pfet drain diodes to
-VDD, and in PS on through the clamp to VSS. A negative zap (NS, ND) flows
-from VSS through the nfet drain diodes to the pad, and in ND from VDD through
-the clamp first. The run lasts 4 us, past the clamp's release at
-about 1 us.
+into the bench's own short. The four rail zaps follow "Electrostatic
+Discharge Protection Circuit Design in Deep Sub-Micron Technology for
+Automotive Application", section 2.2, with VSS grounded in PS and NS and VDD
+grounded in PD and ND. A positive zap (PS, PD) flows through the pfet drain
+diodes to VDD, and in PS on through the clamp to VSS. A negative zap (NS, ND)
+flows from VSS through the nfet drain diodes to the pad, and in ND from VDD
+through the clamp first. Two pin-to-pin zaps drive PADP positive and
+negative against a grounded PADN with both rails floating, as JS-001 zaps
+pairs of non-supply pins. Their current flows through the anti-parallel
+diodes between the pads and, in parallel, through a segment diode, the
+rails, the clamp and a segment diode of the other line. The run lasts 4 us,
+past the clamp's release at about 1 us.
 
-Each segment's diodes have about 3.8 ohm of strap in series, most of it the
-kit's contact resistance, which raises the CTLE gate-to-source peaks from
-1.53 V (schematic without straps) to 2.77 V at 2 kV. The 4 kV stretch rows
-miss on gate-to-source (up to 4.41 V, PD at ss_cold). The ``ladder`` bench
-finds 0.22 to 0.26 of the conductance of the four segments lumped on one pad,
-for the same reason.
+Every zap prints the CTLE pair's gate-to-source, gate-to-drain and
+gate-to-VSS peaks for both devices. The table below gives the worst of the
+four corners of each, on the extracted core and clamp (CI run of commit
+3461abf). The limit of every row is 3.6 V, and the 4 kV rows are stretch
+rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Figure
+     - 2 kV, rail zaps
+     - 2 kV, pin-to-pin
+     - 4 kV, rail zaps
+     - 4 kV, pin-to-pin
+   * - Gate-to-source, larger device
+     - 1.76 V (ss_cold, PS)
+     - 2.83 V (ss_cold)
+     - 2.42 V (ss_cold, PD)
+     - 3.98 V (ss_hot)
+   * - Gate-to-drain, larger device
+     - 3.22 V (ss_cold, ND)
+     - 2.98 V (ss_cold)
+     - 4.30 V (ss_hot, ND)
+     - 3.99 V (ss_hot)
+   * - Gate-to-VSS, larger device (printed, no row)
+     - 3.35 V (ss_cold, PS)
+     - 3.18 V (ss_cold)
+     - 4.62 V (ss_hot, PS)
+     - 4.44 V (ss_hot)
+   * - VDD to VSS
+     - 2.16 V (ss_cold, ND)
+     - 1.95 V (ss_cold)
+     - 2.47 V (ss_cold, ND)
+     - 2.28 V (ss_cold)
+
+Each segment's diodes have 1.08 to 1.16 ohm of strap in series, 0.99 ohm of
+it the segment's own contact cuts. Before the segments were contacted for the
+pulse the straps were 3.70 to 3.85 ohm, and the 2 kV gate-to-source peak was
+2.77 V and the 4 kV one 4.41 V (PD, ss_cold). In ND the pair's drain is held
+near VDD by its load while its gate follows the pad, so the gate-to-drain
+peak is the clamp voltage plus the nfet bank's drop. It misses 3.6 V at
+4 kV. The pin-to-pin diodes are 8 um2 of anode each, sized for the line's
+capacitance budget rather than the 4 kV current, so the 4 kV pin-to-pin rows
+miss too. The cross-coupled SCR between the pads of a differential LNA by
+Lin, Ker and Hsiao, which the pin-to-pin path follows in intent, protects by
+snapback. Neither the kit's models nor ngspice hold snapback, so junction
+diodes stand in, and no figure here takes credit for a parasitic bipolar.
+
+The pin-to-pin diodes see at most the largest input in operation, 100 mV
+across each, and leak 1.39 nA at ss_hot. They add 47.4 fF of differential
+capacitance a side at ss_hot, which costs about 0.8 dB of S11 there.
+
+The ``ladder`` bench compares the ladder's discharge conductance at the HBM
+peak with that of the same four segments lumped on one pad. The table below
+gives the ratio both ways, worst of the four corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Ratio
+     - PS
+     - ND
+   * - Straps counted as wiring between the segments and the rails
+     - 0.293
+     - 0.263
+   * - Each segment's own contacts counted in its on-resistance, as a
+       measured device resistance would hold them
+     - 0.428
+     - 0.406
+
+Each segment's own dynamic on-resistance is 2.09 to 2.34 ohm in PS and
+about 1.8 ohm in ND (``ladder``, every corner), most of it the kit's fixed
+body network behind each 5 um device.
+
+On the schematic clamp at tt and 4 kV the trigger times out at about 1 us
+while the HBM source still holds about 6 V, and the rail then rises to a
+2.62 V plateau in the clamp's own zap. The extracted trigger is about 10%
+slower and releases after the source is spent. The release therefore sits
+close to a point where the rail lifts again. A longer trigger would move it
+away, at a cost on the ramp row, and was not tried.
 
 4.6 Margins
 -----------
@@ -338,7 +453,8 @@ for the same reason.
 The eye rows are taken at the limiter's saturated output, so they show that
 the chain works but not how much margin it has. The margin records below
 come from ``make margins`` (``doc/records/margin_*.txt``), on the extracted
-core at tt and ff_cold. The searches are coarse, and each gives the grid's
+core at tt and ff_cold, before the segments were contacted and the clamp
+drawn. The searches are coarse, and each gives the grid's
 resolution.
 
 .. list-table::
@@ -381,7 +497,8 @@ were not refined below the coarse grid, and none was run at the crossings.
 
 The plots are written by ``make datasheet`` (eyes, return loss, HBM, psr and
 the model)
-and by ``layout/rx_core.py --png`` (the layout). Each says in its title
+and by ``layout/rx_core.py --png`` and ``layout/clamp.py --png`` (the
+layouts). Each says in its title
 whether it comes from the schematic or the extracted core.
 
 .. image:: plots/eye2g_ff_cold.png
@@ -391,6 +508,7 @@ whether it comes from the schematic or the extracted core.
 .. image:: plots/psr_seeds.png
 .. image:: plots/model_ss_hot.png
 .. image:: plots/rx_core_layout.png
+.. image:: plots/clamp_layout.png
 
 6. Not run
 ==========
@@ -399,6 +517,13 @@ The following were not run. Open items stand in ``signoff/pending``: the
 offset loop's missing gain at 1 Gb/s at the ff, 105 C, 1.62 V crossing, and
 two planted faults that no check catches.
 
+- The margin records of section 4.6 come from the extracted core before its
+  segments were contacted and before the clamp was drawn, and were not run
+  again.
+- The pin-to-pin diodes are not drawn. Their contact and well resistance is
+  an estimate, and their capacitance is the schematic's.
+- The run from the core to the clamp (0.09 ohm a rail) is an estimate until
+  a top level is drawn.
 - No noise analysis (``.noise``) has been run, so no figure includes noise.
 - Long patterns (PRBS15) and fine margin sweeps on the model.
 - The offset row runs at tt only, as the specification sets.

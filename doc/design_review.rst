@@ -6,7 +6,9 @@ raimatch design review findings
 ========
 
 The plan was reviewed before any circuit was designed, and a second set of
-cases was raised later by reading the plan and the specification. Each finding
+cases was raised later by reading the plan and the specification. Later
+reviews read the first cut, the drawn core, and the plan for the work beyond
+the specification. Each finding
 below gives the failing case, its severity, the fix taken in the design, and
 the test or run that covers it. Figures are from the schematic, from the
 ``signoff sim`` run named beside them, unless the row says otherwise.
@@ -268,3 +270,136 @@ schematic unless the row says extracted.
      - minor
      - None in the design. The miss stays listed.
      - ``signoff/pending`` lists ``segment_pfet_no_junction``.
+
+5. Cases of the review of the drawn core
+========================================
+
+The review of the drawn core raised seven cases. The table lists them with
+the run that now covers each.
+The HBM figures are the worst of the four corners, on the extracted core and
+clamp with their strap resistances, from the CI run of commit 3461abf.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - D1
+     - A zap from PADP to PADN with both rails floating put 3.82 V between
+       the far side's CTLE gate and source at 2 kV (ss_cold) and 5.8 V at
+       4 kV, because its current crossed a pfet diode, VDD, the clamp, VSS
+       and an nfet diode.
+     - major
+     - Segment straps of 1.08 to 1.16 ohm (D2), and a pair of anti-parallel
+       p+/n-well diodes between the pads (``ip/esd_cross.spice``), 8 um2 of
+       anode each, with 42 ohm of contact and well resistance counted as a
+       stated estimate.
+     - ``hbm`` zaps 5 and 6 (PADP positive and negative against a grounded
+       PADN) at every corner. Own rows ``hbm_p2p_vgs`` and ``hbm_p2p_vgd``
+       at 2 kV: 2.83 V and 2.98 V. Stretch rows at 4 kV:
+       3.99 V, missed.
+   * - D2
+     - Each segment's straps were 3.70 to 3.85 ohm, mostly licon on p+,
+       which raised the 2 kV gate-to-source peak to 2.77 V and missed the
+       4 kV stretch row at 4.41 V.
+     - major
+     - Three licon columns on the pfet drains and two on the nfet drains,
+       4 um contacted ring bars and an 8 um p+ tap pad on the nfet block.
+       The segment's devices grow from 136 to 200 fF (tt), and the line is
+       re-tuned for a 291 fF node.
+     - The strap file (1.078 to 1.163 ohm, held at 1.2 ohm by
+       ``tests/test_layout.py``). ``hbm4k_vgs``: 2.42 V, met.
+       ``ladder``: 0.263 with the straps as wiring.
+   * - D3
+     - In ND at 2 kV the pair's gate-to-drain reached 3.83 V (ss_cold), and
+       nothing bounded it.
+     - major
+     - Every zap prints gate-to-drain and gate-to-VSS for both devices. The
+       lower straps and the pin-to-pin diodes bring ND down.
+     - Own row ``hbm_vgd`` at 2 kV (3.22 V, ND) and stretch row
+       ``hbm4k_vgd`` (4.30 V, ND, missed).
+   * - D4
+     - The extracted sp and sn differed by 7.7%.
+     - minor
+     - The pair's units follow D ABBABAAB D, whose mirror maps A onto B, and
+       both the source and the drain buses twist at the axis.
+     - ``tools/pairs.py`` on the extraction: every P/N pair within 1.02%
+       (sp/sn 21.48 against 21.70 fF).
+   * - D5
+     - The Verilog-A model ships with placeholder defaults.
+     - minor
+     - Not yet done. Generated parameter sets per corner are the next step
+       for the model.
+     - None yet.
+   * - D6
+     - No noise run exists, so the datasheet has no sensitivity.
+     - minor
+     - Not yet done. A ``.noise`` bench and a seeded-noise transient are
+       the next step.
+     - None yet.
+   * - D7
+     - The main job's committed plots were stale, so ``make`` on a clean
+       clone left the tree dirty.
+     - minor
+     - The plots that ``make`` draws are committed from the final design.
+     - ``make`` on a clean clone of commit 3461abf, then ``git status``.
+
+6. Cases of the review of the plan beyond the specification
+===========================================================
+
+One review read the plan for the work beyond the specification against the
+landed design. The table lists its five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - The offset loop's auxiliary pair cannot give a 6 dB floor on the
+       loop gain without taking the CTLE pair out of saturation at 1.62 V.
+     - major
+     - Not yet done. The gain must come from a stage ahead of the
+       auxiliary pair.
+     - ``make crossings`` (``loop`` at ff_hot_low, 1 Gb/s: no unity-gain
+       crossing). Listed in ``signoff/pending``.
+   * - P2
+     - A 2 uA power-down budget cannot hold while IREF is sourced from VDD.
+     - major
+     - Not yet done. The IP has no power-down mode.
+     - None yet.
+   * - P3
+     - A junction from each CTLE source to its gate helps neither positive
+       gate-to-source nor gate-to-drain, and the SCR of the pin-to-pin
+       anchor needs snapback, which the models do not hold.
+     - major
+     - Anti-parallel junction diodes between the pads carry the pin-to-pin
+       zap. Their capacitance is counted twice in the differential mode.
+     - ``cross`` prints the leakage at the largest input (1.39 nA at
+       ss_hot) and the differential capacitance (47.4 fF a side at
+       ss_hot). ``hbm_vgd`` and the pin-to-pin rows.
+   * - P4
+     - The drawn clamp's metal and contacts would reach no simulation,
+       because the extraction is capacitance only.
+     - major
+     - ``layout/clamp.py`` writes the clamp's own strap resistance
+       (34.8 mohm to VDD and 33.5 mohm to VSS), and ``ip/raimatch.spice``
+       places it in series with the extracted clamp. The run from the core
+       to the clamp stays a stated estimate.
+     - ``signoff/clamp.toml``: own row ``clamp_zap``, 2.38 V at
+       ss_cold against 2.5 V, and the layout fault
+       ``clamp_gate_off_driver``.
+   * - P5
+     - A 2.5 mV sensitivity goal counted the residual offset once and
+       ignored the CTLE's low-frequency gain.
+     - major
+     - Not yet done. The goal is 5 mV with both terms counted.
+     - None yet.

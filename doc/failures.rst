@@ -330,3 +330,88 @@ miss on gate-to-source. More cuts would lower them, but the drain stripes
 take one contact column at their 0.3 um width, and wider stripes add
 junction capacitance to the line. The figure is reported, and the layout is
 not changed.
+
+7. ESD strength and the drawn clamp
+===================================
+
+7.1 Segments contacted for one column
+-------------------------------------
+
+One licon column on 0.3 um drain stripes and 1.6 um ring bars gave each
+segment 3.70 to 3.85 ohm of strap, mostly licon on p+ (585 ohm a cut) in the
+pfet drains and the nfet's ring. The 4 kV gate-to-source stretch row missed
+at 4.41 V. The drains now carry three licon columns on the pfet and two on
+the nfet, the ring bars are 4 um and contacted all over, and the nfet block
+has an 8 um p+ tap pad on its inner side. Tap stripes inside the blocks, as
+the plan had them, were not drawn, because they would sit under the line
+strap and load the line. Four drawings were compared on their strap figure: 3.0 um
+bars and a 6 um pad gave 1.317 ohm, 3.5 and 8 um gave 1.190 ohm, and 4.0 and
+8 um gave 1.163 ohm, which was kept.
+
+7.2 Source buses that did not mirror
+------------------------------------
+
+Twisting only the pair's source buses at the axis left sp and sn 4.3% apart,
+because the pattern ABBAABBA puts A units beside both dummies and its mirror
+maps A onto A. The pattern is now D ABBABAAB D, and both the source and the
+drain buses twist at the axis, so every P/N pair matches within 1.02%.
+
+7.3 A met3 crossing under the minimum width
+-------------------------------------------
+
+The first drp crossing at the axis was drawn 0.28 um wide, under met3's
+0.3 um minimum, and both DRC decks flagged it. It is now 0.3 um.
+
+7.4 Diode models that stall a floating zap
+------------------------------------------
+
+Both kit diode models divide their series resistance by the area, which
+ngspice reads unscaled, so a pin-to-pin diode got an internal node of about
+1e-10 ohm. A pin-to-pin zap with both rails floating then stalled in
+"timestep too small" (ss_cold, 2 kV, 100 um2 diodes, stopped after 11 minutes
+of CPU). Setting rs_int to 0 alone did not help, and gear integration helped
+only some runs. The pd2nw diodes now take rs_int = 0, with their contacts
+placed outside the cell, and each well's junction to the substrate takes
+area = 1e-9 with its bottom capacitance moved into extra perimeter. Every zap
+then runs with the normal integration. The model's high-injection knee then
+limits the well junction's forward current, so the zaps take little credit
+for a path whose substrate resistance no model holds.
+
+7.5 Pin-to-pin diodes against the capacitance budget
+----------------------------------------------------
+
+The pin-to-pin diodes' contacts make their resistance times their
+capacitance nearly fixed per um2 of anode. With 1.2 ohm straps at ss_hot,
+6 um2 diodes gave 3.93 V pin-to-pin at 4 kV, 8 um2 gave 3.77 V, 12 um2 gave
+3.53 V and 16 um2 gave 3.33 V, with 37, 47, 67 and 88 fF of differential
+capacitance a side. The 3.6 V goal at 4 kV needs about 12 um2, which would
+take most of the line's capacitance budget that the segments already use.
+8 um2 was kept. Counting the n-well between the anodes and the taps (about
+30 ohm) raises the 4 kV figure further, so the 4 kV pin-to-pin stretch rows
+stay missed.
+
+7.6 Clamp fingers far from a tap
+--------------------------------
+
+The first clamp drawing had 50 um fingers on one diffusion, which left n+
+more than 15 um from a p+ tap, and Magic's latch-up rule gave 108 markers.
+p+ tap columns now stand between groups of twenty fingers, and the cell grew
+by 15 um.
+
+7.7 Clamp port on the far side
+------------------------------
+
+The first clamp floorplan put vss on a bar at the far side of the cell from
+the core, behind the VDD bar. The cell is now drawn transposed, so that both
+rail strips reach the edge that faces the core. The strip resistance rose
+from 6.1 to 10.1 mohm a side.
+
+7.8 Ramp probe on a renumbered device
+-------------------------------------
+
+The ``ramp`` bench read the clamp's current from the schematic device, which
+does not exist in an extraction, because signoff renumbers devices. It now
+reads the current in the clamp's VDD strap ``Rcvdd``, which also holds the
+decoupling gates' charging current, so the figure bounds the clamp device's
+current from above (about 20 uA at the four corners, against 0.37 uA read
+from the device before).

@@ -493,11 +493,11 @@ class Core:
 # Strap resistances for the benches
 # ------------------------------------------------------------------------------
 # The rail strap from the core to the clamp is routing outside the drawn core.
-# The clamp (5000/0.18 um with sixteen 100/8 um decoupling gates, about 150 um
-# on a side when drawn) is taken to sit directly below the core, its middle
-# 100 um from the core's bottom edge, where the core's vdd and vss leave on
-# the VDD rails and the VSS bar.  Each rail runs there on met4 and met5 in
-# parallel, 20 um wide: 100 um is as short as such a clamp allows, and 20 um
+# The drawn clamp (layout/clamp.py, 174.6 x 187.7 um, both ports on the edge
+# that faces the core) is taken to sit below the core, 100 um of rail from the
+# core's bottom edge, where the core's vdd and vss leave on the VDD rails and
+# the VSS bar.  The clamp's own resistance is in its strap file.  Each rail
+# runs on met4 and met5 in parallel, 20 um wide, and 20 um
 # carries 2.6 A on either metal alone (3.4 A on met4, 5.0 A on met5, at the
 # figures above).
 CLAMP_RUN, CLAMP_WIDTH = 100.0, 20.0

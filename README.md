@@ -9,7 +9,8 @@ source-degenerated CTLE. A three-stage CML limiter drives 30 fF per side. An
 offset-cancellation loop low-passes the limiter output and feeds a small
 differential current back into the CTLE sources, which centres the whole chain
 and keeps VDD ripple out of the output. An RC-triggered clamp protects VDD to
-VSS, and a current mirror fed by a 50 uA reference sets every tail. SPEED low
+VSS, a pair of anti-parallel diodes between the pads takes pin-to-pin zaps,
+and a current mirror fed by a 50 uA reference sets every tail. SPEED low
 selects a 1 Gb/s low-power mode, which halves every tail and switches in more
 CTLE peaking.
 
@@ -24,6 +25,7 @@ CTLE peaking.
                                                                     +---- offset loop <-----+
   PADN  (mirror image of PADP)
   Sk    ESD segment: nfet_01v8 to VSS and pfet_01v8 to VDD, gates off
+  CROSS anti-parallel p+/n-well diodes between PADP and PADN
   CLAMP RC trigger, three inverters, 5000/0.18 um nfet_01v8, rail decoupling
   BIAS  IREF mirror and SPEED decode, VBN and VBC to every tail
 ```
@@ -31,8 +33,8 @@ CTLE peaking.
 The input must be AC-coupled, or driven by a transmitter that sets its own
 common mode at VDD and draws no DC current through the termination. The
 centre tap is fed from VDD through about 1.2 kohm with 3.6 pF to VSS, so the
-common-mode input impedance is 1224 ohm at DC and 306 ohm at 100 MHz (`s11`
-bench, tt, schematic, before the core was drawn). A DC-coupled CML transmitter that
+common-mode input impedance is 1225 ohm at DC and 242 ohm at 100 MHz (`s11`
+bench, tt, extracted core, run by `make`). A DC-coupled CML transmitter that
 sinks 4 to 8 mA through the termination would pull the pads towards ground.
 
 The offset loop's filter is about 410 kohm and 11 pF a side (3.9 to 5.1 us
@@ -40,64 +42,98 @@ over the corners), and the closed loop's corner is at most 348 kHz
 (`loop` bench, ss_cold, 2 Gb/s, schematic). Over the longest run of PRBS7 at
 1 Gb/s (seven equal bits) the loop droops the signal by at most 1.2%
 (ss_cold), taken from the measured unity-gain frequency. The residual output
-offset over the 30 psr seeds has a standard deviation of 16 to 19 mV at
-2 Gb/s (largest 36 mV, ss_hot) and 7 to 8 mV at 1 Gb/s (largest 18 mV),
-against 156 mV without the loop (`psr` at the four corners, extracted core). The input-referred offset
-is reported and not trimmed. At ff, 105 C and 1.62 V the loop has too little
-gain at 1 Gb/s to centre the chain (section 1.2).
+offset over the 30 psr seeds has a standard deviation of 18 to 22 mV at
+2 Gb/s (largest 55 mV, ss_hot) and 8 to 10 mV at 1 Gb/s (largest 24 mV)
+(`psr` at the four corners, CI run of commit 3461abf, extracted core),
+against 156 mV without the loop (before the core was drawn). The
+input-referred offset is reported and not trimmed. Its sigma over the 30
+seeds moved from 8.6 to 10.1 mV with the redrawn core (`offset`, tt,
+extracted core), and the cause was not separated. At ff, 105 C and 1.62 V
+the loop has too little gain at 1 Gb/s to centre the chain (section 1.4).
 
 ## 1. Results
 
 The figures below come from one `signoff run signoff/raimatch.toml`, the CI
-run of commit b8f2093 on a clean clone (9.7 minutes on 8 cores), at the four corners of the
-specification (tt, ss_hot, ss_cold, ff_cold). The drawn core (rx_core, with
-the ESD segments, the termination and the CTLE input pair) is simulated from
-its Magic extraction, with the strap resistances that the layout script
-computes (section 1.1). The other blocks are schematics with estimated wire
-loads, which is why signoff labels each row "on the schematic". Each worst
-figure names its corner.
+run of commit 3461abf on a clean clone (15.9 minutes for the whole CI on 8
+cores), at the four corners of the specification (tt, ss_hot, ss_cold,
+ff_cold). The drawn core (rx_core, with the ESD segments, the termination and
+the CTLE input pair) and the drawn rail clamp are simulated from their Magic
+extractions, with the strap resistances that their layout scripts compute
+(sections 1.1 and 1.2). The other blocks, the pin-to-pin diodes among them,
+are schematics with estimated wire loads, which is why signoff labels each
+row "on the schematic". Each worst figure names its corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | prbs_tt, prbs_2g: bit errors, 2 Gb/s through the 6 dB channel | 0 | 0 | every corner | met |
 | prbs_1g: bit errors, 1 Gb/s | 0 | 0 | every corner | met |
-| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 831 mV | ff_cold | met |
-| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 381 mV | ff_cold | met |
-| s11_2g: Sdd11 to 2 GHz | at most -10 dB | -14.7 dB | ss_hot, 2 Gb/s | met |
-| s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -11.5 dB | ss_hot, 2 Gb/s | met |
-| 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 2.77 V | ss_cold, PS | met |
-| 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 1.98 V | ss_cold, ND | met |
-| 4 kV HBM, gate-to-source (stretch) | at most 3.6 V | 4.41 V | ss_cold, PD | missed (stretch) |
-| 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.30 V | tt, PS | met |
-| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -37.9 dB | ss_cold, 2 Gb/s, sample 29 | met |
+| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 828.0 mV | ff_cold | met |
+| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 379.1 mV | ff_cold | met |
+| s11_2g: Sdd11 to 2 GHz | at most -10 dB | -16.1 dB | ss_hot, 2 Gb/s | met |
+| s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -15.6 dB | ss_hot, 2 Gb/s | met |
+| 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 1.76 V | ss_cold, PS | met |
+| 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 2.16 V | ss_cold, ND | met |
+| 4 kV HBM, gate-to-source, PS NS PD ND (stretch) | at most 3.6 V | 2.42 V | ss_cold, PD | met |
+| 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.47 V | ss_cold, ND | met |
+| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -36.0 dB | ss_hot, 2 Gb/s, seed 18 | met |
 | loop_stability: offset loop phase margin | at least 60 deg | 95.4 deg | ss_cold, 2 Gb/s | met |
 | power_2g: power at 2 Gb/s | at most 22 mW | 15.3 mW | tt | met |
 | power_1g: power at 1 Gb/s | at most 11 mW | 8.41 mW | tt | met |
-| ring: overshoot at the largest input | at most 10% | 6.95% | ss_hot, 1 Gb/s | met |
-| ramp: clamp current in a 10 us power-up ramp | at most 1 mA | 0.37 uA | ss_hot | met |
-| offset: input-referred offset, sigma of 30 seeds (reported) | none | 8.6 mV | tt | reported |
-| core_area: drawn core (reported) | none | 14,898 um2 | | reported |
+| ring: overshoot at the largest input | at most 10% | 7.23% | ss_hot, 1 Gb/s | met |
+| ramp: current in the clamp's VDD strap in a 10 us power-up ramp | at most 1 mA | 21.6 uA | ff_cold | met |
+| offset: input-referred offset, sigma of 30 seeds (reported) | none | 10.1 mV | tt | reported |
+| core_area: drawn core (reported) | none | 17,454 um2 | | reported |
 | model_peak_2g: model against transistors, peaking at 1 GHz | at most 1 dB | 0.081 dB | ss_cold | met |
-| model_peak_1g: model against transistors, peaking at 500 MHz | at most 1 dB | 0.275 dB | ss_hot | met |
-| conductance: ladder against the segments lumped on the pad (reported) | none | 0.222 | ff_cold, ND | reported |
+| model_peak_1g: model against transistors, peaking at 500 MHz | at most 1 dB | 0.276 dB | ss_hot | met |
+| conductance: ladder against the segments lumped on the pad, straps as wiring (reported) | none | 0.263 | ff_cold, ND | reported |
 
-The own rows of the configuration hold the bench channel and the HBM rest
-state. The channel's loss is 1.249, 6.003 and 10.236 dB at 0.1, 1 and 2 GHz
-against a stated 3 sqrt(f/1 GHz) + 3 (f/1 GHz) dB, and its impedance stays
-within 1.2% of 100 ohm differential from 100 MHz to 4 GHz. Before each zap,
-VDD to VSS and IREF sit below 1e-17 V.
+The own rows of the configuration hold the bench channel, the HBM rest
+state, the pair's gate oxide in every zap, and the pin-to-pin zaps. They are
+met in the same run, except the 4 kV stretch rows named below.
 
-The HBM zap is made on the unpowered IP, and its rows say so in their
+| Own row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| hbm_vgd: 2 kV, gate-to-drain, PS NS PD ND | at most 3.6 V | 3.22 V | ss_cold, ND | met |
+| hbm_p2p_vgs: 2 kV, PADP to a grounded PADN, both polarities, gate-to-source | at most 3.6 V | 2.83 V | ss_cold, PADP positive | met |
+| hbm_p2p_vgd: 2 kV pin-to-pin, gate-to-drain | at most 3.6 V | 2.98 V | ss_cold, PADP negative | met |
+| hbm4k_vgd: 4 kV, gate-to-drain (stretch) | at most 3.6 V | 4.30 V | ss_hot, ND | missed (stretch) |
+| hbm4k_p2p_vgs: 4 kV pin-to-pin, gate-to-source (stretch) | at most 3.6 V | 3.98 V | ss_hot, PADP negative | missed (stretch) |
+| hbm4k_p2p_vgd: 4 kV pin-to-pin, gate-to-drain (stretch) | at most 3.6 V | 3.99 V | ss_hot, PADP negative | missed (stretch) |
+| hbm_supply_t0, hbm_iref_t0: VDD and IREF before each of the six zaps | at most 10 mV | 4.4e-18 V | every corner | met |
+| cross_leakage: pin-to-pin diodes, lines at VDD and 100 mV apart (reported) | none | 1.39 nA | ss_hot | reported |
+| cross_c_diff: their differential capacitance a side (reported) | none | 47.4 fF | ss_hot | reported |
+| model_switch_rise: fitted 500 MHz peaking, 1 Gb/s less 2 Gb/s | at least -0.4 dB | -0.017 dB | ss_hot | met |
+| channel_loss_1g, _0g1, _2g, channel_impedance | section 2 of the datasheet | 6.003, 1.249, 10.236 dB, 1.17% | tt | met |
+
+The HBM zaps are made on the unpowered IP, and their rows say so in their
 reason. The source peaks at 1.30 A at 2 kV and 2.60 A at 4 kV into the
-bench's own short, with a 2 ns rise. The run lasts 4 us, past the clamp's
-release at about 1 us. Against the schematic without straps (1.53 V and
-1.99 V at 2 kV, 1.95 V at 4 kV), the straps raise the gate-to-source peaks,
-because each segment's diodes have about 3.8 ohm in series, most of it the
-kit's contact resistance. The 4 kV stretch gate-to-source row is missed by
-every zap at every corner (3.88 to 4.41 V). More contacts on the ESD drains
-and body ties are the way to recover it, at some cost in line capacitance.
-The main job (`make`) writes its plots of the eye and S11 at tt, and a
-picture of the drawn core, to `doc/plots/`.
+bench's own short, with a 2 ns rise, and the run lasts 4 us, past the
+clamp's release at about 1 us. Zaps 1 to 4 are PS, NS, PD and ND on PADP.
+Zaps 5 and 6 drive PADP positive and negative against a grounded PADN with
+both rails floating, as JS-001 zaps pairs of non-supply pins. Every zap
+prints the CTLE pair's gate-to-source, gate-to-drain and gate-to-VSS peaks
+for both devices.
+
+Contacting the segments for the pulse (section 1.1) brought each segment's
+strap from 3.70 to 3.85 ohm down to 1.08 to 1.16 ohm, and the pin-to-pin
+diodes (section 1.3) give the pad-to-pad zap a path of its own. At 2 kV
+these took the gate-to-source peak from 2.77 to 1.76 V, the ND gate-to-drain
+from 3.95 to 3.22 V and the pin-to-pin peak from 3.82 to 2.98 V (ss_cold,
+the earlier figures from the hbm bench on the previous drawing, the later
+ones from the CI run). At 4 kV the rail zaps' gate-to-source fell from 4.41 to
+2.42 V, so both 4 kV stretch rows of the specification are now met. The
+4 kV stretch rows on gate-to-drain in ND (4.30 V) and on the pin-to-pin zaps
+(3.98 V) stay missed. In ND the pair's drain is held near VDD by its load
+while its gate follows the pad, so gate-to-drain is the clamp's voltage plus
+the nfet bank's drop. Meeting 3.6 V at 4 kV would take a lower clamp
+voltage and a lower drop across the nfet bank, and neither was changed
+beyond the bank's straps.
+The pin-to-pin diodes are sized for that budget, not for the 4 kV current
+(section 1.3). The gate-to-VSS peak, which no row holds, is 3.35 V at 2 kV
+and 4.62 V at 4 kV in PS.
+
+The main job (`make`) writes its plots of the eye and S11 at tt, and
+pictures of the drawn core and the drawn clamp, to `doc/plots/`.
 
 ### 1.1 Drawn core
 
@@ -105,45 +141,144 @@ picture of the drawn core, to `doc/plots/`.
 into `build/layout/rx_core.gds` and writes the strap resistances to
 `build/layout/rx_core_straps.spice`, which `ip/raimatch.spice` includes.
 `signoff/rx_core.toml` signs it off: DRC (KLayout and Magic's full rules, 0
-errors each), LVS (491 devices and 16 ports match) and the s11 rows on the
-extraction. The picture is `doc/plots/rx_core_layout.png`.
+errors each), LVS and the s11 rows on the extraction. The picture is
+`doc/plots/rx_core_layout.png`.
 
-- 132 x 112.86 um (14,898 um2), symmetric about the vertical axis. Each side
-  has a column of four ESD segments, segment 1 at the top; the pfet block, in
-  an n-well with an n+ ring to VDD, sits by the line lands at the outer edge,
-  and the nfet block, in a p+ ring to VSS, 8 um further in. On the axis, from
-  the bottom: the pair's buses, the pair (D ABBAABBA D, units of two 5/0.15 um
-  fingers, dummies tied to VSS), the inp and inn buses (twisted at the axis so
-  that the nets mirror each other), the six legs P N P | N P N, the two
-  30 x 30 um MIM capacitors and the centre-tap resistor.
-- Magic extracts each 5 um finger as a device of its own, so a segment is 24
-  nfets and 36 pfets of 5/0.18 um, each with its own body network, as many as
-  the schematic's 5 um instances. Each line node carries 61 fF of wiring (32 fF
-  to VDD, 29 fF to VSS) besides the devices.
+- 144.68 x 120.64 um (17,454 um2), symmetric about the vertical axis. Each
+  side has a column of four ESD segments, segment 1 at the top. The pfet
+  block, in an n-well with an n+ ring to VDD, sits by the line lands at the
+  outer edge, and the nfet block, in a p+ ring to VSS with an 8 um p+ tap pad
+  on its inner side, 8 um further in. On the axis, from the bottom: the
+  pair's buses, the pair (D ABBABAAB D, units of two 5/0.15 um fingers,
+  dummies tied to VSS), the inp and inn buses, the six termination legs
+  P N P | N P N, the two 30 x 30 um MIM capacitors and the centre-tap
+  resistor. The input, source and drain buses all twist at the axis, so that
+  each P net mirrors its N net.
+- The pfet drains carry three licon columns (0.98 um stripes) and the nfet
+  drains two (0.64 um), and the ring bars are 4 um tall and contacted all
+  over. Magic extracts each 5 um finger as a device of its own, so a segment
+  is 24 nfets and 36 pfets of 5/0.18 um, as many as the schematic's 5 um
+  instances, whose junction areas equal the drawing's.
 - Line straps and rails are sized for the 2.6 A of a 4 kV zap, at 2e7 A/cm2
-  (72 mA/um of met1 and met2, 169 of met3 and met4, 252 of met5); the script's
-  notes give the reasoning.
+  (`layout/primitives.py` gives the figures per um of each metal).
 
-The s11 rows of `signoff/rx_core.toml` in the same CI run give the
-following return loss on the extracted core.
+Each segment's strap resistance is computed from the drawn sizes at the
+kit's nominal figures. The table below gives segment 1's paths, in ohm.
+
+| Path | Before | Now |
+|---|---|---|
+| line strap to the pfet drains, with its cuts | 2.431 | 0.823 |
+| line strap to the nfet drains, with its cuts | 1.299 | 0.697 |
+| pfet body ties onto VDD | 0.675 | 0.211 |
+| nfet body ties onto VSS | 2.320 | 0.327 |
+| met5 rail to the core's pins, VDD and VSS | 0.212 and 0.227 | 0.129 and 0.135 |
+| r_strap, the larger path (segments 1 to 4) | 3.846 to 3.699 | 1.163 to 1.078 |
+| of which the segment's own cuts (r_contact) | | 0.994 |
+
+The bench puts each segment's r_strap between its line node and the core,
+and 0.09 ohm on each rail from the core to the clamp, whose top edge is taken
+to sit 100 um below the core.
+
+The extra contacts cost capacitance on the line. The table below gives the
+load of one line node with the line at VDD (AC at 100 MHz, schematic devices
+alone and the extraction with its wiring).
+
+| Load of one line node | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| segment's devices, before | 136.3 fF | 160.7 fF | 139.3 fF | 123.6 fF |
+| segment's devices, now | 200.0 fF | 235.0 fF | 204.4 fF | 177.0 fF |
+| node on the extraction, before | 195.7 fF | 210.3 fF | 200.5 fF | 184.8 fF |
+| node on the extraction, now | 262.3 fF | 288.9 fF | 268.5 fF | 241.3 fF |
+
+The devices grew by 47% and the whole node by 34%. The line sections take
+their inductance from one node capacitance (`cnode_line` in
+`ip/raimatch.spice`, 291 fF with the sections' own tenth), so a full
+section is now 0.728 nH. Because Q is held at 10, the line's series loss
+rose from 2.0 to 3.7 ohm. The s11 rows of `signoff/rx_core.toml` in the same
+CI run give the following return loss on the extracted core, with the
+pin-to-pin diodes at the pads.
 
 | s11 on the extraction | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| s11_2g, 2 Gb/s mode | -19.1 dB | -14.7 dB | -16.6 dB | -21.0 dB |
-| s11_2g, 1 Gb/s mode | -19.1 dB | -14.8 dB | -16.6 dB | -20.8 dB |
-| s11_4g, 2 Gb/s mode (stretch) | -15.4 dB | -11.5 dB | -13.2 dB | -20.3 dB |
-| s11_4g, 1 Gb/s mode (stretch) | -15.6 dB | -11.6 dB | -13.4 dB | -20.3 dB |
+| s11_2g, 2 Gb/s mode | -24.6 dB | -16.1 dB | -19.1 dB | -24.3 dB |
+| s11_2g, 1 Gb/s mode | -24.8 dB | -16.2 dB | -19.2 dB | -24.3 dB |
+| s11_4g, 2 Gb/s mode (stretch) | -24.3 dB | -15.6 dB | -18.8 dB | -19.5 dB |
+| s11_4g, 1 Gb/s mode (stretch) | -24.6 dB | -15.8 dB | -19.0 dB | -19.3 dB |
 
-Strap resistances (design-review case S4), nominal, from the drawn sizes: a
-segment's line strap 0.05 ohm of metal to the pfet drains and 0.11 ohm to the
-nfet drains, plus 2.38 and 1.19 ohm of via and contact cuts down to the
-diffusion; body ties and ring bars 0.67 ohm (VDD) and 2.32 ohm (VSS); the met5
-rails 0.08 to 0.21 ohm (VDD) and 0.08 to 0.23 ohm (VSS) down to the core's
-pins. The bench puts the larger of each segment's two paths, 3.70 to 3.85 ohm,
-between the line node and the core, and 0.09 ohm on each rail from the core to
-the clamp, which is taken to sit 100 um below the core.
+Before the segments were contacted the worst was -14.7 dB to 2 GHz and
+-11.5 dB to 4 GHz (ss_hot). The re-tuned line improved both, and the
+pin-to-pin diodes took back about 0.8 dB at ss_hot.
 
-### 1.2 Crossings
+`tools/pairs.py` prints the total capacitance of each P/N pair of nets in
+the extraction (`signoff extract signoff/rx_core.toml rx_core`). Every pair
+matches within 1.02%.
+
+| Pair | P | N | Difference |
+|---|---|---|---|
+| p1 to p4, n1 to n4 | 64.0 fF | 64.0 fF | 0.00% |
+| inp, inn | 41.54 fF | 41.56 fF | 0.06% |
+| drp, drn | 17.62 fF | 17.65 fF | 0.16% |
+| sp, sn | 21.48 fF | 21.70 fF | 1.02% |
+
+Before the redraw sp and sn differed by 7.7% (19.61 against 21.18 fF).
+
+### 1.2 Drawn clamp
+
+`layout/clamp.py` draws the rail clamp into `build/layout/clamp.gds` and
+writes its own strap resistance to `build/layout/clamp_straps.spice`.
+`signoff/clamp.toml` signs it off alone: DRC (0 errors in both decks), LVS
+(25 devices after merging, 178 as Magic extracts them) and its own row. The
+picture is `doc/plots/clamp_layout.png`.
+
+- 174.60 x 187.68 um (32,838 um2). A VSS strip (met4 and met5) runs down one
+  side and a VDD strip down the other, each over eight 100/8 um decoupling
+  gates. Both ports sit on met5 at the edge that faces the core.
+- The clamp nfet is 100 fingers of 50/0.18 um in five groups of twenty, with
+  p+ tap columns between the groups, in a p+ ring. Each 0.66 um stripe
+  carries two licon columns, under met2 and met3 straps and eight met4 and
+  met5 buses.
+- The trigger (an 11-leg res_high_po serpentine of 550 um and a 21 x 21 um
+  MIM) sits below the clamp, and the three inverters at the bottom, with the
+  pfets in an n-well ring 8 um from every p+ ring.
+- The clamp's bars, buses, straps and contacts come to 34.8 mohm from VDD
+  and 33.5 mohm from VSS down to its diffusion, which `ip/raimatch.spice`
+  places in series with the extracted clamp.
+
+The own row `clamp_zap` drives a 2.6 A HBM pulse with a 2 ns rise into VDD of
+the clamp alone. The table below gives VDD to VSS across the clamp and its
+straps, against the 2.5 V that the plan allows at 4 kV (`signoff/clamp.toml`
+in the same CI run).
+
+| clamp_zap | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| extracted clamp with its straps | 2.26 V | 2.35 V | 2.38 V | 2.17 V |
+
+The extraction delays the clamp's gate by about 20 ps, which adds about
+0.1 V to the peak near 1 ns. The layout fault `clamp_gate_off_driver`
+leaves out the via from the last inverter to the clamp's gate, and LVS
+catches it. In the whole receiver the 4 kV VDD to VSS peak rose from 2.30 V
+with the schematic clamp to 2.47 V with the drawn one.
+
+### 1.3 Pin-to-pin diodes
+
+`ip/esd_cross.spice` holds two anti-parallel sky130 p+/n-well diodes between
+the pads, so that a pin-to-pin zap no longer has to cross VDD, the clamp and
+VSS. Each diode is two 1 x 4 um p+ fingers in an n-well of its own, tied to
+the other pad. The cell is not drawn, so its contacts (66 licon on p+ and 66
+on n+ a direction) and the n-well between the anodes and the taps (about
+30 ohm) are placed in `ip/raimatch.spice` as a stated estimate of 42 ohm a
+direction. The pin-to-pin anchor of the plan, a cross-coupled SCR between
+the pads of a differential LNA (Lin, Ker and Hsiao), protects by snapback,
+which neither the kit's models nor ngspice hold, so junction diodes stand in.
+
+In operation the diodes see at most the largest input, 100 mV across each.
+Their leakage is 1.39 nA at ss_hot and at ngspice's gmin floor elsewhere, and
+they add 47.4 fF of differential capacitance a side at ss_hot (the
+capacitance between the pads counted twice). Larger diodes would meet the
+4 kV pin-to-pin goal only at about 12 um2 of anode each, with about 67 fF a
+side (doc/failures.rst 7.5).
+
+### 1.4 Crossings
 
 `make crossings` runs each block's shortest bench once, outside CI, at three
 crossings that the specification's ranges allow: ff at 105 C and 1.62 V with
@@ -156,19 +291,20 @@ schematic there, the core included. The figures are in
 
 | Block and bench | Worst figure | Where |
 |---|---|---|
-| rx_core, `s11` | Sdd11 to 2 GHz -21.8 dB, common-mode impedance 1017 to 1368 ohm at DC | ss_rc_low |
+| rx_core, `s11` | Sdd11 to 2 GHz -22.4 dB, common-mode impedance 1018 to 1369 ohm at DC | ff_rc_high, ss_rc_low |
 | ctle, `ctle_ac` | 4.84 dB of peaking at 1 GHz, pair 0.41 V above VDSAT | ss_rc_low, ff_hot_low |
 | limiter and bias, `limiter_headroom` | tail 50.3 mV above VDSAT | ss_rc_low, 1 Gb/s |
-| clamp, `ramp` | 28.9 uA in the 10 us ramp | ff_hot_low |
+| clamp, `ramp` | 41.1 uA in the clamp's VDD strap in the 10 us ramp | ff_hot_low |
 | offset_loop, `loop` | no unity-gain crossing (DC gain -2.5 dB) | ff_hot_low, 1 Gb/s |
 
-The loop case is listed in `signoff/pending`. At that crossing psr is
--42.1 dB, and the eyes are 563 mV at 2 Gb/s and 225 mV at 1 Gb/s with no
+The loop case is listed in `signoff/pending`. At that crossing psr was
+-42.1 dB, and the eyes were 563 mV at 2 Gb/s and 225 mV at 1 Gb/s with no
 errors (`signoff sim benches/crossings.toml eye2g` and `eye1g --corner
-ff_hot_low`, extracted core). The 1 Gb/s eye has the least margin of any run
-so far.
+ff_hot_low`, extracted core before its segments were contacted). The 1 Gb/s
+eye has the least margin of any run so far. These eye and psr runs were not
+repeated on the present design.
 
-### 1.3 Logic and planted faults
+### 1.5 Logic and planted faults
 
 The specification asks for no logic. SPEED is decoded by one
 transistor-level inverter in the bias cell, so the IP has no RTL, no
@@ -180,6 +316,7 @@ a copy of the project, each listed in a configuration.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `core_nfet_drains_off_line` | the line strap drawn from the pfet drains alone, leaving the nfet drains off the line | LVS of `signoff/rx_core.toml` |
+| `clamp_gate_off_driver` | the via from the last inverter's output to the clamp's gate spine left out | LVS of `signoff/clamp.toml` |
 | `loop_gates_swapped` | the offset loop's filtered outputs wired to the wrong sides of its pair | `loop_stability` (-84.6 deg at ss_cold) |
 | `ctle_switch_on_speed` | the CTLE's peaking switch driven by SPEED instead of SPEEDB | own row `model_switch_rise` (-1.00 dB at tt) |
 | `segment_pfet_one_instance` | a segment's pfet instances merged into one device | not caught since the core is drawn, listed miss |
@@ -195,10 +332,10 @@ install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make` | Main job: the drawn core, then the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots written to `doc/plots` |
+| `make` | Main job: the drawn core and clamp, then the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots written to `doc/plots` |
 | `make model` | The Verilog-A model `model/raimatch_rx.va`, compiled by OpenVAF into `build/model/raimatch_rx.osdi` |
-| `make layout` | The drawn core, `build/layout/rx_core.gds`, and its strap resistances, `build/layout/rx_core_straps.spice` |
-| `make check` | The drawn core, the tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make layout` | The drawn core and clamp, `build/layout/rx_core.gds` and `clamp.gds`, and their strap resistances, `build/layout/rx_core_straps.spice` and `clamp_straps.spice` |
+| `make check` | The drawn blocks, the tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make crossings` | Outside CI: each block's shortest bench at the crossing corners, recorded in `doc/records/crossings.txt` |
 | `make records` | Outside CI: the design-support benches at the four corners, recorded in `doc/records/` |
 | `make margins` | Outside CI: the margin records, `doc/records/margin_*.txt` |
@@ -219,11 +356,11 @@ The files are laid out as follows.
 |---|---|
 | `ip/` | One SPICE subcircuit a block, and the top level `raimatch.spice` |
 | `benches/` | ngspice testbenches, one a figure group |
-| `layout/` | `rx_core.py`, the klayout.db script that draws the core and writes its strap resistances |
+| `layout/` | `rx_core.py` and `clamp.py`, the klayout.db scripts that draw the core and the clamp and write their strap resistances, and `primitives.py`, the kit's drawing primitives that both use |
 | `model/` | `raimatch_rx.va`, the Verilog-A model of the CTLE, the limiter and the offset loop |
-| `tools/` | PRBS stimulus, channel fit, eye, S11, model fit, ladder conductance and plot scripts |
+| `tools/` | PRBS stimulus, channel fit, eye, S11, model fit, ladder conductance, extracted pair capacitance and plot scripts |
 | `tests/` | pytest tests of the tools, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (the receiver, the drawn core, the drawn clamp), the locked limits and the pending list |
 | `doc/` | Datasheet, design review findings, design failure log, records and plots |
 
 The design follows two documents, cited by title: "Distributed ESD Protection
