@@ -58,3 +58,15 @@ def test_bad_input_fails(case):
 def test_a_netlist_without_capacitors_fails():
     with pytest.raises(pairs.InputError):
         pairs.net_totals("X0 a b c d sky130_fd_pr__nfet_01v8 w=5 l=0.18\n")
+
+
+def test_pairs_given_on_the_command_line():
+    values = printed.figures(run(CASES / "known.spice", "--pairs", "p1:n1,sp:sn"))
+    assert values["p1_n1_mismatch_pct"] == pytest.approx(100 / 4.5, abs=1e-3)
+    assert values["worst_mismatch_pct"] == pytest.approx(100 / 4.5, abs=1e-3)
+    assert "inp_ff" not in values
+
+
+def test_a_malformed_pair_is_refused():
+    result = run(CASES / "known.spice", "--pairs", "p1:n1,sp")
+    assert result.returncode != 0 and "not a pair of nets" in result.stderr

@@ -57,6 +57,17 @@ def mismatch_pct(a, b):
     return 100 * abs(a - b) / ((a + b) / 2)
 
 
+def parse_pairs(text):
+    """Pairs given as P:N,P:N on the command line."""
+    pairs = []
+    for item in text.split(","):
+        nets = item.strip().split(":")
+        if len(nets) != 2 or not all(nets):
+            raise InputError(f"not a pair of nets: {item.strip()}")
+        pairs.append((nets[0], nets[1]))
+    return pairs
+
+
 def pair_report(totals, pairs=PAIRS):
     lines, worst = [], 0.0
     for p, n in pairs:
@@ -74,13 +85,15 @@ def pair_report(totals, pairs=PAIRS):
 def main():
     parser = argparse.ArgumentParser(description="Total capacitance of each P/N net pair of an extracted netlist.")
     parser.add_argument("netlist", nargs="?", default=str(NETLIST), help="Magic's extraction (signoff extract)")
+    parser.add_argument("--pairs", help="the pairs as P:N,P:N (default: the core's)")
     args = parser.parse_args()
     try:
         try:
             text = Path(args.netlist).read_text()
         except OSError as error:
             raise InputError(f"cannot read {args.netlist}: {error.strerror}")
-        print(pair_report(net_totals(text)))
+        pairs = parse_pairs(args.pairs) if args.pairs else PAIRS
+        print(pair_report(net_totals(text), pairs))
     except InputError as error:
         print(f"pairs: {error}", file=sys.stderr)
         return 1
