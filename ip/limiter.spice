@@ -7,13 +7,6 @@ Xs1  inp  inn  ap    an    vbn  vbc  vdd  vss  limiter_stage15
 Xs2  ap   an   bp    bn    vbn  vbc  vdd  vss  limiter_stage15
 Xs3  bp   bn   outp  outn  vbn  vbc  vdd  vss  limiter_stage20
 
-* estimated wire loads between stages
-* The limiter is not drawn, so these ideal loads never meet LVS. A drawn
-* limiter would take them from its extraction instead.
-Cw_ap  ap    vss  10f
-Cw_an  an    vss  10f
-Cw_bp  bp    vss  10f
-Cw_bn  bn    vss  10f
 .ends limiter
 
 * ------------------------------------------------------------------------------
