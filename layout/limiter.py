@@ -65,7 +65,9 @@ def pattern(units):
 
 
 def via(c, layer, x, y, w=0.15, h=0.15):
-    c.box(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    # snap the corner, not the centre, so that the cut keeps its exact size
+    x1, y1 = round((x - w / 2) * 200) / 200, round((y - h / 2) * 200) / 200
+    c.box(layer, x1, y1, x1 + w, y1 + h)
 
 
 def track(c, x1, x2, y):
@@ -144,13 +146,16 @@ class Stage:
         for j, x in enumerate(xs):
             if j % 2 == 0:
                 c.box(M1, x - 0.13, RING / 2, x + 0.13, Y["tail"] + 0.1)
-                c.box(MCON, x - 0.085, bar[1] + 0.08, x + 0.085, bar[1] + 0.25)
-                c.box(M1, x - 0.13, bar[1], x + 0.13, Y["vbn"] + 0.25)
-                via(c, VIA1, x, Y["vbn"])
+                if 0 < j < nf:
+                    c.box(MCON, x - 0.085, bar[1] + 0.08, x + 0.085, bar[1] + 0.25)
+                    c.box(M1, x - 0.13, bar[1], x + 0.13, Y["vbn"] + 0.25)
+                    via(c, VIA1, x, Y["vbn"])
             else:
-                c.box(M1, x - 0.13, Y["tail"] + TAIL_W - 0.1, x + 0.13, Y["t"] + 0.25)
-                via(c, VIA1, x, Y["t"])
-        track(c, xs[0] - 0.2, xs[-1] + 0.2, Y["t"])
+                c.box(M1, x - 0.13, Y["tail"] + TAIL_W - 0.1, x + 0.13, Y["t"])
+                via(c, VIA1, x, Y["t"] - 0.2)
+        # tail drains and cascode sources land on the two edges of a wider track, so that
+        # their cuts never meet
+        c.box(M2, xs[0] - 0.2, Y["t"] - 0.4, xs[-1] + 0.2, Y["t"] + 0.4)
 
         # cascode, gates down to VBC, sources down to t, drains up to s
         cnf, cw = spec["casc"]
@@ -159,8 +164,8 @@ class Stage:
         bar = bars["bottom"]
         for j, x in enumerate(xs):
             if j % 2 == 0:
-                c.box(M1, x - 0.13, Y["t"] - 0.25, x + 0.13, Y["casc"] + 0.1)
-                via(c, VIA1, x, Y["t"])
+                c.box(M1, x - 0.13, Y["t"], x + 0.13, Y["casc"] + 0.1)
+                via(c, VIA1, x, Y["t"] + 0.2)
             else:
                 c.box(MCON, x - 0.085, bar[1] + 0.08, x + 0.085, bar[1] + 0.25)
                 c.box(M1, x - 0.13, Y["vbc"] - 0.25, x + 0.13, bar[3])
@@ -194,7 +199,6 @@ class Stage:
         for u, name in enumerate(self.units):
             g1, g2 = gates[2 * u], gates[2 * u + 1] + PAIR_L
             c.box(POLY, g1, b1, g2, b2)
-            c.box(NPC, g1 - 0.1, b1 - 0.1, g2 + 0.1, b2 + 0.1)
             c.box(LI, g1, b1, g2, b2)
             x = self.stripe_x(2 * u + 1)
             c.box(LICON, x - 0.085, b1 + 0.08, x + 0.085, b1 + 0.25)
@@ -207,6 +211,9 @@ class Stage:
             via(c, VIA1, x, gate_y)
             c.box(M1, x - 0.13, y1 - 0.1, x + 0.13, drain_y + 0.25)
             via(c, VIA1, x, drain_y)
+        c.box(NPC, gates[0] - 0.1, b1 - 0.1, gates[-1] + PAIR_L + 0.1, b2 + 0.1)
+        reach = xr + 0.6 + 2 * SD + PAIR_L + 0.125
+        c.box(NSDM, -reach, y0 - 0.125, reach, y1 + 0.125)
         centre_left = self.units[len(self.units) // 2 - 1] == "A"
         self.gate_through = Y["g_near"] if centre_left else Y["g_far"]
         self.drain_through = Y["d_far"] if centre_left else Y["d_near"]
