@@ -22,13 +22,14 @@ runs, offset by one track pitch, so that both crossings have the same length.
 
 Tail current path
 -----------------
-Magic extracts capacitance only.  At the kit's figures the largest series
-terms of a tail's path are the licon cuts on n+, 185 ohm each: about 2.4 ohm
-on each side's drains of a 1.5 mA pair (7 stripes of 11 cuts), 1.1 ohm on its
-shared source, 1.0 ohm on the tail's sources.  The pair's drain figure adds
-under 1% to a load leg, and the others are common mode.  The met2 rails to
-the ports carry at most 5 mA over under 60 squares (about 7 ohm of met2 is
-never reached), so no straps file is written.
+Magic extracts capacitance only.  The VDD and VSS rails are 4 um of met2 and
+met3 (met1 too under VSS) with their ports midway, so the far stage sees
+0.19 ohm of VDD rail and 0.15 ohm of VSS rail, which the script prints.  At
+the kit's figures the largest series terms of a tail's path are the licon cuts
+on n+, 185 ohm each: 2.4 ohm on each side's drains of a 1.5 mA pair (7 stripes
+of 11 cuts), in series with a load leg of several hundred ohm, 1.1 ohm on the
+pair's shared source and 0.9 ohm on the tail's sources.  None is above 0.5 ohm
+on a rail, and the others sit inside the cell, so no straps file is written.
 """
 
 import argparse
@@ -37,7 +38,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (  # noqa: E402
-    BOUNDARY, DIFF, LI, LICON, LVTN, M1, M2, M3, MCON, NPC, NSDM, POLY, PSDM, VIA1, VIA2, Canvas,
+    BOUNDARY, DIFF, LI, LICON, LVTN, M1, M2, M3, MCON, NPC, NSDM, POLY, PSDM, SHEET, VIA1, VIA2, Canvas,
     fingers, picture, res_leg, ring, sd_contacts, write)
 
 
@@ -56,6 +57,7 @@ ORDER   = ["stage15", "stage15", "stage20"]
 RING, INNER = 0.6, 0.8     # tap ring bar, ring to devices
 TRACK, PITCH = 0.6, 1.0    # met2 bus width and pitch
 GAP     = 4.0              # between neighbouring rings
+RAIL    = 4.0              # VDD and VSS rails, met2 and met3 (met1 too under VSS)
 CASC_MAX = max(spec["casc"][1] for spec in STAGES.values())
 
 
@@ -306,18 +308,25 @@ def draw(c):
         track(c, 0.0, width, Y[net])
         c.label(net, M2, 0.6, Y[net], 0.6, 0.5)
 
-    # VDD over the load heads, VSS along the rings' bottom bars
+    # VDD over the load heads, VSS under the rings, each met2 and met3 with the port midway
     top_y = max(t[3] for t in tops) + 0.5
-    c.box(M2, 0.0, top_y, width, top_y + 1.2)
+    c.stack(0.0, top_y, width, top_y + RAIL, 2, 3)
     for x1, x2, y1, y2 in tops:
         xc = (x1 + x2) / 2
         c.box(M1, xc - 0.3, y1, xc + 0.3, top_y + 1.2)
         via(c, VIA1, xc, top_y + 0.6)
-    c.label("vdd", M2, 0.6, top_y + 0.6, 0.6, 0.6)
+    c.label("vdd", M3, width / 2, top_y + RAIL / 2, 1.0, 1.0)
     c.box(M1, 0.0, 0.0, width, RING)
-    c.label("vss", M1, 0.6, RING / 2, 0.6, 0.4)
-    c.box(BOUNDARY, 0.0, 0.0, width, top_y + 1.2)
-    return stages, axes, (width, top_y + 1.2)
+    c.stack(0.0, -RAIL, width, 0.0, 1, 3)
+    c.label("vss", M3, width / 2, -RAIL / 2, 1.0, 1.0)
+    c.box(BOUNDARY, 0.0, -RAIL, width, top_y + RAIL)
+    return stages, axes, (width, top_y + RAIL)
+
+
+def rail_ohm(width, axis, metals):
+    """Rail resistance from the port midway to the far stage's axis."""
+    sheet = 1 / sum(1 / SHEET[m] for m in metals)
+    return sheet * abs(axis - width / 2) / RAIL
 
 
 def main():
@@ -329,9 +338,10 @@ def main():
         picture(Path(args.out), Path(args.png))
         return
     canvas = Canvas()
-    _, _, size = draw(canvas)
+    stages, axes, size = draw(canvas)
     write(canvas, "limiter", Path(args.out))
-    print(f"limiter: {size[0]:.2f} x {size[1]:.2f} um")
+    print(f"limiter: {size[0]:.2f} x {size[1]:.2f} um, rails to the far stage "
+          f"vdd {rail_ohm(size[0], axes[-1], (M2, M3)):.3f} ohm, vss {rail_ohm(size[0], axes[-1], (M1, M2, M3)):.3f} ohm")
 
 
 if __name__ == "__main__":

@@ -63,7 +63,8 @@ def test_each_stage_mirrors_about_its_axis(drawn):
         half = stage.half
         for layer in (limiter.DIFF, limiter.POLY, limiter.VIA1):
             region = klayout.Region([b for b in canvas.boxes[layer]
-                                     if axis - half - 0.01 <= b.left / 1000 and b.right / 1000 <= axis + half + 0.01])
+                                     if axis - half - 0.01 <= b.left / 1000 and b.right / 1000 <= axis + half + 0.01
+                                     and 0 <= b.bottom and b.top / 1000 <= limiter.Y["ring_top"]])
             mirrored = region.transformed(klayout.Trans(klayout.Trans.M90, 2 * int(round(axis * 200)) * 5, 0))
             assert (region ^ mirrored).is_empty(), (stage.kind, layer)
 
