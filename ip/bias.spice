@@ -10,24 +10,26 @@
 
 * small, a static mode input
 XMsp  speedb  speed  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15
-+     ad=0.58  as=0.58  pd=4.58  ps=4.58
++     ad=0.68  as=0.68  pd=4.68  ps=4.68
 XMsn  speedb  speed  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
-+     ad=0.29  as=0.29  pd=2.58  ps=2.58
++     ad=0.34  as=0.34  pd=2.68  ps=2.68
 
 * ------------------------------------------------------------------------------
 * IREF diode, doubled at 1 Gb/s
 * ------------------------------------------------------------------------------
 
 * Mirror unit. Every tail is a whole number of these 4/0.5 devices.
-XMd1  iref  iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
-+     ad=1.16  as=1.16  pd=8.58  ps=8.58
+* Drawn as two 2 um fingers, so the diode, the switched unit and Mc1 share one
+* centroid.
+XMd1  iref  iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2
++     ad=1.36  as=1.36  pd=9.36  ps=9.36
 
 * second unit switched in by SPEEDB, so every tail halves
-XMd2  dx    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
-+     ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMd2  dx    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2
++     ad=1.36  as=1.36  pd=9.36  ps=9.36
 * full VDD of gate drive keeps its drop small beside the diode's VGS
 XMsw  iref  speedb  dx  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15
-+     ad=1.16  as=1.16  pd=8.58  ps=8.58
++     ad=1.36  as=1.36  pd=8.68  ps=8.68
 
 * long and narrow, filters the mirror gate with the VBN decoupling
 XRvb  iref  vbn  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
@@ -37,12 +39,12 @@ XRvb  iref  vbn  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
 * ------------------------------------------------------------------------------
 
 * one unit copies IREF, so VBC follows SPEED with the tails
-XMc1  pg    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
-+     ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMc1  pg    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2
++     ad=1.36  as=1.36  pd=9.36  ps=9.36
 XMp1  pg    pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
-+     ad=1.16  as=1.16  pd=8.58  ps=8.58
++     ad=1.36  as=1.36  pd=8.68  ps=8.68
 XMp2  vbc   pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
-+     ad=1.16  as=1.16  pd=8.58  ps=8.58
++     ad=1.36  as=1.36  pd=8.68  ps=8.68
 
 * Long and narrow, and set to split the stack between tails and cascodes. The
 * CTLE tail's drain sits at 0.32 V at tt and 0.23 V at ss_cold (ctle_ac,
@@ -50,7 +52,7 @@ XMp2  vbc   pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
 * and 1 Gb/s, and every limiter cascode 53 mV at ss_hot and 2 Gb/s
 * (limiter_headroom, schematic).
 XMc2  vbc   vbc   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1.31
-+     ad=0.29  as=0.29  pd=2.58  ps=2.58
++     ad=0.34  as=0.34  pd=2.68  ps=2.68
 
 * ------------------------------------------------------------------------------
 * Decoupling
@@ -59,8 +61,8 @@ XMc2  vbc   vbc   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1.31
 * Large on purpose. VBC must be a firm AC ground, because the cascodes'
 * gate coupling lowers every tail's impedance at 100 MHz.
 XMdn  vss  vbn  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
-+     ad=5.8  as=8.7  pd=41.16  ps=61.74
++     ad=6.8  as=10.2  pd=41.36  ps=62.04
 XMdc  vss  vbc  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
-+     ad=5.8  as=8.7  pd=41.16  ps=61.74
++     ad=6.8  as=10.2  pd=41.36  ps=62.04
 
 .ends bias
