@@ -19,6 +19,7 @@ all: build/requirements.stamp prbs layout model
 	$(PYTHON) layout/rx_core.py --out $(CORE_GDS) --png doc/plots/rx_core_layout.png
 	$(PYTHON) layout/clamp.py --out $(CLAMP_GDS) --png doc/plots/clamp_layout.png
 	$(PYTHON) layout/limiter.py --out $(LIMITER_GDS) --png doc/plots/limiter_layout.png
+	$(PYTHON) layout/bias.py --out $(BIAS_GDS) --png doc/plots/bias_layout.png
 	$(PYTHON) tools/plot.py eye doc/plots/eye2g_tt.png $(EYE_RUN) --rate 2e9 --title "2 Gb/s, tt, extracted core"
 	$(PYTHON) tools/plot.py s11 doc/plots/s11_tt.png $(S11_RUN) --title "Sdd11, 2 Gb/s mode, tt, extracted core"
 
@@ -31,8 +32,9 @@ CORE_STRAPS := build/layout/rx_core_straps.spice
 CLAMP_GDS    := build/layout/clamp.gds
 CLAMP_STRAPS := build/layout/clamp_straps.spice
 LIMITER_GDS  := build/layout/limiter.gds
+BIAS_GDS     := build/layout/bias.gds
 
-layout: $(CORE_GDS) $(CORE_STRAPS) $(CLAMP_GDS) $(CLAMP_STRAPS) $(LIMITER_GDS)
+layout: $(CORE_GDS) $(CORE_STRAPS) $(CLAMP_GDS) $(CLAMP_STRAPS) $(LIMITER_GDS) $(BIAS_GDS)
 
 $(CORE_GDS) $(CORE_STRAPS) &: layout/rx_core.py layout/primitives.py
 	$(PYTHON) layout/rx_core.py --out $(CORE_GDS) --straps $(CORE_STRAPS)
@@ -42,6 +44,9 @@ $(CLAMP_GDS) $(CLAMP_STRAPS) &: layout/clamp.py layout/primitives.py
 
 $(LIMITER_GDS): layout/limiter.py layout/primitives.py
 	$(PYTHON) layout/limiter.py --out $(LIMITER_GDS)
+
+$(BIAS_GDS): layout/bias.py layout/primitives.py
+	$(PYTHON) layout/bias.py --out $(BIAS_GDS)
 
 # receiver model
 # Every simulation loads the compiled model through the [spice] osdi key of the

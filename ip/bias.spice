@@ -19,14 +19,12 @@ XMsn  speedb  speed  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
 * ------------------------------------------------------------------------------
 
 * Mirror unit. Every tail is a whole number of these 4/0.5 devices.
-* Drawn as two 2 um fingers, so the diode, the switched unit and Mc1 share one
-* centroid.
-XMd1  iref  iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2
-+     ad=1.36  as=1.36  pd=9.36  ps=9.36
+XMd1  iref  iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
++     ad=1.36  as=1.36  pd=8.68  ps=8.68
 
 * second unit switched in by SPEEDB, so every tail halves
-XMd2  dx    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2
-+     ad=1.36  as=1.36  pd=9.36  ps=9.36
+XMd2  dx    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
++     ad=1.36  as=1.36  pd=8.68  ps=8.68
 * full VDD of gate drive keeps its drop small beside the diode's VGS
 XMsw  iref  speedb  dx  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15
 +     ad=1.36  as=1.36  pd=8.68  ps=8.68
@@ -39,8 +37,8 @@ XRvb  iref  vbn  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
 * ------------------------------------------------------------------------------
 
 * one unit copies IREF, so VBC follows SPEED with the tails
-XMc1  pg    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5  nf=2
-+     ad=1.36  as=1.36  pd=9.36  ps=9.36
+XMc1  pg    iref  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
++     ad=1.36  as=1.36  pd=8.68  ps=8.68
 XMp1  pg    pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
 +     ad=1.36  as=1.36  pd=8.68  ps=8.68
 XMp2  vbc   pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5

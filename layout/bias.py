@@ -10,14 +10,20 @@
 From the left: Rvb as one straight res_high_po leg, the mirror row, the SPEEDB
 switch, the SPEED inverter's nfet and the VBC diode, then the three pfets in
 their n-well above the tracks, and the two decoupling gates stacked at the right
-end.  The mirror row holds the IREF diode (A), the switched unit (B) and the
-cascode-gate generator's unit (C) as 2/0.5 um fingers in the order
-D A B C C B A D, so all three share one centroid.  Every signal runs on a met2
-track across the cell, and the stubs are met1.
+end.  The mirror row holds the IREF diode (A), the cascode-gate generator's
+unit (C) and the switched unit (B) in the order D A C B D, with dummies D at
+both ends.  A and B sit symmetric about C's gate, which is the row's axis.
+
+Each unit stays one 4/0.5 um finger, as every tail counts in these units.
+Splitting each into two 2 um fingers would give A, B and C one centroid, but
+the narrow fingers' higher threshold raised every tail by 6 to 14% at tt and
+the offset loop's by up to 26% (ss_cold, 1 Gb/s), so the split was dropped.
+
+Every signal runs on a met2 track across the cell, and the stubs are met1.
 
 The cell carries only IREF and gate currents.  Its largest path, IREF through
-the diode's two drain stripes (two licon cuts each on n+), is about 50 ohm, which
-moves the diode's drain by 2.5 mV at 50 uA and leaves its gate voltage alone, so
+the diode's drain stripe (eleven licon cuts on n+), is about 18 ohm, which moves
+the diode's drain by under 1 mV at 50 uA and leaves its gate voltage alone, so
 no strap file is written.
 """
 
@@ -35,8 +41,8 @@ from primitives import (  # noqa: E402
 # Sizes, as in ip/bias.spice
 # ------------------------------------------------------------------------------
 SD = 0.34
-UNIT_W, UNIT_L = 2.0, 0.5            # mirror finger, two make one 4/0.5 unit
-MIRROR = "DABCCBAD"
+UNIT_W, UNIT_L = 4.0, 0.5            # one mirror unit a finger
+MIRROR = "DACBD"
 UNIT_NET = {"A": "iref", "B": "dx", "C": "pg"}
 DECAP_NF, DECAP_W, DECAP_L = 4, 10.0, 8.0
 RVB_W, RVB_L = 0.35, 20.0
@@ -229,7 +235,7 @@ def main():
     write(canvas, "bias", Path(args.out))
     print(f"bias: {bias.size[0]:.2f} x {bias.size[1]:.2f} um")
     cuts = int((UNIT_W - 0.24 + 0.17) / 0.34 + 1e-9)
-    iref = (CUT_OHM["licon_n"] + CUT_OHM[MCON]) / (2 * cuts)
+    iref = (CUT_OHM["licon_n"] + CUT_OHM[MCON]) / cuts
     print(f"IREF through the diode's drain cuts: {iref:.1f} ohm")
 
 
