@@ -215,7 +215,8 @@ class Bias:
         for net, (y1, y2) in TRACK_Y.items():
             end = width if net in ("vbn", "vbc") else self.signal_end
             c.box(M2, 0, y1, end, y2)
-            c.label(net, M2, 0.4, (y1 + y2) / 2, 0.6, 0.5)
+            if net not in ("dx", "pg"):
+                c.label(net, M2, 0.4, (y1 + y2) / 2, 0.6, 0.5)
         c.label("vss", M4, width / 2, sum(VSS_Y) / 2, 1.0, 1.0)
         c.label("vdd", M4, width / 2, sum(VDD_Y) / 2, 1.0, 1.0)
         self.size = (width, VDD_Y[1])
