@@ -50,8 +50,11 @@ XMgc  vdd  hg   vdd  vdd  sky130_fd_pr__pfet_01v8  w=20  l=12  nf=2
 * ------------------------------------------------------------------------------
 
 * RS and CS set 6.2 dB of peaking at 1 GHz (ctle_ac, tt, schematic)
+* CS is two halves, each with its top plate on the other source, so that the
+* bottom plate's load to the substrate falls equally on sp and sn.
 XRs   sp   sn   vss  sky130_fd_pr__res_high_po  w=5.73  l=4.9
-XCs1  sp   sn   sky130_fd_pr__cap_mim_m3_1  w=23  l=23
+XCs1  sp   sn   sky130_fd_pr__cap_mim_m3_1  w=16.26  l=16.26
+XCs2  sn   sp   sky130_fd_pr__cap_mim_m3_1  w=16.26  l=16.26
 
 * ------------------------------------------------------------------------------
 * Peaking extension for 1 Gb/s
