@@ -153,6 +153,7 @@ def units(c, x0, y0, pattern, w, l, bars):
         out.append((unit, *xs))
         gate_bars += list(boxes.values())
         x += unit_w + UNIT_GAP
+    c.box(NSDM, x0 - 0.125, y0 - 0.125, x - UNIT_GAP + 0.125, y0 + w + 0.125)
     return out, gate_bars, counts
 
 
@@ -271,7 +272,7 @@ class Ctle:
             via23(c, x1, hy1 + 0.5, x2, hy2 - 0.5)
 
         # CS halves: the lower has its top plate on sp, the upper on sn
-        for yc, top_sign in ((38.0, -1), (56.0, 1)):
+        for yc, top_sign in ((38.0, -1), (56.5, 1)):
             h = CS_SIDE / 2
             mim(c, 0.0, yc, CS_SIDE)
             c.box(M3, -h - 0.5, yc - h - 0.5, h + 0.5, yc + h + 0.5)
@@ -316,6 +317,8 @@ class Ctle:
     def switches(self, c):
         y0 = 68.0
         ring(c, -2.5, 66.4, 2.5, 75.0, RING_T, RING_T, PSDM, metal=True)
+        # the ring reaches vss on a met1 line down the axis, over RS, to the tails' ring
+        c.box(M1, -0.3, self.nring[3] - RING_T, 0.3, 66.4 + RING_T)
         width = SWITCH_NF * (SD + 0.15) + SD
         xs, bars, _ = fingers(c, -width / 2, y0, SWITCH_NF, SWITCH_W, 0.15, SD, "n", bars=(False, True))
 
@@ -454,21 +457,26 @@ class Ctle:
         y0 = 20.0 + 2.0
         first, last = serpentine(c, x0, y0, RG_LEGS, THIN_W, RG_LEG_L, THIN_PITCH)
 
-        # gl from the pull-down's drain to the first leg's top head
+        # gl from the pull-down's drain to the first leg's top head, on met3 well above the
+        # xn bar, because a met2 run beside the bar loaded xn alone by 0.5 fF
         gx, gy = self.gl_at
-        c.box(M2, gx - 0.13, gy - 0.175, first[2], gy + 0.175)
-        c.box(M2, first[0], first[1], first[2], gy + 0.175)
-        cut_array(c, VIA1, first[0] + 0.1, first[1] + 0.3, first[2] - 0.1, first[3] - 0.3)
+        c.box(M2, gx - 0.13, gy - 0.2, 11.1, gy + 0.2)
+        via23(c, 10.5, gy - 0.2, 11.1, gy + 0.2)
+        c.box(M3, 10.5, gy - 0.2, 11.1, 76.5)
+        c.box(M3, 10.5, 75.9, first[2], 76.5)
+        c.box(M3, first[0], first[3] - 1.0, first[2], 76.5)
+        c.stack(first[0], first[3] - 1.0, first[2], first[3], 1, 3)
 
-        # hg: the last leg's bottom head, the pull-up's drain and the gate bus meet on a met3 rail
+        # hg: the last leg's bottom head and the gate bus meet on a met3 rail, and the
+        # pull-up's drain climbs to the bus on met2
         rail = x0 + (RG_LEGS - 1) * THIN_PITCH + 2.0
         lx1, ly1, lx2, ly2 = last
-        cut_array(c, VIA1, lx1 + 0.1, ly1 + 0.3, lx2 - 0.1, ly2 - 0.3)
+        cut_array(c, VIA1, lx1 + 0.1, ly1 + 0.4, lx2 - 0.1, ly2 - 0.4)
         c.box(M2, lx1, ly1 + 0.3, rail + 1.0, ly2 - 0.3)
         via23(c, rail, ly1 + 0.3, rail + 1.0, ly2 - 0.3)
         hx, hy = self.hg_at
-        c.box(M2, hx - 0.13, hy - 0.25, rail + 1.0, hy + 0.25)
-        via23(c, rail, hy - 0.25, rail + 1.0, hy + 0.25)
+        c.box(M2, hx - 0.15, hy - 0.2, hx + 0.15, self.hg_bus[3])
+        cut_array(c, VIA1, hx - 0.075, self.hg_bus[1] + 0.085, hx + 0.075, self.hg_bus[3] - 0.085)
         hx1, hy1, hx2, hy2 = self.hg_bus
         c.box(M3, rail, ly1 + 0.3, rail + 1.0, hy2)
         via23(c, rail, hy1, rail + 1.0, hy2)
