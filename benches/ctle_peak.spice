@@ -40,7 +40,11 @@ Xln3   n3    n4   0  line_section
 Xln4   n4    inn  0  line_section  part=0.5
 
 Xcore  p1 p2 p3 p4 inp n1 n2 n3 n4 inn drp drn sp sn vdd 0  rx_core
-Xctle  drp drn sp sn vbn vbc speedb vdd 0                   ctle
+Xctle  drp drn sp sn vbn vbc speedb vddct vssct            ctle
+
+* the drawn CTLE's rails (build/layout/ctle_straps.spice, through ip/raimatch.spice)
+Rctvdd vdd    vddct  {r_ctle_vdd}
+Rctvss vssct  0      {r_ctle_vss}
 Xlim   drn drp outp outn vbn vbc vdd 0                      limiter
 Xbias  iref speed speedb vbn vbc vdd 0                      bias
 Cout_p outp 0 30f

@@ -12,10 +12,11 @@
 .include offset_loop.spice
 .include esd_cross.spice
 
-* strap resistances of the drawn core and clamp, written by layout/rx_core.py
-* and layout/clamp.py (make layout)
+* strap resistances of the drawn core, clamp and CTLE, written by
+* layout/rx_core.py, layout/clamp.py and layout/ctle.py (make layout)
 .include ../build/layout/rx_core_straps.spice
 .include ../build/layout/clamp_straps.spice
+.include ../build/layout/ctle_straps.spice
 
 * line node capacitance
 * Every line section takes its L from this.  A segment with its drawn wiring
@@ -75,9 +76,13 @@ Rsvss   vssc  vss    {r_strap_vss}
 Rcvdd   vdd   vddk   {r_clamp_vdd}
 Rcvss   vssk  vss    {r_clamp_vss}
 
+* the drawn CTLE's rails, from its ports to the tails' sources and the loads' heads
+Rctvdd  vdd   vddct  {r_ctle_vdd}
+Rctvss  vssct vss    {r_ctle_vss}
+
 * cells
 Xcore   p1c p2c p3c p4c inp n1c n2c n3c n4c inn drp drn sp sn vddc vssc  rx_core
-Xctle   drp drn sp sn vbn vbc speedb vdd vss                   ctle
+Xctle   drp drn sp sn vbn vbc speedb vddct vssct               ctle
 Xlim    drn drp outp outn vbn vbc vdd vss                      limiter
 Xbias   iref speed speedb vbn vbc vdd vss                      bias
 Xclamp  vddk vssk                                              clamp
