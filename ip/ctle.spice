@@ -68,8 +68,9 @@ XCxp  sp   xp   sky130_fd_pr__cap_mim_m3_1  w=13  l=13
 XCxn  sn   xn   sky130_fd_pr__cap_mim_m3_1  w=13  l=13
 
 * on-resistance small beside the series plates' reactance at 500 MHz
+* Drawn as two single fingers, mirrored, so each side has two end stripes.
 XMx   xp   speedb  xn  vss  sky130_fd_pr__nfet_01v8  w=8  l=0.15  nf=2
-+     ad=1.16  as=2.32  pd=8.58  ps=17.16
++     ad=2.4  as=2.4  pd=17.2  ps=17.2
 
 * Long legs hold the inner plates at VSS for a full VDD of gate drive. The
 * tails see them through the plates, so they must stay high at 100 MHz.

@@ -319,20 +319,27 @@ class Ctle:
         ring(c, -2.5, 66.4, 2.5, 75.0, RING_T, RING_T, PSDM, metal=True)
         # the ring reaches vss on a met1 line down the axis, over RS, to the tails' ring
         c.box(M1, -0.3, self.nring[3] - RING_T, 0.3, 66.4 + RING_T)
-        width = SWITCH_NF * (SD + 0.15) + SD
-        xs, bars, _ = fingers(c, -width / 2, y0, SWITCH_NF, SWITCH_W, 0.15, SD, "n", bars=(False, True))
-
-        # S D S: the sources are xn, the drain xp
-        y1, y2 = self.x_bar["xp"]
-        c.box(M2, -1.0, y1, xs[1] + 0.2, y2)
-        cut_array(c, VIA1, xs[1] - 0.075, y1 + 0.085, xs[1] + 0.075, y2 - 0.085)
-        y1, y2 = self.x_bar["xn"]
-        c.box(M2, xs[0] - 0.2, y1, 1.0, y2)
-        for xc in (xs[0], xs[2]):
-            cut_array(c, VIA1, xc - 0.075, y1 + 0.085, xc + 0.075, y2 - 0.085)
+        # Mx as two single fingers mirrored about the axis, so that xp and xn each have one
+        # outer and one inner stripe: outer left and inner right are xp
+        xs = []
+        for sign in (-1, 1):
+            stripes, _, _ = fingers(c.at(0, 0, sign), 0.45, y0, 1, SWITCH_W, 0.15, SD, "n",
+                                    bars=(False, False))
+            xs.append([sign * x for x in stripes])
+            c.box(POLY, sign * 0.75, y0 + SWITCH_W, sign * 0.9, 72.63)
+        stripes = {"xp": (xs[0][1], xs[1][0]), "xn": (xs[1][1], xs[0][0])}
+        for net, sign in (("xp", 1), ("xn", -1)):
+            y1, y2 = self.x_bar[net]
+            c.box(M2, -sign * 1.2, y1, sign * 0.8, y2)
+            for xc in stripes[net]:
+                cut_array(c, VIA1, xc - 0.075, y1 + 0.085, xc + 0.075, y2 - 0.085)
 
         # gate bar up to the speedb line on met2
-        bx1, by1, bx2, by2 = bars["top"]
+        bx1, by1, bx2, by2 = -0.9, 72.3, 0.9, 72.63
+        c.box(POLY, bx1, by1, bx2, by2)
+        c.box(NPC, bx1 - 0.1, by1 - 0.1, bx2 + 0.1, by2 + 0.1)
+        c.box(LI, bx1, by1, bx2, by2)
+        cut_array(c, LICON, bx1 + 0.05, by1 + 0.08, bx2 - 0.05, by2 - 0.08)
         cut_array(c, MCON, bx1 + 0.06, by1 + 0.08, bx2 - 0.06, by2 - 0.08)
         c.box(M1, bx1, by1 - 0.05, bx2, 73.5)
         c.box(M2, bx1, 73.0, 5.245, 73.5)
@@ -431,8 +438,7 @@ class Ctle:
     # --------------------------------------------------------------------------
     def loads(self, c):
         x_load, x_shunt = self.pring[2] + 4.0, self.pring[2] + 12.0
-        y0 = self.pring[1] - 2.0
-        self.drp_at = None
+        y0 = self.pring[1] + 3.0
         for sign, name in ((-1, "drp"), (1, "drn")):
             side = c.at(0, 0, sign)
             lb, lt, _ = res_leg(side, x_load, y0, LEG_W, LOAD_L)
@@ -444,9 +450,8 @@ class Ctle:
             side.box(M1, self.pring[2] - RING_T, lt[1], lt[2], lt[3])
             # shunt leg head to the switch drains on met2
             y1, y2 = self.hp_bar
-            side.box(M2, st[0], st[1] + 0.3, st[2], y2)
             cut_array(side, VIA1, st[0] + 0.1, st[1] + 0.4, st[2] - 0.1, st[3] - 0.4)
-            side.box(M2, st[0], y1, st[2], y2)
+            side.box(M2, st[0], min(st[1] + 0.3, y1), st[2], max(st[3] - 0.3, y2))
         self.x_max = max(self.x_max, x_shunt + LEG_W / 2 + 1.0)
 
     # --------------------------------------------------------------------------
@@ -457,14 +462,14 @@ class Ctle:
         y0 = 20.0 + 2.0
         first, last = serpentine(c, x0, y0, RG_LEGS, THIN_W, RG_LEG_L, THIN_PITCH)
 
-        # gl from the pull-down's drain to the first leg's top head, on met3 well above the
-        # xn bar, because a met2 run beside the bar loaded xn alone by 0.5 fF
+        # gl from the pull-down's drain to the first leg's top head, on met3 halfway between the
+        # xn bar and the drn heads, because a met2 run beside the bar loaded xn alone by 0.5 fF
         gx, gy = self.gl_at
         c.box(M2, gx - 0.13, gy - 0.2, 11.1, gy + 0.2)
         via23(c, 10.5, gy - 0.2, 11.1, gy + 0.2)
-        c.box(M3, 10.5, gy - 0.2, 11.1, 76.5)
-        c.box(M3, 10.5, 75.9, first[2], 76.5)
-        c.box(M3, first[0], first[3] - 1.0, first[2], 76.5)
+        c.box(M3, 10.5, gy - 0.2, 11.1, 77.4)
+        c.box(M3, 10.5, 76.8, first[2], 77.4)
+        c.box(M3, first[0], first[3] - 1.0, first[2], 77.4)
         c.stack(first[0], first[3] - 1.0, first[2], first[3], 1, 3)
 
         # hg: the last leg's bottom head and the gate bus meet on a met3 rail, and the
