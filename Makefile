@@ -19,6 +19,7 @@ all: build/requirements.stamp prbs layout model
 	$(PYTHON) layout/rx_core.py --out $(CORE_GDS) --png doc/plots/rx_core_layout.png
 	$(PYTHON) layout/clamp.py --out $(CLAMP_GDS) --png doc/plots/clamp_layout.png
 	$(PYTHON) layout/ctle.py --out $(CTLE_GDS) --png doc/plots/ctle_layout.png
+	$(PYTHON) layout/offset_loop.py --out $(LOOP_GDS) --png doc/plots/offset_loop_layout.png
 	$(PYTHON) tools/plot.py eye doc/plots/eye2g_tt.png $(EYE_RUN) --rate 2e9 --title "2 Gb/s, tt, extracted core"
 	$(PYTHON) tools/plot.py s11 doc/plots/s11_tt.png $(S11_RUN) --title "Sdd11, 2 Gb/s mode, tt, extracted core"
 
@@ -32,8 +33,10 @@ CLAMP_GDS    := build/layout/clamp.gds
 CLAMP_STRAPS := build/layout/clamp_straps.spice
 CTLE_GDS     := build/layout/ctle.gds
 CTLE_STRAPS  := build/layout/ctle_straps.spice
+LOOP_GDS     := build/layout/offset_loop.gds
+LOOP_STRAPS  := build/layout/offset_loop_straps.spice
 
-layout: $(CORE_GDS) $(CORE_STRAPS) $(CLAMP_GDS) $(CLAMP_STRAPS) $(CTLE_GDS) $(CTLE_STRAPS)
+layout: $(CORE_GDS) $(CORE_STRAPS) $(CLAMP_GDS) $(CLAMP_STRAPS) $(CTLE_GDS) $(CTLE_STRAPS) $(LOOP_GDS) $(LOOP_STRAPS)
 
 $(CORE_GDS) $(CORE_STRAPS) &: layout/rx_core.py layout/primitives.py
 	$(PYTHON) layout/rx_core.py --out $(CORE_GDS) --straps $(CORE_STRAPS)
@@ -43,6 +46,9 @@ $(CLAMP_GDS) $(CLAMP_STRAPS) &: layout/clamp.py layout/primitives.py
 
 $(CTLE_GDS) $(CTLE_STRAPS) &: layout/ctle.py layout/primitives.py
 	$(PYTHON) layout/ctle.py --out $(CTLE_GDS) --straps $(CTLE_STRAPS)
+
+$(LOOP_GDS) $(LOOP_STRAPS) &: layout/offset_loop.py layout/primitives.py
+	$(PYTHON) layout/offset_loop.py --out $(LOOP_GDS) --straps $(LOOP_STRAPS)
 
 # receiver model
 # Every simulation loads the compiled model through the [spice] osdi key of the

@@ -38,7 +38,8 @@ Xctle   drp drn sp sn vbn vbc speedb vdd 0                   ctle
 Xlim    drn drp outp outn vbn vbc vdd 0                      limiter
 Xbias   iref speed speedb vbn vbc vdd 0                      bias
 Xclamp  vdd 0                                                clamp
-Xloop   senp senn sp sn vbn speedb 0                         offset_loop
+Xloop   senp senn sp sn vbn speedb vssl                      offset_loop
+Rlvss   vssl  0  {r_loop_vss}
 
 Cw_drp  drp  0  20f
 Cw_drn  drn  0  20f

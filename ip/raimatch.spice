@@ -12,11 +12,12 @@
 .include offset_loop.spice
 .include esd_cross.spice
 
-* strap resistances of the drawn core, clamp and CTLE, written by
-* layout/rx_core.py, layout/clamp.py and layout/ctle.py (make layout)
+* strap resistances of the drawn core, clamp, CTLE and offset loop, written by
+* their layout scripts (make layout)
 .include ../build/layout/rx_core_straps.spice
 .include ../build/layout/clamp_straps.spice
 .include ../build/layout/ctle_straps.spice
+.include ../build/layout/offset_loop_straps.spice
 
 * line node capacitance
 * Every line section takes its L from this.  A segment with its drawn wiring
@@ -97,6 +98,8 @@ Cw_sn   sn   vss  15f
 Cw_vbn  vbn  vss  50f
 Cw_vbc  vbc  vss  50f
 
-* offset-cancellation loop, into the CTLE sources
-Xloop   outp outn sp sn vbn speedb vss                        offset_loop
+* offset-cancellation loop, into the CTLE sources, with the drawn loop's tail
+* contacts and ring from its sources to its vss port
+Rlvss   vssl  vss    {r_loop_vss}
+Xloop   outp outn sp sn vbn speedb vssl                       offset_loop
 .ends raimatch

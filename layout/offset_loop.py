@@ -14,6 +14,14 @@ fingers with a dummy at each end; and the two filter capacitors side by side.
 Rf and Rd of each side stand at the outer edge as one serpentine of equal
 legs, Rf first, so that fp is the jumper between its fifth and sixth legs.
 A met3 spine on each side carries fp or fn up past the pair and the capacitor.
+
+Tail path resistance
+--------------------
+The extraction is capacitance only, so the contacts, the met2 vss track over
+the tail row and the ring metal from the tails' sources to the vss port are
+computed here from the drawn sizes and written as r_loop_vss, which the parent
+places in series with the loop's vss.  The drains' path to the as node is in
+series with the tails' output resistance and is left out.
 """
 
 import argparse
@@ -129,18 +137,19 @@ class OffsetLoop:
         stripes_net = {"mct": ("vss", "vss"), "mt1": ("vss", "as"), "mt2": ("vss", "tx"), "ms": ("tx", "as")}
         spans = {"as": [], "tx": []}
         tg_bars = []
-        vss_licon = 0
+        vss_licon = vss_via1 = 0
         for name, (nf, w, l), kind in devices:
             bars = (False, True) if name == "ms" else (True, False)
             xs, boxes, (licon, _) = fingers(c, x, y0, nf, w, l, SD, kind, bars=bars)
             for j, xc in enumerate(xs):
                 net = stripes_net[name][j % 2]
                 y1, y2 = tracks[net]
-                cut_array(c, VIA1, xc - 0.075, y1 + 0.085, xc + 0.075, y2 - 0.085)
+                cuts = cut_array(c, VIA1, xc - 0.075, y1 + 0.085, xc + 0.075, y2 - 0.085)
                 if net in spans:
                     spans[net] += [xc]
                 if net == "vss" and name in ("mt1", "mt2"):
                     vss_licon += licon
+                    vss_via1 += cuts
             if name == "ms":
                 bx1, by1, bx2, by2 = boxes["top"]
                 cut_array(c, MCON, bx1 + 0.06, by1 + 0.08, bx2 - 0.06, by2 - 0.08)
@@ -151,7 +160,7 @@ class OffsetLoop:
             else:
                 tg_bars.append(boxes["bottom"])
             x += row_width(nf, l) + gap
-        self.counts["tail_licon_s"] = vss_licon
+        self.counts.update({"tail_licon_s": vss_licon, "tail_via1_s": vss_via1, "track_um": 2 * half})
 
         # vss track across the row onto the ring's side bars; as and tx over their devices
         y1, y2 = tracks["vss"]
@@ -360,9 +369,13 @@ class OffsetLoop:
     # tail path resistance
     # --------------------------------------------------------------------------
     def straps(self):
-        licon = CUT_OHM["licon_n"] / self.counts["tail_licon_s"]
-        ring = SHEET[M1] * (self.tail_ring[2] - self.tail_ring[0]) / 2 / T / 2
-        return {"licon": licon, "ring": ring}
+        n = self.counts
+        parts = {"licon": CUT_OHM["licon_n"] / n["tail_licon_s"], "via1": CUT_OHM[VIA1] / n["tail_via1_s"]}
+        # the vss track is fed from both side bars and loaded along its length
+        parts["track"] = SHEET[M2] * n["track_um"] / 1.0 / 12
+        # the side bars reach the port at the middle of the bottom bar, half the ring each way
+        parts["ring"] = SHEET[M1] * n["track_um"] / 2 / T / 2
+        return parts
 
 
 def write_straps(loop, path):
