@@ -1,4 +1,6 @@
-"""Tests of layout/offset_loop.py: ports, mirror symmetry, the pair's common centroid and the strap file."""
+# ==============================================================================
+# test_offset_loop_layout.py    geometry of the drawn offset loop and its straps
+# ==============================================================================
 
 import importlib.util
 import re
