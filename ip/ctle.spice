@@ -50,8 +50,11 @@ XMgc  vdd  hg   vdd  vdd  sky130_fd_pr__pfet_01v8  w=20  l=12  nf=2
 * ------------------------------------------------------------------------------
 
 * RS and CS set 6.2 dB of peaking at 1 GHz (ctle_ac, tt, schematic)
+* CS is two halves, each with its top plate on the other source, so that the
+* bottom plate's load to the substrate falls equally on sp and sn.
 XRs   sp   sn   vss  sky130_fd_pr__res_high_po  w=5.73  l=4.9
-XCs1  sp   sn   sky130_fd_pr__cap_mim_m3_1  w=23  l=23
+XCs1  sp   sn   sky130_fd_pr__cap_mim_m3_1  w=16.26  l=16.26
+XCs2  sn   sp   sky130_fd_pr__cap_mim_m3_1  w=16.26  l=16.26
 
 * ------------------------------------------------------------------------------
 * Peaking extension for 1 Gb/s
@@ -65,8 +68,9 @@ XCxp  sp   xp   sky130_fd_pr__cap_mim_m3_1  w=13  l=13
 XCxn  sn   xn   sky130_fd_pr__cap_mim_m3_1  w=13  l=13
 
 * on-resistance small beside the series plates' reactance at 500 MHz
+* Drawn as two single fingers, mirrored, so each side has two end stripes.
 XMx   xp   speedb  xn  vss  sky130_fd_pr__nfet_01v8  w=8  l=0.15  nf=2
-+     ad=1.16  as=2.32  pd=8.58  ps=17.16
++     ad=2.4  as=2.4  pd=17.2  ps=17.2
 
 * Long legs hold the inner plates at VSS for a full VDD of gate drive. The
 * tails see them through the plates, so they must stay high at 100 MHz.
