@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRBS    := build/prbs/prbs7_2g.spice build/prbs/prbs7_1g.spice
 
-.PHONY: all layout prbs model test check records crossings datasheet margin-ctle margin-loss margin-launch margins clean
+.PHONY: all layout prbs model test check records crossings datasheet margin-ctle margin-loss margin-launch margins model-sets clean
 
 # main job
 EYE_RUN := build/signoff/raimatch.sim.eye2g/spec/eye2g/tt
@@ -170,6 +170,22 @@ margin-ctle margin-loss margin-launch: margin-%: $(MARGIN_DEPS)
 	    --out doc/records/margin_$*.txt --work build/margin/$*
 
 margins: margin-ctle margin-loss margin-launch
+
+# model parameter sets
+# The model bench fits every corner and leaves its fresh set beside the run.
+# The committed set is held against the fit by the bench itself, so a corner
+# whose committed set is stale or missing fails there and is still written.
+SET_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-sets: build/requirements.stamp layout model
+	mkdir -p model/sets build/model_sets
+	for corner in $(SET_CORNERS); do \
+	    out=build/model_sets/$$corner; rm -rf $$out; \
+	    signoff sim -j 2 signoff/raimatch.toml model --corner $$corner --out $$out > $$out.log 2>&1; \
+	    fresh=$$(find $$out -name set.spice | head -1); \
+	    [ -n "$$fresh" ] || { cat $$out.log; exit 1; }; \
+	    cp $$fresh model/sets/$$corner.spice; \
+	done
 
 clean:
 	rm -rf build spec

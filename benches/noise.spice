@@ -5,7 +5,7 @@ noise: output and input-referred noise of the receiver
 
 * KLU gives wrong .noise results in this ngspice, and it is the build's
 * default, so the sparse solver is forced.  The run log names the solver.
-.option sparse
+.option sparse gminsteps=0
 
 .include ip/raimatch.spice
 .param speed=1
@@ -51,12 +51,12 @@ set offset_out = "$&offset_out"
 let temp_c = v(tnode)
 set temp_c = "$&temp_c"
 
-ac lin 1 10meg 10meg
+ac dec 20 100k $&rate
 let gain = abs((v(outp) - v(outn)) / (v(padp) - v(padn)))
-set gain_flat = "$&gain"
-ac lin 1 $&nyquist $&nyquist
-let gain = abs((v(outp) - v(outn)) / (v(padp) - v(padn)))
-set gain_nyquist = "$&gain"
+meas ac gain_flat find gain at=10meg
+meas ac gain_nyquist find gain at=$&nyquist
+set gain_flat = "$&gain_flat"
+set gain_nyquist = "$&gain_nyquist"
 
 noise v(outp, outn) Vdiff dec 20 100k $&rate 1
 set integrated = $curplot

@@ -127,7 +127,8 @@ def test_command_fails_without_good_output(tmp_path, body):
     osdi.write_text("")
     environment = dict(os.environ, PATH=f"{tools}:{os.environ['PATH']}",
                        SIGNOFF_DIR=str(tmp_path / "run"), SIGNOFF_HEADER=str(tmp_path / "h.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "n.spice"), SIGNOFF_VDD="1.8")
+                       SIGNOFF_NETLIST=str(tmp_path / "n.spice"), SIGNOFF_VDD="1.8",
+                       SIGNOFF_CORNER="tt")
     result = subprocess.run([sys.executable, str(SCRIPT), "--osdi", str(osdi)],
                             capture_output=True, text=True, cwd=ROOT, env=environment)
     assert result.returncode != 0
@@ -136,7 +137,7 @@ def test_command_fails_without_good_output(tmp_path, body):
 
 def test_command_fails_without_the_model(tmp_path):
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER="h", SIGNOFF_NETLIST="n",
-                       SIGNOFF_VDD="1.8")
+                       SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt")
     result = subprocess.run([sys.executable, str(SCRIPT), "--osdi", str(tmp_path / "none.osdi")],
                             capture_output=True, text=True, cwd=ROOT, env=environment)
     assert result.returncode != 0
