@@ -228,3 +228,40 @@ def test_bad_prefix_refused(tmp_path):
     record = tmp_path / "eye.txt"
     np.savetxt(record, np.column_stack([time, volts]))
     assert exit_code("--file", str(record), "--prefix", "ctle eye ") != 0
+
+
+# ------------------------------------------------------------------------------
+# PRBS15 record
+# ------------------------------------------------------------------------------
+
+def prbs15_record(tmp_path, delay=0.3 * UI):
+    bits = np.array(prbs.pattern_bits(order=15))
+    levels = np.where(bits == 1, LEVEL, -LEVEL)
+    time = np.concatenate(([0.0], np.repeat(np.arange(1, len(bits)) * UI + delay, 2)
+                           + np.tile([0.0, 0.2 * UI], len(bits) - 1), [(len(bits) + 10) * UI]))
+    volts = np.concatenate(([levels[0]], np.column_stack([levels[:-1], levels[1:]]).ravel(),
+                            [levels[-1]]))
+    record = tmp_path / "eye.txt"
+    np.savetxt(record, np.column_stack([time, volts]), fmt="%.12e")
+    return record
+
+
+def judge(record, order):
+    result = subprocess.run([sys.executable, str(ROOT / "tools/eye.py"), "--rate", str(RATE),
+                             "--order", str(order), "--file", str(record)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in result.stdout.splitlines())}
+
+
+def test_prbs15_record_judged_whole(tmp_path):
+    figures = judge(prbs15_record(tmp_path), 15)
+    assert figures["bit_errors"] == 0
+    assert figures["eye_mv"] == pytest.approx(2 * LEVEL * 1e3, abs=0.05)
+
+
+def test_prbs15_record_against_prbs7_fails(tmp_path):
+    figures = judge(prbs15_record(tmp_path), 7)
+    assert figures["bit_errors"] > 20
+    assert figures["eye_mv"] < 0

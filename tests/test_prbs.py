@@ -126,3 +126,54 @@ def test_bad_rate_refused(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tools/prbs.py"), "--rate", "9e9",
                              "--out", str(tmp_path / "x.spice")], capture_output=True)
     assert result.returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Longer orders
+# ------------------------------------------------------------------------------
+
+def test_prbs15_maximal_length():
+    period = 32767
+    bits = prbs.sequence(15, 2 * period)
+    assert bits[:period] == bits[period:]
+    assert sum(bits[:period]) == 16384
+    assert bits[:period] != bits[1:period + 1]
+    words = {int("".join(map(str, bits[i:i + 15])), 2) for i in range(period)}
+    assert len(words) == period and 0 not in words
+
+
+def test_prbs15_recurrence():
+    bits = prbs.sequence(15, 400, seed=0x1234)
+    for n in range(15, 400):
+        assert bits[n] == bits[n - 15] ^ bits[n - 14]
+
+
+def test_prbs7_through_the_general_form():
+    assert prbs.sequence(7, 300) == prbs.prbs7(300)
+
+
+def test_prbs15_lead_in_and_one_period():
+    bits = prbs.pattern_bits(order=15)
+    assert len(bits) == prbs.PERIOD + 32767
+    assert bits[prbs.PERIOD:] == bits[:32767][prbs.PERIOD:] + bits[:prbs.PERIOD]
+
+
+def test_unknown_order_refused(tmp_path):
+    with pytest.raises(ValueError):
+        prbs.sequence(9, 10)
+    result = subprocess.run([sys.executable, str(ROOT / "tools/prbs.py"), "--rate", "2e9",
+                             "--order", "9", "--out", str(tmp_path / "x.spice")], capture_output=True)
+    assert result.returncode != 0
+
+
+def test_prbs15_file(tmp_path):
+    out = tmp_path / "prbs15_2g.spice"
+    subprocess.run([sys.executable, str(ROOT / "tools/prbs.py"), "--rate", "2e9", "--order", "15",
+                    "--out", str(out)], check=True)
+    assert re.search(r"^\.subckt prbs15_2g p n ref$", out.read_text(), re.M)
+    plus = parse(out, "Vp")
+    bits = prbs.pattern_bits(order=15)
+    ui = 500e-12
+    centres = (np.arange(len(bits)) + 0.5) * ui
+    sampled = np.interp(centres, plus[:, 0], plus[:, 1])
+    np.testing.assert_allclose(sampled, np.where(np.array(bits) == 1, 0.1, -0.1))

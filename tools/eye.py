@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# eye.py    vertical eye and bit errors of a PRBS7 record
+# eye.py    vertical eye and bit errors of a PRBS record
 # ==============================================================================
 
 import argparse
@@ -85,8 +85,10 @@ def measure(time, volts, rate, bits, first=prbs.PERIOD, start=prbs.START,
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Eye opening and bit errors of a PRBS7 record.")
+    parser = argparse.ArgumentParser(description="Eye opening and bit errors of a PRBS record.")
     parser.add_argument("--rate", type=float, required=True, help="bit rate in b/s")
+    parser.add_argument("--order", type=int, default=7, choices=sorted(prbs.TAPS),
+                        help="PRBS order of the stimulus (default 7)")
     parser.add_argument("--file", default=None,
                         help="wrdata record of time and differential output (default $SIGNOFF_DIR/eye.txt)")
     parser.add_argument("--prefix", default="",
@@ -104,7 +106,7 @@ def main(argv=None):
 
     try:
         time, volts = read_record(args.file)
-        eye, errors, latency = measure(time, volts, args.rate, prbs.pattern_bits())
+        eye, errors, latency = measure(time, volts, args.rate, prbs.pattern_bits(order=args.order))
     except RecordError as error:
         print(f"eye.py: {error}", file=sys.stderr)
         return 1
