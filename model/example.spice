@@ -29,7 +29,8 @@ Nrx inp inn outp outn speed receiver
 .control
 pre_osdi ../build/model/raimatch_rx.osdi
 ac dec 20 10k 10g
-meas ac gain_10meg_db find vdb(outp, outn) at=10meg
-meas ac gain_1g_db find vdb(outp, outn) at=1g
+let gain = vdb(outp, outn)
+meas ac gain_10meg_db find gain at=10meg
+meas ac gain_1g_db find gain at=1g
 .endc
 .end
