@@ -7,8 +7,8 @@ seeded_noise: PRBS7 at 2 Gb/s, small launch, seeded noise at the pads
 .include benches/channel.spice
 .include build/noise_check/prbs7_2g_long.spice
 .param speed=1
-.param swing=0.006
-.param noise_uv=0
+.param swing=0.005
+.param noise_uv=565
 .param chunk=1
 
 * the record runs eight unit intervals past the stimulus's last bit
@@ -33,17 +33,18 @@ Xch   chp  chn  rxp  rxn  0  channel
 * ------------------------------------------------------------------------------
 
 * Gaussian values held for 50 ps, then one pole at 2/pi of the bit rate, so
-* the noise bandwidth equals the bit rate.  The held values' rms is the pad
-* rms times sqrt(1 / (2 ts rate)) = sqrt(5).
-* signoff fixes the seed of every run, so each chunk takes its own source.
-* The four sources draw from one stream in a fixed order, so their sequences
-* are independent and the same in every run.
+* the noise bandwidth equals the bit rate.  noise_uv is the rms of the series
+* source, open circuit like swing, so the matched pads see about half of it.
+* The held values' rms is noise_uv times sqrt(1 / (2 ts rate)) = sqrt(5).
+* signoff fixes the seed of every run, so each chunk takes its own source, and
+* chunk 0 is the clean run.  The four sources draw from one stream in a fixed
+* order, so their sequences are independent and the same in every run.
 .param held = {noise_uv * 1e-6 * sqrt(5)}
 Vraw1 raw1   0     dc 0 trrandom(2 50p 0 {held} 0)
 Vraw2 raw2   0     dc 0 trrandom(2 50p 0 {held} 0)
 Vraw3 raw3   0     dc 0 trrandom(2 50p 0 {held} 0)
 Vraw4 raw4   0     dc 0 trrandom(2 50p 0 {held} 0)
-Bsel  raw    0     v = chunk == 1 ? v(raw1) : chunk == 2 ? v(raw2) : chunk == 3 ? v(raw3) : v(raw4)
+Bsel  raw    0     v = chunk == 0 ? 0 : chunk == 1 ? v(raw1) : chunk == 2 ? v(raw2) : chunk == 3 ? v(raw3) : v(raw4)
 Rflt  raw    flt   1k
 Cflt  flt    0     125f
 Enp   padp   rxp   flt 0  0.5
