@@ -3,8 +3,10 @@ noise: output and input-referred noise of the receiver
 * noise.spice    receiver noise and sensitivity at the settled loop
 * ==============================================================================
 
-* KLU gives wrong .noise results in this ngspice, and it is the build's
-* default, so the sparse solver is forced.  The run log names the solver.
+* This ngspice is built with KLU, which refuses .noise, so the sparse solver
+* is forced whatever the defaults are, and the run log names it.  The
+* operating point goes straight to source stepping, because gmin stepping
+* fails at ff_cold and 1 Gb/s and costs most of the run there.
 .option sparse gminsteps=0
 
 .include ip/raimatch.spice
