@@ -59,6 +59,13 @@ def test_q_of_a_thousandth():
     assert noise_check.ber_from_q(3.09) == pytest.approx(1.0e-3, rel=0.01)
 
 
+def test_rms_of_unevenly_sampled_square_wave():
+    # 1 V for the first half, 0 after, with ten times the points in the second
+    time = np.concatenate([np.linspace(0, 1e-9, 11), np.linspace(1.001e-9, 2e-9, 101)])
+    volts = np.where(time <= 1e-9, 1.0, 0.0)
+    assert noise_check.uniform_rms(time, volts) == pytest.approx(np.sqrt(0.5), rel=0.02)
+
+
 def test_poisson_interval_of_ten():
     low, high = noise_check.poisson_interval(10)
     assert low == pytest.approx(4.80, abs=0.05)
@@ -116,8 +123,9 @@ def test_stimulus_of_three_patterns_is_the_prbs7_source():
 # Missing and garbled input
 # ------------------------------------------------------------------------------
 
-def write_run(folder, time, volts):
+def write_run(folder, time, volts, swing=0.005):
     folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"* run\n.param swing={swing}\n.param noise_uv=565\n.end\n")
     np.savetxt(folder / "eye.txt", np.column_stack([time, volts]))
     np.savetxt(folder / "pad_noise.txt", np.column_stack([time, np.zeros_like(time)]))
 
@@ -178,3 +186,14 @@ def test_check_counts_flipped_bits(tmp_path):
     assert result["bits"] == 2 * prbs.PERIOD
     assert result["q_eye_bench"] == pytest.approx(5.0, rel=1e-6)
     assert result["predicted_bench"] == pytest.approx(2 * prbs.PERIOD * noise_check.ber_from_q(5.0), rel=1e-6)
+
+
+def test_check_refuses_a_launch_unlike_the_clean_one(tmp_path):
+    bits = prbs.pattern_bits(3)
+    time, volts = nrz_record(bits, 0.02)
+    write_run(tmp_path / "clean", time, volts)
+    write_run(tmp_path / "noisy", time, volts + 0.001, swing=0.006)
+    log = tmp_path / "run.log"
+    log.write_text("out_rms_mv = 4.0\ngain_flat_db = 20.0\n")
+    with pytest.raises(noise_check.CheckError):
+        noise_check.check(tmp_path / "clean", [tmp_path / "noisy"], log, RATE, 3)

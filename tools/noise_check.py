@@ -72,6 +72,12 @@ def predicted_errors(clean_margins, sigma):
     return float(sum(0.5 * math.erfc(m / (sigma * math.sqrt(2))) for m in clean_margins))
 
 
+def uniform_rms(time, volts, step=10e-12):
+    """Rms over time of a record whose time steps are not even."""
+    grid = np.arange(time[0], time[-1], step)
+    return float(np.sqrt(np.mean(np.interp(grid, time, volts) ** 2)))
+
+
 def ber_from_q(q):
     return 0.5 * math.erfc(q / math.sqrt(2))
 
@@ -114,11 +120,20 @@ def need(found, name, where):
     return found[name]
 
 
-def run_folder(root, pattern):
-    folders = sorted(path.parent for path in Path(root).glob(f"**/{pattern}/eye.txt"))
-    if not folders:
-        raise CheckError(f"{root}: no run matching {pattern}")
-    return folders
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.IGNORECASE)
+
+
+def deck_parameters(folder):
+    """Plain numeric .param values of a run's deck, the last of each name."""
+    path = Path(folder) / "run.sp"
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = PARAM.match(line.strip())
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
 
 
 def check(clean_dir, noisy_dirs, noise_log, rate, patterns):
@@ -133,28 +148,40 @@ def check(clean_dir, noisy_dirs, noise_log, rate, patterns):
     out_rms = need(bench, "out_rms_mv", noise_log) * 1e-3
     gain_flat = 10 ** (need(bench, "gain_flat_db", noise_log) / 20)
 
+    settings = deck_parameters(clean_dir)
+    need(settings, "swing", Path(clean_dir) / "run.sp")
+    noise_levels = set()
+
     chunks = []
     deviations = []
     for folder in noisy_dirs:
         noisy_time, noisy_volts = eye.read_record(Path(folder) / "eye.txt")
         noisy_eye, best_errors, best_latency = eye.measure(noisy_time, noisy_volts, rate, bits)
         noisy = margins(noisy_time, noisy_volts, rate, bits, latency)
+        noisy_settings = deck_parameters(folder)
+        if noisy_settings.get("swing") != settings["swing"]:
+            raise CheckError(f"{folder}: launched at another swing than the clean run")
+        noise_levels.add(need(noisy_settings, "noise_uv", Path(folder) / "run.sp"))
         pad = np.loadtxt(Path(folder) / "pad_noise.txt", ndmin=2)
         chunks.append({
             "run": Path(folder).name,
             "errors_fixed": int(np.count_nonzero(noisy <= 0)),
             "errors_best": best_errors,
             "eye_mv": noisy_eye * 1e3,
-            "pad_rms_uv": float(np.sqrt(np.mean(pad[:, 1] ** 2))) * 1e6,
+            "source_rms_uv": uniform_rms(pad[:, 0], pad[:, 1]) * 1e6,
         })
         deviations.append(noisy - clean)
 
+    if len(noise_levels) != 1:
+        raise CheckError("the noisy runs carry different noise levels")
     deviations = np.concatenate(deviations)
     measured_rms = float(np.sqrt(np.mean(deviations ** 2)))
     if measured_rms == 0:
         raise CheckError("the noisy runs equal the clean one, so no noise reached the output")
     judged = len(clean) * len(chunks)
     return {
+        "swing_mv": settings["swing"] * 1e3,
+        "noise_uv": noise_levels.pop(),
         "bits": judged,
         "clean_eye_mv": clean_eye * 1e3,
         "latency_ps": latency * 1e12,
@@ -179,6 +206,10 @@ def write_record(result, path, header):
     low, high = poisson_interval(result["counted_fixed"])
     bits = result["bits"]
     lines = [f"# {header}"]
+    lines.append(f"launch, open circuit                {result['swing_mv']:9.2f} mV"
+                 f"   ({result['swing_mv'] / 2:.2f} mV into a matched load)")
+    lines.append(f"series noise source rms, open       {result['noise_uv'] / 1e3:9.3f} mV"
+                 "   (white to the bit rate)")
     lines.append(f"clean eye at the output            {result['clean_eye_mv']:9.2f} mV"
                  f"   ({result['clean_eye_mv'] / result['gain_flat']:.3f} mV at the pads"
                  f" through the 10 MHz gain {result['gain_flat']:.2f})")
@@ -199,10 +230,10 @@ def write_record(result, path, header):
                  f" {low:.1f} to {high:.1f})")
     lines.append(f"counted errors, eye.py best phase  {result['counted_best']:9d}")
     lines.append("")
-    lines.append(f"{'run':<48}{'errors':>8}{'best':>6}{'eye_mv':>9}{'pad_rms_uv':>12}")
+    lines.append(f"{'run':<48}{'errors':>8}{'best':>6}{'eye_mv':>9}{'source_rms_uv':>15}")
     for chunk in result["chunks"]:
         lines.append(f"{chunk['run']:<48}{chunk['errors_fixed']:>8}{chunk['errors_best']:>6}"
-                     f"{chunk['eye_mv']:>9.2f}{chunk['pad_rms_uv']:>12.1f}")
+                     f"{chunk['eye_mv']:>9.2f}{chunk['source_rms_uv']:>15.1f}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
 
