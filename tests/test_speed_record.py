@@ -59,6 +59,18 @@ def test_corners_paired_by_name(tmp_path):
         assert "ss_cold: transistors take 2 times" in text
 
 
+def test_figures_from_the_post_log(tmp_path):
+    model = make_run(tmp_path, "model", "1u", 10.0)
+    transistors = make_run(tmp_path, "eye", "1u", 20.0)
+    run = next(model.glob("spec/*/*"))
+    (run / "run.log").write_text("ngspice output\n")
+    (run / "post.log").write_text("eye_mv = 432.1\nbit_errors = 3\nlatency_ps = 300\n")
+    result, out = run_tool(tmp_path, "--model", f"tt={model}", "--transistors", f"tt={transistors}")
+    assert result.returncode == 0, result.stderr
+    assert "432.10" in out.read_text()
+    assert "transistors take 2 times" in out.read_text()
+
+
 def test_units_of_the_stop_time():
     assert speed_record.spice_number("16.4515u") == pytest.approx(16.4515e-6)
     assert speed_record.spice_number("194.5n") == pytest.approx(194.5e-9)

@@ -30,7 +30,10 @@ def read_run(folder):
     if len(logs) != 1:
         raise RunError(f"{folder}: expected one run, found {len(logs)}")
     run = logs[0].parent
-    text = logs[0].read_text(errors="replace")
+
+    # A post script's figures land in post.log beside the deck's run.log.
+    text = "\n".join(path.read_text(errors="replace")
+                     for path in (run / "run.log", run / "post.log") if path.exists())
     figures = {}
     for name in FIGURES:
         found = re.findall(rf"^{name} = (\S+)$", text, re.M)
