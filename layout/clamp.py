@@ -49,8 +49,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (  # noqa: E402
-    BOUNDARY, CUT_OHM, Canvas, LI, M1, M2, M3, M4, M5, MCON, NSDM, NWELL, PSDM, RPM, NPC, SHEET, TAP,
-    VIA1, VIA2, VIA3, VIA4, fingers, mim, picture, res_leg, ring, sd_contacts, write)
+    BOUNDARY, CUT_OHM, LI, M1, M2, M3, M4, M5, MCON, NPC, NSDM, NWELL, PSDM, RPM, SHEET, TAP, VIA1,
+    VIA2, VIA3, VIA4, Canvas, cut_array, fingers, mim, picture, res_leg, ring, sd_contacts, write)
 
 
 # ------------------------------------------------------------------------------
@@ -82,12 +82,6 @@ def loaded_line(resistance, ends):
     power it dissipates."""
     return resistance / 3 if ends == 1 else resistance / 12
 
-
-def cut_array(c, layer, x1, y1, x2, y2):
-    """A cut array of the layer's size and space inside the box; returns how many."""
-    size, space = {VIA1: (0.15, 0.17), VIA2: (0.2, 0.2), VIA3: (0.2, 0.2), VIA4: (0.8, 0.8),
-                   MCON: (0.17, 0.19)}[layer]
-    return c.cuts(layer, x1, y1, x2, y2, size, space)
 
 
 

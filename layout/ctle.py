@@ -35,8 +35,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (  # noqa: E402
-    BOUNDARY, CUT_OHM, Canvas, DIFF, LI, LICON, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, POLY, PSDM,
-    RPM, SHEET, TAP, VIA1, VIA2, VIA3, fingers, mim, picture, res_leg, ring, write)
+    BOUNDARY, CUT_OHM, DIFF, LI, LICON, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, POLY, PSDM, RPM, SHEET,
+    TAP, VIA1, VIA2, VIA3, Canvas, cut_array, fingers, mim, picture, res_leg, ring, via, write)
 
 
 # ------------------------------------------------------------------------------
@@ -59,30 +59,8 @@ UNIT_GAP = 0.6
 RING_T = 0.8
 
 
-def cut_array(c, layer, x1, y1, x2, y2):
-    """A cut array of the layer's size and space inside the box; returns how many."""
-    size, space = {LICON: (0.17, 0.17), MCON: (0.17, 0.19), VIA1: (0.15, 0.17), VIA2: (0.2, 0.2),
-                   VIA3: (0.2, 0.2)}[layer]
-    return c.cuts(layer, x1, y1, x2, y2, size, space)
 
 
-def via12(c, x1, y1, x2, y2):
-    """met1 and met2 over the box with a via1 array."""
-    c.box(M1, x1, y1, x2, y2)
-    c.box(M2, x1, y1, x2, y2)
-    return cut_array(c, VIA1, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085)
-
-
-def via23(c, x1, y1, x2, y2):
-    c.box(M2, x1, y1, x2, y2)
-    c.box(M3, x1, y1, x2, y2)
-    return cut_array(c, VIA2, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085)
-
-
-def via34(c, x1, y1, x2, y2):
-    c.box(M3, x1, y1, x2, y2)
-    c.box(M4, x1, y1, x2, y2)
-    return cut_array(c, VIA3, x1 + 0.09, y1 + 0.09, x2 - 0.09, y2 - 0.09)
 
 
 def res_across(c, xc, yc, w, l):
@@ -235,8 +213,8 @@ class Ctle:
                 ty1, ty2 = tail_bus[net]
                 cy1, cy2 = casc_bus[net]
                 c.box(M3, x1, ty1, x2, cy2)
-                via23(c, x1, ty1, x2, ty2)
-                via23(c, x1, cy1, x2, cy2)
+                via(c, 2, x1, ty1, x2, ty2)
+                via(c, 2, x1, cy1, x2, cy2)
         self.casc_bus = casc_bus
         self.source_bus_end = casc_row / 2 + 3.0
         self.counts.update({"tail_licon_s": 2 * 6 * tail_counts[0], "tail_mcon_s": 2 * 6 * tail_counts[1],
@@ -256,7 +234,7 @@ class Ctle:
             c.box(M2, min(x1, -self.source_bus_end) if sign < 0 else self.source_bus_end - 0.01, y1,
                   x2 if sign > 0 else -self.source_bus_end + 0.01, y2)
             c.box(M2, x1, y1, x2, y2)
-            via23(c, x1, y1, x2, y2)
+            via(c, 2, x1, y1, x2, y2)
             c.box(M3, x1, y1, x2, top)
             c.box(M4, x1, y1 + 6.0, x2, top)
             cut_array(c, VIA3, x1 + 0.09, y1 + 6.09, x2 - 0.09, top - 0.09)
@@ -267,9 +245,9 @@ class Ctle:
         for head, sign in ((left, -1), (right, 1)):
             x1, x2 = sorted((sign * spine[0], sign * spine[1]))
             hx1, hy1, hx2, hy2 = head
-            via12(c, hx1, hy1 + 0.5, hx2, hy2 - 0.5)
+            via(c, 1, hx1, hy1 + 0.5, hx2, hy2 - 0.5)
             c.box(M2, min(hx1, x1), hy1 + 0.5, max(hx2, x2), hy2 - 0.5)
-            via23(c, x1, hy1 + 0.5, x2, hy2 - 0.5)
+            via(c, 2, x1, hy1 + 0.5, x2, hy2 - 0.5)
 
         # CS halves: the lower has its top plate on sp, the upper on sn
         for yc, top_sign in ((38.0, -1), (56.5, 1)):
@@ -298,13 +276,13 @@ class Ctle:
             # bottom plate up to the switch bar
             y1, y2 = self.x_bar[net]
             side.box(M3, xc - 1.0, yc + h, xc + 1.0, y2)
-            via23(side, xc - 1.0, y1, xc + 1.0, y2)
+            via(side, 2, xc - 1.0, y1, xc + 1.0, y2)
 
             # long leg: first leg's top head on the bar, last leg's bottom head to vss
             y0 = y2 + 0.06 - 2 * HEAD - RX_LEG_L
             first, last = serpentine(side, self.rx_x0, y0, RX_LEGS, THIN_W, RX_LEG_L, THIN_PITCH)
             side.box(M2, 1.0, y1, first[2], y2)
-            via12(side, first[0], y1, first[2], y2)
+            via(side, 1, first[0], y1, first[2], y2)
             lx1, ly1, lx2, ly2 = last
             side.box(M1, lx1, self.nring[3] - RING_T, lx2, ly2)
             side.box(M1, self.nring[2] - RING_T, self.nring[3] - RING_T, lx2, self.nring[3])
@@ -466,7 +444,7 @@ class Ctle:
         # xn bar and the drn heads, because a met2 run beside the bar loaded xn alone by 0.5 fF
         gx, gy = self.gl_at
         c.box(M2, gx - 0.13, gy - 0.2, 11.1, gy + 0.2)
-        via23(c, 10.5, gy - 0.2, 11.1, gy + 0.2)
+        via(c, 2, 10.5, gy - 0.2, 11.1, gy + 0.2)
         c.box(M3, 10.5, gy - 0.2, 11.1, 77.4)
         c.box(M3, 10.5, 76.8, first[2], 77.4)
         c.box(M3, first[0], first[3] - 1.0, first[2], 77.4)
@@ -478,13 +456,13 @@ class Ctle:
         lx1, ly1, lx2, ly2 = last
         cut_array(c, VIA1, lx1 + 0.1, ly1 + 0.4, lx2 - 0.1, ly2 - 0.4)
         c.box(M2, lx1, ly1 + 0.3, rail + 1.0, ly2 - 0.3)
-        via23(c, rail, ly1 + 0.3, rail + 1.0, ly2 - 0.3)
+        via(c, 2, rail, ly1 + 0.3, rail + 1.0, ly2 - 0.3)
         hx, hy = self.hg_at
         c.box(M2, hx - 0.15, hy - 0.2, hx + 0.15, self.hg_bus[3])
         cut_array(c, VIA1, hx - 0.075, self.hg_bus[1] + 0.085, hx + 0.075, self.hg_bus[3] - 0.085)
         hx1, hy1, hx2, hy2 = self.hg_bus
         c.box(M3, rail, ly1 + 0.3, rail + 1.0, hy2)
-        via23(c, rail, hy1, rail + 1.0, hy2)
+        via(c, 2, rail, hy1, rail + 1.0, hy2)
         c.box(M2, hx2 - 1.0, hy1, rail + 1.0, hy2)
         cut_array(c, VIA1, hx2 - 0.9, hy1 + 0.085, hx2 - 0.1, hy2 - 0.085)
         self.x_max = max(self.x_max, rail + 2.0)

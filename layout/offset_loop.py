@@ -30,8 +30,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (  # noqa: E402
-    BOUNDARY, CUT_OHM, Canvas, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, PSDM, RPM, SHEET, TAP, VIA1, VIA2,
-    fingers, sd_contacts, picture, res_leg, ring, write)
+    BOUNDARY, CUT_OHM, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, PSDM, RPM, SHEET, TAP, VIA1, VIA2,
+    Canvas, cut_array, fingers, picture, res_leg, ring, sd_contacts, via, write)
 
 
 # ------------------------------------------------------------------------------
@@ -54,21 +54,7 @@ SPINE = (40.0, 40.6)
 TAP_W, TAP_GAP = 0.8, 0.4                                 # p+ tap column between capacitor halves
 
 
-def cut_array(c, layer, x1, y1, x2, y2):
-    size, space = {LICON: (0.17, 0.17), MCON: (0.17, 0.19), VIA1: (0.15, 0.17), VIA2: (0.2, 0.2)}[layer]
-    return c.cuts(layer, x1, y1, x2, y2, size, space)
 
-
-def via1(c, x1, y1, x2, y2):
-    c.box(M1, x1, y1, x2, y2)
-    c.box(M2, x1, y1, x2, y2)
-    return cut_array(c, VIA1, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085)
-
-
-def via2(c, x1, y1, x2, y2):
-    c.box(M2, x1, y1, x2, y2)
-    c.box(M3, x1, y1, x2, y2)
-    return cut_array(c, VIA2, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085)
 
 
 def serpentine(c, x0, y0, legs, step):
@@ -154,7 +140,7 @@ class OffsetLoop:
                 bx1, by1, bx2, by2 = boxes["top"]
                 cut_array(c, MCON, bx1 + 0.06, by1 + 0.08, bx2 - 0.06, by2 - 0.08)
                 c.box(M1, bx1, by1 - 0.05, bx2, by2 + 0.4)
-                via1(c, bx1, by2 - 0.1, bx2, by2 + 0.4)
+                via(c, 1, bx1, by2 - 0.1, bx2, by2 + 0.4)
                 c.box(M2, bx1, by2 - 0.1, half + 2.0, by2 + 0.4)
                 self.speedb_at = (half + 1.0, by2 + 0.15)
             else:
@@ -248,19 +234,19 @@ class OffsetLoop:
             x1, x2 = min(x1, boxes[0][0]), max(x2, boxes[-1][2])
             c.box(M1, x1, y1, x2, y2)
             v = sorted((end, end - sign * 0.5))
-            via1(c, v[0], y1 - 0.1, v[1], y2 + 0.1)
+            via(c, 1, v[0], y1 - 0.1, v[1], y2 + 0.1)
             s = sorted((end, sign * SPINE[1]))
             c.box(M2, s[0], y1 - 0.1, s[1], y2 + 0.1)
             s = sorted((sign * SPINE[0], sign * SPINE[1]))
-            via2(c, s[0], y1 - 0.1, s[1], y2 + 0.1)
+            via(c, 2, s[0], y1 - 0.1, s[1], y2 + 0.1)
             self.pair_gate_y[u] = (y1 - 0.1, y2 + 0.1)
 
         # as down to the tail on met3
         ax1, ay1, ax2, ay2 = self.as_track
         xc = (ax1 + ax2) / 2
         y1, y2 = tracks["as"]
-        via2(c, xc - 0.4, y1, xc + 0.4, y2)
-        via2(c, xc - 0.4, ay1, xc + 0.4, ay2)
+        via(c, 2, xc - 0.4, y1, xc + 0.4, y2)
+        via(c, 2, xc - 0.4, ay1, xc + 0.4, ay2)
         c.box(M3, xc - 0.4, ay1, xc + 0.4, y2)
 
         # rings joined on met1
@@ -314,9 +300,9 @@ class OffsetLoop:
                     cut_array(side, MCON, bx1 + 0.06, by1 + 0.08, bx2 - 0.06, by2 - 0.08)
                 by1, by2 = bars[0][1], bars[0][3]
                 side.box(M1, bars[0][0], by1 - 0.05, x0 + width - T - 0.3, by2 + 0.4)
-                via1(side, x0 + width - T - 0.9, by1 - 0.05, x0 + width - T - 0.3, by2 + 0.4)
+                via(side, 1, x0 + width - T - 0.9, by1 - 0.05, x0 + width - T - 0.3, by2 + 0.4)
                 side.box(M2, x0 + width - T - 0.9, by1 - 0.05, SPINE[1], by2 + 0.4)
-                via2(side, SPINE[0], by1 - 0.05, SPINE[1], by2 + 0.4)
+                via(side, 2, SPINE[0], by1 - 0.05, SPINE[1], by2 + 0.4)
             # ring to the pair's ring
             side.box(M1, 20.0, self.pair_ring[3] - T, 22.0, y0 + T)
         self.cap_x = 1.0 + width
@@ -334,9 +320,9 @@ class OffsetLoop:
             # fp: the bottom jumper between the last Rf leg and the first Rd leg, over to the spine
             jx = SERP_X0 + (RF_LEGS - 0.5) * PITCH
             jy1, jy2 = heads[RF_LEGS][0][1], heads[RF_LEGS][0][3]
-            via1(side, jx - 0.3, jy1 + 0.3, jx + 0.3, jy2 - 0.3)
+            via(side, 1, jx - 0.3, jy1 + 0.3, jx + 0.3, jy2 - 0.3)
             side.box(M2, SPINE[0], jy1 + 0.3, jx + 0.3, jy2 - 0.3)
-            via2(side, SPINE[0], jy1 + 0.3, SPINE[1], jy2 - 0.3)
+            via(side, 2, SPINE[0], jy1 + 0.3, SPINE[1], jy2 - 0.3)
             side.box(M3, SPINE[0], jy1 + 0.3, SPINE[1], self.cap_top - 1.0)
             ox1, oy1, ox2, oy2 = heads[0][1]
             side.label(out, M1, (ox1 + ox2) / 2, (oy1 + oy2) / 2)

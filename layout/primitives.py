@@ -102,6 +102,26 @@ class Canvas:
 
 
 
+# Cut size and space of each cut layer
+CUT_SIZE = {LICON: (0.17, 0.17), MCON: (0.17, 0.19), VIA1: (0.15, 0.17), VIA2: (0.20, 0.20),
+            VIA3: (0.20, 0.20), VIA4: (0.80, 0.80)}
+
+
+def cut_array(c, layer, x1, y1, x2, y2):
+    """A cut array of the layer's size and space inside the box; returns how many."""
+    size, space = CUT_SIZE[layer]
+    return c.cuts(layer, x1, y1, x2, y2, size, space)
+
+
+def via(c, level, x1, y1, x2, y2):
+    """Metal levels level and level + 1 over the box, joined by a cut array inside their
+    enclosure; returns how many cuts."""
+    layer, _, _, enc = CUTS[level]
+    c.box(METALS[level], x1, y1, x2, y2)
+    c.box(METALS[level + 1], x1, y1, x2, y2)
+    return cut_array(c, layer, x1 + enc, y1 + enc, x2 - enc, y2 - enc)
+
+
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------

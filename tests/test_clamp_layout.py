@@ -1,35 +1,21 @@
 """Tests of layout/clamp.py: the drawn clamp's labels, its strap netlist and the loaded-line figure."""
 
-import importlib.util
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 klayout = pytest.importorskip("klayout.db")
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "clamp.py"
+import drawing  # noqa: E402
 
 
 def load_script():
-    spec = importlib.util.spec_from_file_location("clamp_layout", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return drawing.load_script("clamp")
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("clamp")
-    gds, straps = folder / "clamp.gds", folder / "straps.spice"
-    subprocess.run([sys.executable, str(SCRIPT), "--out", str(gds), "--straps", str(straps)],
-                   check=True, capture_output=True, text=True)
-    layout = klayout.Layout()
-    layout.read(str(gds))
-    return layout, straps.read_text()
+    return drawing.draw("clamp", tmp_path_factory.mktemp("clamp"))
 
 
 def ladder(sections, ends):

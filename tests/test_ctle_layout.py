@@ -2,37 +2,24 @@
 # test_ctle_layout.py    geometry of the drawn CTLE and its strap file
 # ==============================================================================
 
-import importlib.util
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 klayout = pytest.importorskip("klayout.db")
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "ctle.py"
+import drawing  # noqa: E402
+
 PORTS = ["drn", "drp", "sn", "sp", "speedb", "vbc", "vbn", "vdd", "vss"]
 
 
 def load_script():
-    spec = importlib.util.spec_from_file_location("ctle_layout", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return drawing.load_script("ctle")
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("ctle")
-    gds, straps = folder / "ctle.gds", folder / "straps.spice"
-    subprocess.run([sys.executable, str(SCRIPT), "--out", str(gds), "--straps", str(straps)],
-                   check=True, capture_output=True, text=True)
-    layout = klayout.Layout()
-    layout.read(str(gds))
-    return layout, straps.read_text()
+    return drawing.draw("ctle", tmp_path_factory.mktemp("ctle"))
 
 
 def region(layout, layer, datatype, window=None):

@@ -2,36 +2,22 @@
 # test_offset_loop_layout.py    geometry of the drawn offset loop and its straps
 # ==============================================================================
 
-import importlib.util
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import pytest
 
 klayout = pytest.importorskip("klayout.db")
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "layout" / "offset_loop.py"
+import drawing  # noqa: E402
 
 
 def load_script():
-    spec = importlib.util.spec_from_file_location("offset_loop_layout", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return drawing.load_script("offset_loop")
 
 
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("offset_loop")
-    gds, straps = folder / "offset_loop.gds", folder / "straps.spice"
-    subprocess.run([sys.executable, str(SCRIPT), "--out", str(gds), "--straps", str(straps)],
-                   check=True, capture_output=True, text=True)
-    layout = klayout.Layout()
-    layout.read(str(gds))
-    return layout, straps.read_text()
+    return drawing.draw("offset_loop", tmp_path_factory.mktemp("offset_loop"))
 
 
 def region(layout, layer, datatype, clip):
