@@ -7,9 +7,15 @@ seeded_noise: PRBS7 at 2 Gb/s, small launch, seeded noise at the pads
 .include benches/channel.spice
 .include build/noise_check/prbs7_2g_long.spice
 .param speed=1
-.param swing=0.005
-.param noise_uv=565
 .param chunk=1
+
+* launch and noise level
+* noise_uv is twice the input-referred rms of the noise bench at tt, 2 Gb/s
+* (0.394 mV at the pads), because the matched pads see half of the series
+* source.  The 5.5 mV launch puts the clean eye near Q = 3 against the bench's
+* output rms, where the predicted bit error ratio is near 1e-3.
+.param swing=0.0055
+.param noise_uv=787
 
 * the record runs eight unit intervals past the stimulus's last bit
 .csparam stop = {long_stop + 4n}
