@@ -22,8 +22,8 @@ all: build/requirements.stamp prbs layout model
 	$(PYTHON) layout/bias.py --out $(BIAS_GDS) --png doc/plots/bias_layout.png
 	$(PYTHON) layout/ctle.py --out $(CTLE_GDS) --png doc/plots/ctle_layout.png
 	$(PYTHON) layout/offset_loop.py --out $(LOOP_GDS) --png doc/plots/offset_loop_layout.png
-	$(PYTHON) tools/plot.py eye doc/plots/eye2g_tt.png $(EYE_RUN) --rate 2e9 --title "2 Gb/s, tt, extracted core"
-	$(PYTHON) tools/plot.py s11 doc/plots/s11_tt.png $(S11_RUN) --title "Sdd11, 2 Gb/s mode, tt, extracted core"
+	$(PYTHON) tools/plot.py eye doc/plots/eye2g_tt.png $(EYE_RUN) --rate 2e9 --title "2 Gb/s, tt, every drawn block extracted"
+	$(PYTHON) tools/plot.py s11 doc/plots/s11_tt.png $(S11_RUN) --title "Sdd11, 2 Gb/s mode, tt, every drawn block extracted"
 
 # drawn core
 # The GDS and the strap resistances that ip/raimatch.spice includes, from the
@@ -166,15 +166,15 @@ datasheet: build/requirements.stamp prbs layout model
 	signoff sim -j 4 signoff/raimatch.toml hbm --corner ss_cold --at zap=1,4 --at vzap=2000 --out $(DS)/hbm > $(DS)/hbm.log
 	signoff sim -j 4 signoff/raimatch.toml psr --corner tt,ss_hot,ss_cold,ff_cold --at speed=0,1 --out $(DS)/psr > $(DS)/psr.log
 	signoff sim -j 4 signoff/raimatch.toml model --corner ss_hot --out $(DS)/model > $(DS)/model.log
-	$(PLOT) eye doc/plots/eye2g_ff_cold.png $(DS)/eye2g/spec/eye2g/ff_cold --rate 2e9 --title "2 Gb/s, ff_cold, extracted core"
-	$(PLOT) eye doc/plots/eye1g_ff_cold.png $(DS)/eye1g/spec/eye1g/ff_cold --rate 1e9 --title "1 Gb/s, ff_cold, extracted core"
+	$(PLOT) eye doc/plots/eye2g_ff_cold.png $(DS)/eye2g/spec/eye2g/ff_cold --rate 2e9 --title "2 Gb/s, ff_cold, every drawn block extracted"
+	$(PLOT) eye doc/plots/eye1g_ff_cold.png $(DS)/eye1g/spec/eye1g/ff_cold --rate 1e9 --title "1 Gb/s, ff_cold, every drawn block extracted"
 	$(PLOT) s11-corners doc/plots/s11_corners.png $(foreach c,$(CORNERS),$(c)=$(DS)/s11/spec/s11/$(c)_speed_1.0) \
-	    --title "Sdd11, 2 Gb/s mode, extracted core"
+	    --title "Sdd11, 2 Gb/s mode, every drawn block extracted"
 	$(PLOT) hbm doc/plots/hbm_ss_cold.png "PS, 2 kV=$(DS)/hbm/spec/hbm/ss_cold_vzap_2000.0_zap_1.0" \
-	    "ND, 2 kV=$(DS)/hbm/spec/hbm/ss_cold_vzap_2000.0_zap_4.0" --title "HBM at ss_cold, extracted core with straps"
-	$(PLOT) psr doc/plots/psr_seeds.png $(DS)/psr/spec/psr --title "psr, 30 seeds, extracted core"
+	    "ND, 2 kV=$(DS)/hbm/spec/hbm/ss_cold_vzap_2000.0_zap_4.0" --title "HBM at ss_cold, every drawn block extracted"
+	$(PLOT) psr doc/plots/psr_seeds.png $(DS)/psr/spec/psr --title "psr, 30 seeds, every drawn block extracted"
 	$(PLOT) model doc/plots/model_ss_hot.png $(DS)/model/spec/model/ss_hot \
-	    --title "Model against transistors, ss_hot, extracted core"
+	    --title "Model against transistors, ss_hot, every drawn block extracted"
 
 # margins outside CI
 # The eye at the CTLE output, and the largest channel loss and smallest launch
