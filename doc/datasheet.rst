@@ -16,21 +16,24 @@ protects VDD to VSS, and a current mirror fed by IREF sets every tail
 current. SPEED low selects a 1 Gb/s low-power mode with half the tail
 currents and more CTLE peaking.
 
-The drawn core (the eight ESD segments, the termination and the CTLE input
-pair) measures 144.68 x 120.64 um (17,454 um2), and the drawn rail clamp
-174.60 x 187.68 um (32,838 um2). The other blocks, the pin-to-pin diodes
-among them, are schematics.
+Every leaf block is drawn. The core (the eight ESD segments, the
+termination and the CTLE input pair) measures 144.68 x 120.64 um
+(17,454 um2), the rail clamp 174.60 x 187.68 um (32,838 um2), the offset
+loop 18,804 um2, the CTLE 9,844 um2, the limiter 3,916 um2 and the bias
+2,140 um2, each as its bounding box. The pin-to-pin diodes and the wiring
+between the blocks are schematic estimates until a top level is drawn.
 
 2. Summary
 ==========
 
 Every figure in the table below comes from one ``signoff run
-signoff/raimatch.toml``, the CI run of commit 3461abf on a clean clone, over
+signoff/raimatch.toml``, the CI run of commit 1b524c0 on a clean clone, over
 the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, passives high),
 ss_cold (1.62 V, -40 C, passives high) and ff_cold (1.98 V, -40 C, passives
-low). The core and the clamp are simulated from their Magic extractions with
-the strap resistances of their drawings, and the other blocks from their
-schematics with estimated wire loads. The run leaves the same figures in ``spec/table.md``
+low). Every drawn block is simulated from its Magic extraction with the
+resistance that its layout script computes for its high-current paths, and
+the pin-to-pin diodes and the nets between the blocks from their schematic
+estimates. The run leaves the same figures in ``spec/table.md``
 and ``spec/values.csv`` under ``build/signoff/raimatch``. The margin is the
 distance from the worst figure to the limit.
 
@@ -56,14 +59,14 @@ distance from the worst figure to the limit.
      - met
    * - eye_2g: vertical eye at the limiter output
      - >= 150 mV
-     - 828.0 mV
+     - 833.9 mV
      - ff_cold
-     - 678.0 mV
+     - 683.9 mV
    * - eye_1g: vertical eye at the limiter output
      - >= 200 mV
-     - 379.1 mV
+     - 383.5 mV
      - ff_cold
-     - 179.1 mV
+     - 183.5 mV
    * - s11_2g: Sdd11, DC to 2 GHz
      - <= -10 dB
      - -16.1 dB
@@ -81,29 +84,29 @@ distance from the worst figure to the limit.
      - 1.44 V
    * - psr: 100 MHz VDD ripple at the output, worst of 30 seeds
      - <= -30 dB
-     - -36.0 dB
-     - ss_hot, 2 Gb/s, seed 18
-     - 6.0 dB
+     - -37.9 dB
+     - ss_cold and ss_hot, 2 Gb/s, seed 14
+     - 7.9 dB
    * - loop_stability: offset loop phase margin
      - >= 60 deg
-     - 95.4 deg
+     - 95.3 deg
      - ss_cold, 2 Gb/s
-     - 35.4 deg
+     - 35.3 deg
    * - power_2g
      - <= 22 mW
-     - 15.3 mW
+     - 15.07 mW
      - tt
-     - 6.7 mW
+     - 6.93 mW
    * - power_1g
      - <= 11 mW
-     - 8.41 mW
+     - 8.32 mW
      - tt
-     - 2.59 mW
+     - 2.68 mW
    * - ring: overshoot at the largest input
      - <= 10%
-     - 7.23%
+     - 6.73%
      - ss_hot, 1 Gb/s
-     - 2.77%
+     - 3.27%
    * - ramp: current in the clamp's VDD strap in a 10 us power-up ramp
      - <= 1 mA
      - 21.6 uA
@@ -111,20 +114,20 @@ distance from the worst figure to the limit.
      - met
    * - model_peak_2g: model against transistors, peaking at 1 GHz
      - <= 1 dB
-     - 0.081 dB
+     - 0.140 dB
      - ss_cold
-     - 0.92 dB
+     - 0.86 dB
    * - model_peak_1g: model against transistors, peaking at 500 MHz
      - <= 1 dB
-     - 0.276 dB
+     - 0.317 dB
      - ss_hot
-     - 0.72 dB
+     - 0.68 dB
    * - model_switch_rise (own row): fitted CTLE peaking at 500 MHz, 1 Gb/s
        less 2 Gb/s
      - >= -0.4 dB
-     - -0.017 dB
+     - -0.184 dB
      - ss_hot
-     - 0.38 dB
+     - 0.22 dB
    * - s11_4g: Sdd11 to 4 GHz (stretch)
      - <= -10 dB
      - -15.6 dB
@@ -133,7 +136,7 @@ distance from the worst figure to the limit.
    * - hbm4k_vgs: 4 kV HBM, gate-to-source (stretch)
      - <= 3.6 V
      - 2.42 V
-     - ss_cold, PD
+     - ss_cold, PS
      - 1.18 V
    * - hbm4k_supply: 4 kV HBM, VDD to VSS (stretch)
      - <= 3.6 V
@@ -142,7 +145,7 @@ distance from the worst figure to the limit.
      - 1.13 V
    * - offset: input-referred offset, sigma of 30 seeds (reported)
      - none
-     - 10.1 mV
+     - 7.60 mV
      - tt
      -
    * - core_area (reported)
@@ -158,8 +161,9 @@ distance from the worst figure to the limit.
      -
 
 The configuration's own rows hold the testbench, the rest state of the HBM
-zaps, the CTLE pair's gate-to-drain in every zap and the pin-to-pin zaps
-(section 4.5). They are met in the same run, except the three 4 kV stretch
+zaps, the CTLE pair's gate-to-drain in every zap, the pin-to-pin zaps
+(section 4.5), the noise and sensitivity (section 4.7) and the model's
+corner sets (section 4.4). They are met in the same run, except the stretch
 rows marked below.
 
 .. list-table::
@@ -189,11 +193,11 @@ rows marked below.
    * - hbm_supply_t0, hbm_iref_t0: VDD and IREF before each of the six
        zaps
      - <= 10 mV
-     - 4.4e-18 V
+     - 8.5e-19 V
      - every corner
    * - hbm_vgd: 2 kV, CTLE gate-to-drain, PS NS PD ND
      - <= 3.6 V
-     - 3.22 V
+     - 3.21 V
      - ss_cold, ND
    * - hbm_p2p_vgs, hbm_p2p_vgd: 2 kV pin-to-pin, gate-to-source and
        gate-to-drain
@@ -217,14 +221,79 @@ rows marked below.
      - none
      - 47.4 fF
      - ss_hot
+   * - res_noise: one res_high_po's noise density over sqrt(4kTR)
+     - 0.9 to 1.1
+     - 1.000
+     - every corner
+   * - source_noise: the 50 ohm sources' noise over 4kT 100 ohm through
+       their gain
+     - 0.98 to 1.02
+     - 0.9997
+     - ss_hot, 2 Gb/s
+   * - sensitivity_2g, sensitivity_1g: sensitivity at a BER of 1e-12,
+       worst of 30 seeds (stretch, missed)
+     - <= 5 mV
+     - 12.47 mV, 12.47 mV
+     - ss_hot, seed 8
+   * - sensitivity_noise: its noise term, no mismatch (reported)
+     - none
+     - 6.59 mV
+     - ss_hot, 2 Gb/s
+   * - sensitivity_offset: its offset term, worst seed (reported)
+     - none
+     - 7.94 mV
+     - ff_cold, 1 Gb/s, seed 8
+   * - model_set_match: committed model set against the fit
+     - <= 0.05%
+     - 0%
+     - every corner
 
-The drawn core and the drawn clamp are signed off on their own by ``signoff
-run signoff/rx_core.toml`` and ``signoff run signoff/clamp.toml`` in the same
-CI run: zero DRC errors in KLayout's deck and in Magic's full rules and an
-LVS match for each, s11_2g of -16.1 dB on the core's extraction, and
-VDD to VSS of at most 2.38 V across the clamp under a 2.6 A pulse (own row
-``clamp_zap``, limit 2.5 V). Both give SIGNOFF PASS, and each catches its
-planted layout fault.
+Each drawn block is signed off on its own by its configuration in
+``signoff/`` in the same CI run: zero DRC errors in KLayout's deck and in
+Magic's full rules, an LVS match, its own rows on its extraction, and its
+planted layout fault caught. All six give SIGNOFF PASS. The worst figure of
+each block's rows over the four corners is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 20 16 18
+
+   * - Block row
+     - Limit
+     - Worst
+     - Where
+   * - rx_core: s11_2g on the core's extraction
+     - <= -10 dB
+     - -16.1 dB
+     - ss_hot, 2 Gb/s
+   * - clamp_zap: VDD to VSS across the clamp, 2.6 A pulse
+     - <= 2.5 V
+     - 2.38 V
+     - ss_cold
+   * - ctle_peak_2g: CTLE peaking at 1 GHz, 2 Gb/s
+     - 4.5 to 9.0 dB
+     - 5.16 dB, 7.82 dB
+     - ff_cold, ss_cold
+   * - ctle_peak_1g: CTLE peaking at 500 MHz, 1 Gb/s
+     - 1.8 to 6.6 dB
+     - 2.51 dB, 4.74 dB
+     - ff_cold, ss_cold
+   * - limiter_gain: the limiter chain's gain at 1 MHz
+     - >= 20 dB
+     - 25.34 dB
+     - ff_cold
+   * - limiter_bandwidth: its -3 dB frequency
+     - >= 1.0 GHz
+     - 1.68 GHz
+     - ss_hot
+   * - bias_tails: worst tail current against its units
+     - <= 15%
+     - 11.4%
+     - ss_cold, 1 Gb/s
+   * - loop_block_stability: phase margin of the drawn loop
+     - >= 60 deg
+     - 95.2 deg
+     - ss_cold, 2 Gb/s
 
 3. Ports and operating conditions
 =================================
@@ -344,6 +413,86 @@ peaking at the mode's Nyquist frequency with the transistors' (section 2).
 Peaking is the gain at 1 GHz (2 Gb/s) or 500 MHz (1 Gb/s) less the gain at
 10 MHz, above the loop's corner. At ss_hot the model gives 6.65 and 4.34 dB
 against 6.62 and 4.61 dB on the transistors.
+
+``make model-sets`` writes the fitted parameters of each corner to
+``model/sets/<corner>.spice``, one ``.param`` line a parameter for both
+modes, and ``model/example.spice`` shows how to instantiate the model with a
+set. The committed sets come from commit 1b524c0 with every drawn block
+extracted, and the own row ``model_set_match`` holds each at 0.05% of the
+model bench's fit in every CI run (0% at all four corners). The table below
+is read from the committed sets and gives the main parameters of the
+2 Gb/s mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Parameter (2 Gb/s)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``loop_corner_2g``, loop corner (kHz)
+     - 171
+     - 151
+     - 372
+     - 173
+   * - ``ctle_gain_2g``, CTLE DC gain
+     - 0.525
+     - 0.525
+     - 0.558
+     - 0.523
+   * - ``ctle_zero_2g``, CTLE zero (MHz)
+     - 381
+     - 288
+     - 307
+     - 514
+   * - ``ctle_pole1_2g``, CTLE first pole (GHz)
+     - 1.17
+     - 0.9
+     - 1.07
+     - 1.53
+   * - ``ctle_pole2_2g``, CTLE second pole (GHz)
+     - 7.37
+     - 6.13
+     - 6.61
+     - 8.95
+   * - ``gain1_2g``, stage 1 gain
+     - 2.65
+     - 2.65
+     - 3.28
+     - 2.55
+   * - ``swing1_2g``, stage 1 swing (V)
+     - 0.468
+     - 0.539
+     - 0.508
+     - 0.397
+   * - ``pole1_2g``, stage 1 pole (GHz)
+     - 4.27
+     - 3.55
+     - 3.77
+     - 5.22
+   * - ``gain3_2g``, stage 3 gain
+     - 2.99
+     - 3.03
+     - 3.7
+     - 2.82
+   * - ``swing3_2g``, stage 3 swing (V)
+     - 0.518
+     - 0.597
+     - 0.57
+     - 0.439
+   * - ``pole3_2g``, stage 3 pole (GHz)
+     - 7.96
+     - 6.31
+     - 7.12
+     - 10.1
+
+PRBS15 at 2 Gb/s through the bench channel into the model gives a 928.5 mV
+eye at tt and 1,118.9 mV at ss_cold with no bit error, against 999.8 and
+1,133.0 mV from the transistors with PRBS7 (``make model-prbs15``,
+``doc/records/model_prbs15.txt``). The model takes 45 s of CPU time per
+simulated microsecond, and the transistors 30 times as much.
 
 4.5 ESD
 -------
@@ -492,14 +641,142 @@ the launch sweep holds no noise. The real floor is set by the input-referred
 noise and the residual offset, and no noise run has been made. The searches
 were not refined below the coarse grid, and none was run at the crossings.
 
+4.7 Noise and sensitivity
+-------------------------
+
+The ``noise`` bench runs ``.noise`` on the whole receiver at the operating
+point that the offset loop settles to, from the pads to the output, with
+ngspice's sparse solver. The output noise is integrated from 100 kHz to the
+bit rate and referred to the pads through the gain at 10 MHz, which is the
+cautious choice because the chain peaks above it. The source's own noise is
+left out, and its share is checked against 4kT 100 ohm (own row
+``source_noise``). ngspice's devices make no noise in a transient, so every
+noise figure is an estimate from ``.noise``. The table gives the nominal
+runs of the CI run of commit 1b524c0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 15 15
+
+   * - Corner, mode
+     - Gain at 10 MHz
+     - Output rms
+     - Input rms, 10 MHz gain
+     - Input rms, Nyquist gain
+     - Noise term
+   * - tt, 2 Gb/s
+     - 20.40 dB
+     - 4.12 mV
+     - 0.394 mV
+     - 0.199 mV
+     - 5.53 mV
+   * - ss_hot, 2 Gb/s
+     - 20.58 dB
+     - 5.01 mV
+     - 0.469 mV
+     - 0.215 mV
+     - 6.59 mV
+   * - ss_cold, 2 Gb/s
+     - 26.60 dB
+     - 7.09 mV
+     - 0.332 mV
+     - 0.149 mV
+     - 4.66 mV
+   * - ff_cold, 2 Gb/s
+     - 19.03 dB
+     - 2.90 mV
+     - 0.324 mV
+     - 0.189 mV
+     - 4.56 mV
+   * - tt, 1 Gb/s
+     - 13.34 dB
+     - 1.28 mV
+     - 0.277 mV
+     - 0.181 mV
+     - 3.89 mV
+   * - ss_hot, 1 Gb/s
+     - 13.22 dB
+     - 1.57 mV
+     - 0.343 mV
+     - 0.198 mV
+     - 4.82 mV
+   * - ss_cold, 1 Gb/s
+     - 20.52 dB
+     - 2.49 mV
+     - 0.235 mV
+     - 0.136 mV
+     - 3.30 mV
+   * - ff_cold, 1 Gb/s
+     - 12.60 dB
+     - 0.946 mV
+     - 0.222 mV
+     - 0.165 mV
+     - 3.12 mV
+
+Sensitivity, peak-to-peak differential at the pads at a bit error ratio of
+1e-12, is 2 x 7.03 x the input-referred rms plus twice the input-referred
+residual offset, the output offset that the loop leaves divided by the 10 MHz
+gain. It is computed for each of the 30 psr seeds, and the worst seed is
+reported. The goal is at most 5 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - 2 Gb/s
+     - offset term, 2 Gb/s
+     - 1 Gb/s
+     - offset term, 1 Gb/s
+   * - tt
+     - 11.52 mV
+     - 6.00 mV
+     - 11.38 mV
+     - 7.49 mV
+   * - ss_hot
+     - 12.47 mV
+     - 5.87 mV
+     - 12.47 mV
+     - 7.65 mV
+   * - ss_cold
+     - 7.20 mV
+     - 2.57 mV
+     - 6.32 mV
+     - 3.06 mV
+   * - ff_cold
+     - 11.49 mV
+     - 6.95 mV
+     - 11.05 mV
+     - 7.94 mV
+
+The worst seed of the sum is seed 8 at every corner. The worst psr seed,
+14, gives 5.59 to 7.98 mV at 2 Gb/s and 4.95 to 8.11 mV at 1 Gb/s. The
+residual offset is the larger term except at ss_cold, where the loop's gain
+is highest. The goal is missed, and it needs more loop gain or an offset
+trim, and at 2 Gb/s more gain ahead of the limiter or a narrower band.
+
+A transient at tt and 2 Gb/s checks the prediction (``make seeded-noise``,
+``doc/records/seeded_noise.txt``). A seeded trrandom source of the
+flat-band input-referred rms (0.394 mV at the pads, white to the bit rate)
+is added at the pads to a 5.5 mV launch, whose clean eye (24.70 mV) and the
+bench's output rms (4.12 mV) predict 3.2 errors in 7,620 bits (1.4e-3 on the
+worst bit). 77 errors were counted. The injected noise gave 6.17 mV rms at
+the output, and the prediction from that measured rms is 79.7 errors, which
+the count matches. A white source of the flat-band figure is amplified by the
+chain's peaking, so the flat-band referral overstates the input-referred
+noise by about 1.5 times, and the Nyquist referral understates it by about
+1.3 times. The noise term of the sensitivity is therefore cautious.
+
 5. Plots
 ========
 
 The plots are written by ``make datasheet`` (eyes, return loss, HBM, psr and
-the model)
-and by ``layout/rx_core.py --png`` and ``layout/clamp.py --png`` (the
-layouts). Each says in its title
-whether it comes from the schematic or the extracted core.
+the model) and by each layout script's ``--png`` (the layouts), which the
+main job runs. Each says in its title whether it comes from the schematic or
+an extraction. The committed eye, return-loss, HBM, psr and model plots were
+drawn by ``tools/plot.py``, with the target's titles, from the run folders of
+the CI run of commit 1b524c0, which hold the same runs at the same corners
+that ``make datasheet`` makes.
 
 .. image:: plots/eye2g_ff_cold.png
 .. image:: plots/eye1g_ff_cold.png
@@ -509,21 +786,28 @@ whether it comes from the schematic or the extracted core.
 .. image:: plots/model_ss_hot.png
 .. image:: plots/rx_core_layout.png
 .. image:: plots/clamp_layout.png
+.. image:: plots/ctle_layout.png
+.. image:: plots/limiter_layout.png
+.. image:: plots/offset_loop_layout.png
+.. image:: plots/bias_layout.png
 
 6. Not run
 ==========
 
 The following were not run. Open items stand in ``signoff/pending``: the
-offset loop's missing gain at 1 Gb/s at the ff, 105 C, 1.62 V crossing, and
-two planted faults that no check catches.
+offset loop's missing gain at 1 Gb/s at the ff, 105 C, 1.62 V crossing, four
+planted schematic faults that no bench reaches now that their blocks are
+drawn, the 5 mV sensitivity goal and the missed 4 kV stretch rows.
 
 - The margin records of section 4.6 come from the extracted core before its
-  segments were contacted and before the clamp was drawn, and were not run
-  again.
+  segments were contacted and before the clamp and the signal path were
+  drawn, and were not run again. ``make crossings`` was not run again on the
+  drawn signal path, and runs every block from its schematic.
 - The pin-to-pin diodes are not drawn. Their contact and well resistance is
   an estimate, and their capacitance is the schematic's.
-- The run from the core to the clamp (0.09 ohm a rail) is an estimate until
-  a top level is drawn.
-- No noise analysis (``.noise``) has been run, so no figure includes noise.
-- Long patterns (PRBS15) and fine margin sweeps on the model.
+- The run from the core to the clamp (0.09 ohm a rail) and the wiring
+  between the drawn blocks are estimates until a top level is drawn.
+- The eye and margin rows are noiseless transients. Noise enters only the
+  sensitivity (section 4.7) and the seeded-noise check.
+- Fine margin sweeps on the model.
 - The offset row runs at tt only, as the specification sets.

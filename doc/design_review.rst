@@ -332,15 +332,28 @@ clamp with their strap resistances, from the CI run of commit 3461abf.
    * - D5
      - The Verilog-A model ships with placeholder defaults.
      - minor
-     - Not yet done. Generated parameter sets per corner are the next step
-       for the model.
-     - None yet.
+     - ``make model-sets`` writes one generated set a corner,
+       ``model/sets/<corner>.spice``, holding both modes, and the README
+       and ``model/example.spice`` show how to instantiate the model with
+       one. ``make model-prbs15`` runs PRBS15 through the model at tt and
+       ss_cold beside the transistors' PRBS7.
+     - Own row ``model_set_match`` in every CI run: the model bench's fit
+       against the committed set of its corner, 0% at all four corners
+       (limit 0.05%), CI run of commit 1b524c0. ``tests/test_model_sets.py``
+       tests the writer and the comparison.
    * - D6
      - No noise run exists, so the datasheet has no sensitivity.
      - minor
-     - Not yet done. A ``.noise`` bench and a seeded-noise transient are
-       the next step.
-     - None yet.
+     - The ``noise`` bench runs ``.noise`` on the whole receiver with the
+       sparse solver, and ``res_noise`` shows that res_high_po makes its
+       full thermal noise (1.000 of sqrt(4kTR)). Sensitivity rows report
+       the worst of 30 seeds, and ``make seeded-noise`` compares a seeded
+       transient's error count with the prediction.
+     - ``noise`` at every corner and both speeds in CI (commit 1b524c0):
+       input-referred 0.22 to 0.47 mV rms, sensitivity 12.47 mV worst
+       (ss_hot), missed against the 5 mV goal and listed in
+       ``signoff/pending``. The seeded-noise record is
+       ``doc/records/seeded_noise.txt``.
    * - D7
      - The main job's committed plots were stale, so ``make`` on a clean
        clone left the tree dirty.
@@ -392,14 +405,29 @@ landed design. The table lists its five cases.
      - major
      - ``layout/clamp.py`` writes the clamp's own strap resistance
        (34.8 mohm to VDD and 33.5 mohm to VSS), and ``ip/raimatch.spice``
-       places it in series with the extracted clamp. The run from the core
-       to the clamp stays a stated estimate.
+       places it in series with the extracted clamp. The CTLE's and the
+       offset loop's scripts write their rail and tail-path resistance
+       (``r_ctle_vdd`` 0.685 ohm, ``r_ctle_vss`` 1.609 ohm,
+       ``r_loop_vss``), and the limiter's and the bias's scripts state in
+       their headers that no such path reaches 0.5 ohm. The run from the
+       core to the clamp and the nets between the cells stay stated
+       estimates.
      - ``signoff/clamp.toml``: own row ``clamp_zap``, 2.38 V at
        ss_cold against 2.5 V, and the layout fault
-       ``clamp_gate_off_driver``.
+       ``clamp_gate_off_driver``. ``signoff/ctle.toml``,
+       ``limiter.toml``, ``bias.toml`` and ``offset_loop.toml``: SIGNOFF
+       PASS each, with its own row and layout fault (CI run of commit
+       1b524c0).
    * - P5
      - A 2.5 mV sensitivity goal counted the residual offset once and
        ignored the CTLE's low-frequency gain.
      - major
-     - Not yet done. The goal is 5 mV with both terms counted.
-     - None yet.
+     - Sensitivity is 2 x 7.03 x the input-referred rms plus twice the
+       input-referred residual offset, computed for each of the 30 seeds,
+       and the goal is 5 mV. The seeded-noise check runs at a launch where
+       the prediction is near a bit error ratio of 1e-3.
+     - Stretch rows ``sensitivity_2g`` and ``sensitivity_1g`` with the two
+       terms apart (``sensitivity_noise``, ``sensitivity_offset``): worst
+       12.47 mV at ss_hot, goal missed and listed. ``make seeded-noise``:
+       counted errors against the prediction in
+       ``doc/records/seeded_noise.txt``.

@@ -415,3 +415,102 @@ reads the current in the clamp's VDD strap ``Rcvdd``, which also holds the
 decoupling gates' charging current, so the figure bounds the clamp device's
 current from above (about 20 uA at the four corners, against 0.37 uA read
 from the device before).
+
+8. Drawn signal path, noise and model sets
+==========================================
+
+8.1 Limiter drawing refused by DRC
+----------------------------------
+
+The first limiter drawing failed seven rule families. NPC drawn for each
+unit's gate bar left 0.09 um gaps (npc.2), and one NPC box now spans each
+row. The pair's and the dummies' NSDM were 0.35 um apart (nsdm.1), and one
+box now covers both. Gate contacts on the tail's outermost source stripes
+fell outside the bar's li, and those stripes carry none now. Cut centres
+snapped to the 5 nm grid grew some vias to 0.155 um, so the array's corner
+is snapped instead. The tail-drain and cascode-source vias met on one track,
+which is now 0.8 um wide with the two sets on opposite edges.
+
+8.2 Limiter rails too thin
+--------------------------
+
+The first limiter drawing fed its three stages from a 0.6 um met1 VSS bar
+(about 14.6 ohm end to end) and a 1.2 um met2 VDD bus (about 7.5 ohm), with
+the ports at one end. The capacitance-only extraction cannot show this, and
+the figure came from the script's own count. The rails are now 4 um of met2
+and met3 (met1 too under VSS) with the ports in the middle, 0.15 and
+0.19 ohm to the far stage.
+
+8.3 Mirror units split for common centroid
+------------------------------------------
+
+Splitting the bias mirror's 4/0.5 um units into two 2 um fingers, so that
+the diode and the switched unit could share a centroid, raised every tail by
+6 to 8% at tt and 2 Gb/s and the loop's tail by 26% at ss_cold and 1 Gb/s
+(``bias_tails``), because the narrow fingers' threshold is higher. The units
+stay single 4 um fingers, placed symmetrically about the cascode-gate unit,
+so the mirror row is symmetric but not common-centroid.
+
+8.4 Labels on inner nets of the bias
+------------------------------------
+
+The first bias drawing labelled its inner dx and pg tracks, which Magic
+turned into ports that the schematic does not have. Only ports carry labels
+now, and ``tests/test_bias_layout.py`` holds the port set.
+
+8.5 Bias drawing refused by DRC
+-------------------------------
+
+The 0.35 um Rvb leg's RPM was under the 1.27 um minimum, the NSDM between
+the mirror units was 0.35 um apart against 0.38 um, and the upper
+decoupling gate lay more than 15 um from a p+ tap. A wider RPM box, one NSDM
+box over the mirror row and a p+ tie bar above the gate fixed all three.
+
+8.6 CTLE switch ring through the well
+-------------------------------------
+
+The peaking switch's p+ ring and the SPEED inverter's taps met the tails'
+ring only through the substrate, and LVS refused the cell. A met1 line down
+the axis, over RS, now joins the rings.
+
+8.7 One MIM for CS
+------------------
+
+A single CS MIM put its met3 bottom plate's capacitance to the substrate
+(about 10 fF) on one source only, which unbalanced sp and sn. CS is now two
+anti-parallel halves of 16.26 um, and sp and sn match within 1.2%.
+
+8.8 Noise bench stalled in gmin stepping
+----------------------------------------
+
+The noise bench's operating point failed in gmin stepping at ff_cold,
+1 Gb/s, which took most of that run's time before source stepping
+succeeded. The deck sets ``gminsteps=0``, so the operating point goes to
+source stepping at once, and the 30-seed run fell from 8.8 to 6.8 minutes
+on two cores.
+
+8.9 Figures lost between noise plots
+------------------------------------
+
+ngspice names a plot for each analysis, and the names shift, so figures
+measured on the AC plots were lost once the integrated-noise plot was
+current. The deck now carries them across as control variables.
+
+8.10 Model record read the wrong log
+------------------------------------
+
+The first ``tools/speed_record.py`` read its figures from ``run.log``
+alone, while the eye's figures are in the post script's ``post.log``. It
+reads both now, and a test covers it.
+
+8.11 Schematic faults out of reach once drawn
+---------------------------------------------
+
+``ctle_switch_on_speed`` and ``loop_gates_swapped`` patch the schematics of
+the CTLE and the offset loop, which no bench simulates now that both are
+extracted. Both stay listed as misses. ``ctle_switch_gate_open`` in
+``signoff/ctle.toml`` and ``loop_gates_swapped_layout`` in the receiver's
+and the loop's configurations plant slips in the drawings instead.
+``benches/limiter_headroom.spice`` reads the limiter's devices by their
+schematic names, so it runs with ``--schematic`` only, as ``make records``
+and ``make crossings`` run it.

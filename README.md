@@ -47,62 +47,75 @@ offset over the 30 psr seeds has a standard deviation of 18 to 22 mV at
 (`psr` at the four corners, CI run of commit 3461abf, extracted core),
 against 156 mV without the loop (before the core was drawn). The
 input-referred offset is reported and not trimmed. Its sigma over the 30
-seeds moved from 8.6 to 10.1 mV with the redrawn core (`offset`, tt,
-extracted core), and the cause was not separated. At ff, 105 C and 1.62 V
-the loop has too little gain at 1 Gb/s to centre the chain (section 1.4).
+seeds moved from 8.6 to 10.1 mV with the redrawn core and to 7.60 mV with the
+whole signal path drawn (`offset`, tt, CI run of commit 1b524c0), and the
+causes were not separated. What the loop leaves sets most of the
+sensitivity (section 1.7). At ff, 105 C and 1.62 V the loop has too little
+gain at 1 Gb/s to centre the chain (section 1.4).
 
 ## 1. Results
 
 The figures below come from one `signoff run signoff/raimatch.toml`, the CI
-run of commit 3461abf on a clean clone (15.9 minutes for the whole CI on 8
+run of commit 1b524c0 on a clean clone (18.2 minutes for the whole CI on 8
 cores), at the four corners of the specification (tt, ss_hot, ss_cold,
-ff_cold). The drawn core (rx_core, with the ESD segments, the termination and
-the CTLE input pair) and the drawn rail clamp are simulated from their Magic
-extractions, with the strap resistances that their layout scripts compute
-(sections 1.1 and 1.2). The other blocks, the pin-to-pin diodes among them,
-are schematics with estimated wire loads, which is why signoff labels each
-row "on the schematic". Each worst figure names its corner.
+ff_cold). Every leaf block is drawn and simulated from its Magic extraction,
+with the resistance that its layout script computes for its high-current
+paths: the core (rx_core, with the ESD segments, the termination and the
+CTLE input pair), the CTLE, the limiter, the bias, the offset loop and the
+rail clamp (sections 1.1, 1.2 and 1.6). Only the pin-to-pin diodes
+(esd_cross) and the wiring between the cells are schematic estimates, which
+is why signoff labels most rows "on the schematic". Each worst figure names
+its corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | prbs_tt, prbs_2g: bit errors, 2 Gb/s through the 6 dB channel | 0 | 0 | every corner | met |
 | prbs_1g: bit errors, 1 Gb/s | 0 | 0 | every corner | met |
-| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 828.0 mV | ff_cold | met |
-| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 379.1 mV | ff_cold | met |
+| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 833.9 mV | ff_cold | met |
+| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 383.5 mV | ff_cold | met |
 | s11_2g: Sdd11 to 2 GHz | at most -10 dB | -16.1 dB | ss_hot, 2 Gb/s | met |
 | s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -15.6 dB | ss_hot, 2 Gb/s | met |
 | 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 1.76 V | ss_cold, PS | met |
 | 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 2.16 V | ss_cold, ND | met |
-| 4 kV HBM, gate-to-source, PS NS PD ND (stretch) | at most 3.6 V | 2.42 V | ss_cold, PD | met |
+| 4 kV HBM, gate-to-source, PS NS PD ND (stretch) | at most 3.6 V | 2.42 V | ss_cold, PS | met |
 | 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.47 V | ss_cold, ND | met |
-| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -36.0 dB | ss_hot, 2 Gb/s, seed 18 | met |
-| loop_stability: offset loop phase margin | at least 60 deg | 95.4 deg | ss_cold, 2 Gb/s | met |
-| power_2g: power at 2 Gb/s | at most 22 mW | 15.3 mW | tt | met |
-| power_1g: power at 1 Gb/s | at most 11 mW | 8.41 mW | tt | met |
-| ring: overshoot at the largest input | at most 10% | 7.23% | ss_hot, 1 Gb/s | met |
+| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -37.9 dB | ss_cold and ss_hot, 2 Gb/s, seed 14 | met |
+| loop_stability: offset loop phase margin | at least 60 deg | 95.3 deg | ss_cold, 2 Gb/s | met |
+| power_2g: power at 2 Gb/s | at most 22 mW | 15.07 mW | tt | met |
+| power_1g: power at 1 Gb/s | at most 11 mW | 8.32 mW | tt | met |
+| ring: overshoot at the largest input | at most 10% | 6.73% | ss_hot, 1 Gb/s | met |
 | ramp: current in the clamp's VDD strap in a 10 us power-up ramp | at most 1 mA | 21.6 uA | ff_cold | met |
-| offset: input-referred offset, sigma of 30 seeds (reported) | none | 10.1 mV | tt | reported |
+| offset: input-referred offset, sigma of 30 seeds (reported) | none | 7.60 mV | tt | reported |
 | core_area: drawn core (reported) | none | 17,454 um2 | | reported |
-| model_peak_2g: model against transistors, peaking at 1 GHz | at most 1 dB | 0.081 dB | ss_cold | met |
-| model_peak_1g: model against transistors, peaking at 500 MHz | at most 1 dB | 0.276 dB | ss_hot | met |
+| model_peak_2g: model against transistors, peaking at 1 GHz | at most 1 dB | 0.140 dB | ss_cold | met |
+| model_peak_1g: model against transistors, peaking at 500 MHz | at most 1 dB | 0.317 dB | ss_hot | met |
 | conductance: ladder against the segments lumped on the pad, straps as wiring (reported) | none | 0.263 | ff_cold, ND | reported |
 
 The own rows of the configuration hold the bench channel, the HBM rest
-state, the pair's gate oxide in every zap, and the pin-to-pin zaps. They are
-met in the same run, except the 4 kV stretch rows named below.
+state, the pair's gate oxide in every zap, the pin-to-pin zaps, the noise
+and sensitivity, and the model's corner sets. They are met in the same run,
+except the stretch rows named below, which stand in `signoff/pending` as
+goals not met.
 
 | Own row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| hbm_vgd: 2 kV, gate-to-drain, PS NS PD ND | at most 3.6 V | 3.22 V | ss_cold, ND | met |
-| hbm_p2p_vgs: 2 kV, PADP to a grounded PADN, both polarities, gate-to-source | at most 3.6 V | 2.83 V | ss_cold, PADP positive | met |
+| hbm_vgd: 2 kV, gate-to-drain, PS NS PD ND | at most 3.6 V | 3.21 V | ss_cold, ND | met |
+| hbm_p2p_vgs: 2 kV, PADP to a grounded PADN, both polarities, gate-to-source | at most 3.6 V | 2.83 V | ss_cold, PADP negative | met |
 | hbm_p2p_vgd: 2 kV pin-to-pin, gate-to-drain | at most 3.6 V | 2.98 V | ss_cold, PADP negative | met |
 | hbm4k_vgd: 4 kV, gate-to-drain (stretch) | at most 3.6 V | 4.30 V | ss_hot, ND | missed (stretch) |
 | hbm4k_p2p_vgs: 4 kV pin-to-pin, gate-to-source (stretch) | at most 3.6 V | 3.98 V | ss_hot, PADP negative | missed (stretch) |
-| hbm4k_p2p_vgd: 4 kV pin-to-pin, gate-to-drain (stretch) | at most 3.6 V | 3.99 V | ss_hot, PADP negative | missed (stretch) |
-| hbm_supply_t0, hbm_iref_t0: VDD and IREF before each of the six zaps | at most 10 mV | 4.4e-18 V | every corner | met |
+| hbm4k_p2p_vgd: 4 kV pin-to-pin, gate-to-drain (stretch) | at most 3.6 V | 3.99 V | ss_hot, PADP positive | missed (stretch) |
+| hbm_supply_t0, hbm_iref_t0: VDD and IREF before each of the six zaps | at most 10 mV | 8.5e-19 V | every corner | met |
 | cross_leakage: pin-to-pin diodes, lines at VDD and 100 mV apart (reported) | none | 1.39 nA | ss_hot | reported |
 | cross_c_diff: their differential capacitance a side (reported) | none | 47.4 fF | ss_hot | reported |
-| model_switch_rise: fitted 500 MHz peaking, 1 Gb/s less 2 Gb/s | at least -0.4 dB | -0.017 dB | ss_hot | met |
+| res_noise: one res_high_po's noise over sqrt(4kTR) | 0.9 to 1.1 | 1.000 | every corner | met |
+| source_noise: the 50 ohm sources' output noise over 4kT 100 ohm through their gain | 0.98 to 1.02 | 0.9997 | ss_hot, 2 Gb/s | met |
+| sensitivity_2g: 2 Gb/s, worst of 30 seeds (stretch) | at most 5 mV | 12.47 mV | ss_hot, seed 8 | missed (stretch) |
+| sensitivity_1g: 1 Gb/s, worst of 30 seeds (stretch) | at most 5 mV | 12.47 mV | ss_hot, seed 8 | missed (stretch) |
+| sensitivity_noise: its noise term, no mismatch (reported) | none | 6.59 mV | ss_hot, 2 Gb/s | reported |
+| sensitivity_offset: its offset term, worst seed (reported) | none | 7.94 mV | ff_cold, 1 Gb/s, seed 8 | reported |
+| model_switch_rise: fitted 500 MHz peaking, 1 Gb/s less 2 Gb/s | at least -0.4 dB | -0.184 dB | ss_hot | met |
+| model_set_match: committed model set against the fit | at most 0.05% | 0% | every corner | met |
 | channel_loss_1g, _0g1, _2g, channel_impedance | section 2 of the datasheet | 6.003, 1.249, 10.236 dB, 1.17% | tt | met |
 
 The HBM zaps are made on the unpowered IP, and their rows say so in their
@@ -133,7 +146,7 @@ The pin-to-pin diodes are sized for that budget, not for the 4 kV current
 and 4.62 V at 4 kV in PS.
 
 The main job (`make`) writes its plots of the eye and S11 at tt, and
-pictures of the drawn core and the drawn clamp, to `doc/plots/`.
+pictures of the six drawn blocks, to `doc/plots/`.
 
 ### 1.1 Drawn core
 
@@ -311,16 +324,200 @@ transistor-level inverter in the bias cell, so the IP has no RTL, no
 OpenROAD flow and no logic fault.
 
 The planted faults are patches under `tests/faults/` that signoff applies to
-a copy of the project, each listed in a configuration.
+a copy of the project, each listed in a configuration. A patch to a drawn
+block's schematic no longer reaches the benches, which simulate its
+extraction, so each drawn block carries a fault in its layout script.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | `core_nfet_drains_off_line` | the line strap drawn from the pfet drains alone, leaving the nfet drains off the line | LVS of `signoff/rx_core.toml` |
 | `clamp_gate_off_driver` | the via from the last inverter's output to the clamp's gate spine left out | LVS of `signoff/clamp.toml` |
-| `loop_gates_swapped` | the offset loop's filtered outputs wired to the wrong sides of its pair | `loop_stability` (-84.6 deg at ss_cold) |
-| `ctle_switch_on_speed` | the CTLE's peaking switch driven by SPEED instead of SPEEDB | own row `model_switch_rise` (-1.00 dB at tt) |
+| `limiter_tail_source_open` | the limiter's tail-source stubs stopped short of the ring | LVS of `signoff/limiter.toml` |
+| `bias_switch_gate_on_speed` | the bias's mode switch gate landed on the SPEED track instead of SPEEDB | LVS of `signoff/bias.toml` |
+| `ctle_switch_gate_open` | the via from the CTLE's peaking switch gate to the SPEEDB line left out | LVS of `signoff/ctle.toml` |
+| `loop_gates_swapped_layout` | the offset loop's filter outputs drawn to the wrong sides of its pair | LVS of `signoff/offset_loop.toml`, and `loop_stability` in the receiver (-84.7 deg at ss_cold) |
+| `loop_gates_swapped` | the same slip in the loop's schematic | not caught since the loop is drawn, listed miss |
+| `ctle_switch_on_speed` | the CTLE's peaking switch driven by SPEED instead of SPEEDB in its schematic | not caught since the CTLE is drawn, listed miss (it moved `model_switch_rise` to -1.00 dB at tt on the schematic) |
 | `segment_pfet_one_instance` | a segment's pfet instances merged into one device | not caught since the core is drawn, listed miss |
 | `segment_pfet_no_junction` | the ESD pfets' drain junction areas left out | not caught, listed miss |
+
+### 1.6 Drawn signal path
+
+Each block of the signal path has its own klayout.db script under `layout/`,
+built by `make layout`, and its own configuration of kind analog that signs
+it off alone at the four corners: DRC in both decks, LVS, its own row on a
+short bench, and a planted layout fault. All four end `SIGNOFF PASS` in the
+CI run of commit 1b524c0. The pictures are in `doc/plots/`.
+
+| Block | Area | Matching as drawn | Rail resistance written |
+|---|---|---|---|
+| limiter | 3,916 um2 | three stages in a row, each pair in two-finger units ABBA...AB with a dummy at each end, loads mirrored about the stage axis, equal L-shaped crossings between stages | none over 0.5 ohm (0.19 ohm VDD and 0.15 ohm VSS to the far stage, in the script) |
+| ctle | 9,844 um2 | loads, shunt legs, RS, CS and the extension mirrored about the axis, tails ABABBBAAABAB and cascodes ABBABAAB, CS as two anti-parallel MIMs | `r_ctle_vdd` 0.685 ohm, `r_ctle_vss` 1.609 ohm |
+| offset_loop | 18,804 um2 | the auxiliary pair D ABBAABBAABBA D, Rf and Rd as one serpentine of equal 100 um legs on each side, mirrored | `r_loop_vss` (tail path) |
+| bias | 2,140 um2 | the mirror units D A C B D, symmetric about the cascode-gate unit but not common-centroid (doc/failures.rst 8.3) | none over 0.5 ohm (17.7 ohm in the IREF diode's drain cuts moves it by under 1 mV) |
+
+The ideal wire loads inside the limiter are gone. The loads on the nets
+between cells in `ip/raimatch.spice` stay as stated estimates until a top
+level is drawn.
+
+Each block's own row comes from its configuration in the same CI run, on its
+extraction.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| limiter_gain: the chain's gain at 1 MHz | at least 20 dB | 26.55 dB | 26.64 dB | 32.14 dB | 25.34 dB |
+| limiter_bandwidth: its -3 dB frequency | at least 1.0 GHz | 2.06 GHz | 1.68 GHz | 1.72 GHz | 2.61 GHz |
+| ctle_peak_2g: peaking at 1 GHz, 2 Gb/s | 4.5 to 9.0 dB | 6.51 dB | 7.58 dB | 7.82 dB | 5.16 dB |
+| ctle_peak_1g: peaking at 500 MHz, 1 Gb/s | 1.8 to 6.6 dB | 3.60 dB | 4.66 dB | 4.74 dB | 2.51 dB |
+| loop_block_stability: phase margin, 2 Gb/s and 1 Gb/s | at least 60 deg | 104.2, 111.5 deg | 104.2, 111.9 deg | 95.2, 96.9 deg | 106.7, 113.4 deg |
+| bias_tails: worst tail current against its units, 2 Gb/s and 1 Gb/s | at most 15% | 5.5, 7.0% | 4.7, 5.9% | 9.0, 11.4% | 6.2, 7.9% |
+
+The CTLE's limits come from the bench channel, which loses 4.75 dB more at
+1 GHz than at 100 MHz and 2.37 dB more at 500 MHz. The CTLE must make up most
+of that at the mode's Nyquist frequency, and may exceed the channel's own
+loss there (6.0 and 3.62 dB) by at most 3 dB of over-equalisation. The loop's tail, which has
+no cascode, sets the bias row's worst case at every corner.
+
+`tools/pairs.py` prints the total capacitance of each P/N pair of nets in
+each extraction (`signoff extract signoff/BLOCK.toml BLOCK`, run on commit
+1b524c0). Every pair matches within 1.72%.
+
+| Block | Pair | P | N | Difference |
+|---|---|---|---|---|
+| limiter | inp, inn | 11.43 fF | 11.38 fF | 0.42% |
+| limiter | ap, an | 29.16 fF | 29.28 fF | 0.41% |
+| limiter | bp, bn | 31.41 fF | 31.63 fF | 0.67% |
+| limiter | outp, outn | 21.44 fF | 21.32 fF | 0.56% |
+| ctle | drp, drn | 4.27 fF | 4.32 fF | 0.99% |
+| ctle | sp, sn | 99.93 fF | 98.73 fF | 1.20% |
+| ctle | hp, hn | 20.33 fF | 20.54 fF | 1.01% |
+| ctle | xp, xn | 28.03 fF | 28.51 fF | 1.72% |
+| ctle | tp, tn | 47.68 fF | 47.97 fF | 0.61% |
+| offset_loop | sp, sn | 28.70 fF | 28.42 fF | 0.97% |
+| offset_loop | fp, fn | 131.93 fF | 130.12 fF | 1.38% |
+
+With the signal path drawn, the eyes moved from 828.0 to 833.9 mV (2 Gb/s)
+and from 379.1 to 383.5 mV (1 Gb/s), psr from -36.0 to -37.9 dB and the
+offset sigma from 10.1 to 7.60 mV (CI runs of 3461abf and 1b524c0). One
+eye2g run took about 210 s of wall time on a loaded machine with and
+without the extractions.
+
+### 1.7 Noise and sensitivity
+
+The kit's res_high_po makes its full thermal noise in ngspice's `.noise`:
+one resistor gives 1.000 times sqrt(4kTR) at every corner (`res_noise`). The
+`noise` bench runs `.noise` on the whole receiver at the operating point
+that the offset loop settles to, from the pads to the output, with the
+sparse solver forced (KLU refuses `.noise` in this ngspice). The output
+noise is integrated from 100 kHz, below the loop's corner, to the bit rate,
+which is wider than a decision circuit's noise bandwidth and errs high. The
+two 50 ohm source resistors' share is left out, and the row `source_noise`
+checks that share against 4kT 100 ohm. Their noise would add 0.02 to
+0.06 mV rms at the pads.
+
+The table gives the nominal runs of the CI run of commit 1b524c0 (all drawn
+blocks extracted). The input-referred rms is referred through the flat-band
+gain at 10 MHz, which is the cautious figure, and also through the gain at
+the mode's Nyquist frequency.
+
+| Corner, mode | Gain at 10 MHz | Gain at Nyquist | Output rms | Input rms, flat-band | Input rms, Nyquist |
+|---|---|---|---|---|---|
+| tt, 2 Gb/s | 20.40 dB | 26.32 dB | 4.12 mV | 0.394 mV | 0.199 mV |
+| ss_hot, 2 Gb/s | 20.58 dB | 27.33 dB | 5.01 mV | 0.469 mV | 0.215 mV |
+| ss_cold, 2 Gb/s | 26.60 dB | 33.54 dB | 7.09 mV | 0.332 mV | 0.149 mV |
+| ff_cold, 2 Gb/s | 19.03 dB | 23.72 dB | 2.90 mV | 0.324 mV | 0.189 mV |
+| tt, 1 Gb/s | 13.34 dB | 17.03 dB | 1.28 mV | 0.277 mV | 0.181 mV |
+| ss_hot, 1 Gb/s | 13.22 dB | 17.97 dB | 1.57 mV | 0.343 mV | 0.198 mV |
+| ss_cold, 1 Gb/s | 20.52 dB | 25.27 dB | 2.49 mV | 0.235 mV | 0.136 mV |
+| ff_cold, 1 Gb/s | 12.60 dB | 15.16 dB | 0.946 mV | 0.222 mV | 0.165 mV |
+
+Sensitivity, peak-to-peak differential at a bit error ratio of 1e-12, is
+2 x 7.03 x the input-referred rms plus twice the input-referred residual
+offset, the offset that the loop leaves at the output divided by the 10 MHz
+gain. The bench runs every one of the 30 psr seeds, and the rows take the
+worst seed of the sum, which is seed 8 at every corner. The worst psr seed,
+14, gives less. The goal of 5 mV is missed everywhere, and it stands in
+`signoff/pending`.
+
+| Corner | 2 Gb/s, worst seed | noise term | offset term | 2 Gb/s, psr seed 14 | 1 Gb/s, worst seed | noise term | offset term | 1 Gb/s, psr seed 14 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 11.52 mV | 5.53 mV | 6.00 mV | 6.77 mV | 11.38 mV | 3.89 mV | 7.49 mV | 6.85 mV |
+| ss_hot | 12.47 mV | 6.59 mV | 5.87 mV | 7.98 mV | 12.47 mV | 4.82 mV | 7.65 mV | 8.11 mV |
+| ss_cold | 7.20 mV | 4.66 mV | 2.57 mV | 5.59 mV | 6.32 mV | 3.30 mV | 3.06 mV | 4.95 mV |
+| ff_cold | 11.49 mV | 4.56 mV | 6.95 mV | 5.62 mV | 11.05 mV | 3.12 mV | 7.94 mV | 5.87 mV |
+
+The residual offset is the larger term wherever the loop's gain is low, and
+at 2 Gb/s the noise term alone exceeds 5 mV at tt and ss_hot. Meeting the
+goal needs more loop gain (section 8.4 of the architecture) or an offset
+trim, and more gain ahead of the limiter or a narrower band at 2 Gb/s. No
+attempt on either was made here.
+
+`make seeded-noise` checks the prediction with a transient at tt and
+2 Gb/s. A seeded trrandom source of the input-referred rms (0.394 mV at the
+pads) is added at the pads to a 5.5 mV launch, where the clean eye and the
+bench's output rms predict a bit error ratio near 1e-3, and three noisy
+chunks of 20 PRBS7 patterns are counted against a clean run. The record is
+`doc/records/seeded_noise.txt`.
+
+| Seeded-noise check, tt, 2 Gb/s, 7,620 judged bits | Figure |
+|---|---|
+| clean eye at the output, 5.5 mV launch | 24.70 mV |
+| output rms, `noise` bench | 4.12 mV |
+| output rms of the injected noise, measured against the clean run | 6.17 mV |
+| errors predicted from the bench's rms | 3.2 (bit error ratio 4.2e-4, 1.4e-3 on the worst bit) |
+| errors predicted from the measured rms | 79.7 (1.0e-2) |
+| errors counted at the clean run's sampling phase | 77 (95% interval of the mean 61 to 96) |
+
+The count agrees with the prediction made from the output rms that the
+injected noise actually gives, so the Q arithmetic of the sensitivity holds.
+The prediction from the `noise` bench is 25 times too low, because a white
+source of the flat-band-referred rms is amplified by the chain's peaking and
+gives 1.5 times the chain's own output noise. The white input that gives the
+bench's 4.12 mV is about 0.26 mV, between the flat-band figure (0.394 mV) and
+the Nyquist figure (0.199 mV) and nearer the latter. The noise term of the
+sensitivity, which uses the flat-band figure, is therefore cautious by about
+1.5 times. The launch gave a bit error ratio near 1e-2 rather than 1e-3 for
+the same reason, and it was not moved.
+
+### 1.8 Model corner sets
+
+`make model-sets` runs the model bench (`tools/model_fit.py`) at every
+corner and writes one parameter set a corner, `model/sets/<corner>.spice`,
+with a `.param` line for every parameter of both modes. The sets committed
+were fitted on commit 1b524c0, with every drawn block extracted. In CI the
+model bench compares its fit with the committed set of its corner, and the
+row `model_set_match` holds the largest difference at 0.05%, half the fit's
+fourth printed digit. It was 0% at every corner.
+
+`model/example.spice` instantiates the model with a set (run it from
+`model/` after `make model`):
+
+```
+.include sets/tt.spice
+.model receiver raimatch_rx
+Nrx inp inn outp outn speed receiver speed_threshold={speed_threshold}
++ loop_corner_2g={loop_corner_2g} ctle_gain_2g={ctle_gain_2g} ...
+.control
+pre_osdi ../build/model/raimatch_rx.osdi
+```
+
+`make model-prbs15` sends PRBS15 at 2 Gb/s through the bench channel into
+the model with the tt and the ss_cold sets, judged by the same eye tool, and
+runs the transistors' PRBS7 eye2g beside it. The model has no input
+conductance and no ESD line, so its bench terminates the channel at 50 ohm
+a side. The record is `doc/records/model_prbs15.txt`.
+
+| PRBS15 record, 2 Gb/s | Eye | Bit errors | CPU time | CPU per simulated us |
+|---|---|---|---|---|
+| model, tt set, PRBS15 (16.45 us) | 928.5 mV | 0 | 755 s | 45.9 s |
+| transistors, tt, PRBS7 (`eye2g`, 194.5 ns) | 999.8 mV | 0 | 264 s | 1,359 s |
+| model, ss_cold set, PRBS15 | 1,118.9 mV | 0 | 747 s | 45.4 s |
+| transistors, ss_cold, PRBS7 | 1,133.0 mV | 0 | 263 s | 1,350 s |
+
+Per simulated microsecond the transistors take 30 times the model's CPU
+time at both corners (`make model-prbs15` on commit 1b524c0's design, run
+beside other simulations). The model's eye is 7% lower at tt and 1% lower at
+ss_cold than the transistors', with a longer pattern.
 
 The datasheet is `doc/datasheet.rst`.
 
@@ -332,13 +529,16 @@ install the Python packages of `requirements.txt` first.
 
 | Command | What it does |
 |---|---|
-| `make` | Main job: the drawn core and clamp, then the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots written to `doc/plots` |
+| `make` | Main job: the drawn blocks, then the 2 Gb/s PRBS7 eye and the differential S11 at tt, with plots written to `doc/plots` |
 | `make model` | The Verilog-A model `model/raimatch_rx.va`, compiled by OpenVAF into `build/model/raimatch_rx.osdi` |
-| `make layout` | The drawn core and clamp, `build/layout/rx_core.gds` and `clamp.gds`, and their strap resistances, `build/layout/rx_core_straps.spice` and `clamp_straps.spice` |
+| `make layout` | The six drawn blocks, `build/layout/<block>.gds`, and the strap resistances of the core, the clamp, the CTLE and the offset loop, `build/layout/<block>_straps.spice` |
 | `make check` | The drawn blocks, the tests of `tests/`, then `signoff run` on every configuration in `signoff/`, then the pending list |
 | `make crossings` | Outside CI: each block's shortest bench at the crossing corners, recorded in `doc/records/crossings.txt` |
 | `make records` | Outside CI: the design-support benches at the four corners, recorded in `doc/records/` |
 | `make margins` | Outside CI: the margin records, `doc/records/margin_*.txt` |
+| `make model-sets` | The model's parameter set of each corner, fitted by the model bench, written to `model/sets/` |
+| `make seeded-noise` | Outside CI: the seeded-noise transient against the noise bench's prediction, `doc/records/seeded_noise.txt` |
+| `make model-prbs15` | Outside CI: PRBS15 through the model beside the transistors' PRBS7, `doc/records/model_prbs15.txt` |
 | `make datasheet` | Outside CI: the datasheet's bench runs and plots, written to `doc/plots/` |
 
 `.ci/run` installs what CI needs and calls `make check`.
@@ -356,11 +556,11 @@ The files are laid out as follows.
 |---|---|
 | `ip/` | One SPICE subcircuit a block, and the top level `raimatch.spice` |
 | `benches/` | ngspice testbenches, one a figure group |
-| `layout/` | `rx_core.py` and `clamp.py`, the klayout.db scripts that draw the core and the clamp and write their strap resistances, and `primitives.py`, the kit's drawing primitives that both use |
-| `model/` | `raimatch_rx.va`, the Verilog-A model of the CTLE, the limiter and the offset loop |
-| `tools/` | PRBS stimulus, channel fit, eye, S11, model fit, ladder conductance, extracted pair capacitance and plot scripts |
+| `layout/` | One klayout.db script a drawn block (`rx_core.py`, `clamp.py`, `ctle.py`, `limiter.py`, `bias.py`, `offset_loop.py`), each writing the resistance of its high-current paths where it matters, and `primitives.py`, the kit's drawing primitives that all use |
+| `model/` | `raimatch_rx.va`, the Verilog-A model of the CTLE, the limiter and the offset loop, its parameter sets of each corner in `sets/` (generated by `make model-sets`), and `example.spice` |
+| `tools/` | PRBS stimulus, channel fit, eye, S11, model fit, ladder conductance, extracted pair capacitance, seeded-noise count, model run record and plot scripts |
 | `tests/` | pytest tests of the tools, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | Sign-off configurations (the receiver, the drawn core, the drawn clamp), the locked limits and the pending list |
+| `signoff/` | Sign-off configurations (the receiver and each drawn block), the locked limits and the pending list |
 | `doc/` | Datasheet, design review findings, design failure log, records and plots |
 
 The design follows two documents, cited by title: "Distributed ESD Protection
