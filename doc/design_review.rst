@@ -408,7 +408,7 @@ landed design. The table lists its five cases.
        places it in series with the extracted clamp. The CTLE's and the
        offset loop's scripts write their rail and tail-path resistance
        (``r_ctle_vdd`` 0.685 ohm, ``r_ctle_vss`` 1.609 ohm,
-       ``r_loop_vss``), and the limiter's and the bias's scripts state in
+       ``r_loop_vss`` 3.74 ohm), and the limiter's and the bias's scripts state in
        their headers that no such path reaches 0.5 ohm. The run from the
        core to the clamp and the nets between the cells stay stated
        estimates.

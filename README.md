@@ -353,7 +353,7 @@ CI run of commit 1b524c0. The pictures are in `doc/plots/`.
 |---|---|---|---|
 | limiter | 3,916 um2 | three stages in a row, each pair in two-finger units ABBA...AB with a dummy at each end, loads mirrored about the stage axis, equal L-shaped crossings between stages | none over 0.5 ohm (0.19 ohm VDD and 0.15 ohm VSS to the far stage, in the script) |
 | ctle | 9,844 um2 | loads, shunt legs, RS, CS and the extension mirrored about the axis, tails ABABBBAAABAB and cascodes ABBABAAB, CS as two anti-parallel MIMs | `r_ctle_vdd` 0.685 ohm, `r_ctle_vss` 1.609 ohm |
-| offset_loop | 18,804 um2 | the auxiliary pair D ABBAABBAABBA D, Rf and Rd as one serpentine of equal 100 um legs on each side, mirrored | `r_loop_vss` (tail path) |
+| offset_loop | 18,804 um2 | the auxiliary pair D ABBAABBAABBA D, Rf and Rd as one serpentine of equal 100 um legs on each side, mirrored | `r_loop_vss` 3.74 ohm (tail path) |
 | bias | 2,140 um2 | the mirror units D A C B D, symmetric about the cascode-gate unit but not common-centroid (doc/failures.rst 8.3) | none over 0.5 ohm (17.7 ohm in the IREF diode's drain cuts moves it by under 1 mV) |
 
 The ideal wire loads inside the limiter are gone. The loads on the nets
