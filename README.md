@@ -448,7 +448,7 @@ worst seed of the sum, which is seed 8 at every corner. The worst psr seed,
 
 The residual offset is the larger term wherever the loop's gain is low, and
 at 2 Gb/s the noise term alone exceeds 5 mV at tt and ss_hot. Meeting the
-goal needs more loop gain (section 8.4 of the architecture) or an offset
+goal needs more loop gain (section 8.4 of "raimatch architecture") or an offset
 trim, and more gain ahead of the limiter or a narrower band at 2 Gb/s. No
 attempt on either was made here.
 
