@@ -514,3 +514,32 @@ and the loop's configurations plant slips in the drawings instead.
 ``benches/limiter_headroom.spice`` reads the limiter's devices by their
 schematic names, so it runs with ``--schematic`` only, as ``make records``
 and ``make crossings`` run it.
+
+8.12 Peaking switch on one diffusion
+------------------------------------
+
+The CTLE's switch Mx was first drawn as source, drain and source on one
+diffusion, which gave its two sides different junctions, and xp and xn
+differed by 4%. It is now two mirrored single fingers, and they differ by
+1.7%.
+
+8.13 Gate-drive line beside one extension node
+----------------------------------------------
+
+A met2 run of the shunt legs' gate drive lay beside the xn bar and added
+0.54 fF to xn alone. It now runs on met3, midway between the xn bar and the
+load heads.
+
+8.14 Serpentine heads short of their jumpers
+--------------------------------------------
+
+In the first CTLE drawing the long legs' top heads stopped 0.02 um short of
+their met1 jumpers, so the legs were open, and LVS found them so. The heads
+now overlap the jumpers.
+
+8.15 Loop filter gates far from a tap
+-------------------------------------
+
+The offset loop's filter capacitors were first drawn in 33 um rows, which
+left n+ more than 15 um from a p+ tap (LU.2). Each row now has a p+ tap
+column between its two halves.
