@@ -26,8 +26,9 @@ Con   outn  0  30f
 .save v(outp) v(outn)
 
 * The record runs eight unit intervals past the last bit for the latency search.
+* Steps of 20 ps put five on each 100 ps source edge.
 .control
-tran 5p 194.5n 0 5p
+tran 20p 194.5n 0 20p
 let diff = v(outp) - v(outn)
 wrdata eye.txt diff
 .endc

@@ -28,16 +28,22 @@ Cout_n outn 0 30f
 * Zero crossing of the output
 * ------------------------------------------------------------------------------
 
-* A coarse sweep finds the crossing, and a fine sweep around it steps the
-* pads by 20 uV across the steep part of the transfer.
+* Three sweeps close in on the crossing, each across two steps of the one
+* before it, so the last steps the pads by 50 uV.  The last two windows are
+* nearly linear, and the crossing matched a 500-point sweep to five digits
+* (tt, seeds 1 and 2) at a fifth of its cost.
 .control
-dc Vdiff -0.3 0.3 0.002
-let vin = v(padp) - v(padn)
+dc Vdiff -0.3 0.3 0.02
 let vout = v(outp) - v(outn)
 meas dc coarse find v(drive) when vout=0
-let low = coarse - 0.004
-let high = coarse + 0.004
-dc Vdiff $&low $&high 0.00004
+let low = coarse - 0.02
+let high = coarse + 0.02
+dc Vdiff $&low $&high 0.002
+let vout = v(outp) - v(outn)
+meas dc middle find v(drive) when vout=0
+let low = middle - 0.002
+let high = middle + 0.002
+dc Vdiff $&low $&high 0.0001
 let vin = v(padp) - v(padn)
 let vout = v(outp) - v(outn)
 meas dc vin_zero find vin when vout=0

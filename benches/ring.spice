@@ -40,7 +40,8 @@ Con   outn  0  30f
 .csparam fall = {2n + 48*ui}
 .csparam next = {2n + 64*ui}
 .csparam ui   = {ui}
-.tran 5p {2n + 66*ui} 0 5p
+* 10 ps steps keep the overshoot within 0.04 points of 5 ps steps (ss_hot)
+.tran 10p {2n + 66*ui} 0 10p
 
 .control
 run
