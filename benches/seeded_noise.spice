@@ -10,7 +10,7 @@ seeded_noise: PRBS7 at 2 Gb/s, small launch, seeded noise at the pads
 .param chunk=1
 
 * launch and noise level
-* noise_uv is twice the input-referred rms of the noise bench at tt, 2 Gb/s
+* noise_uv is twice the input-referred rms of the psr bench's noise run at tt, 2 Gb/s
 * (0.394 mV at the pads), because the matched pads see half of the series
 * source.  The 5.5 mV launch puts the clean eye near Q = 3 against the bench's
 * output rms, where the predicted bit error ratio is near 1e-3.

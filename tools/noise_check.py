@@ -256,7 +256,7 @@ def main(argv=None):
     judge.add_argument("--patterns", type=int, required=True)
     judge.add_argument("--clean", required=True, help="run folder without noise")
     judge.add_argument("--noisy", required=True, nargs="+", help="run folders with noise")
-    judge.add_argument("--noise-log", required=True, help="run.log of the noise bench")
+    judge.add_argument("--noise-log", required=True, help="run.log of the psr bench, which holds the noise run")
     judge.add_argument("--header", required=True, help="first line of the record")
     judge.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)

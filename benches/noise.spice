@@ -1,108 +1,0 @@
-noise: output and input-referred noise of the receiver
-* ==============================================================================
-* noise.spice    receiver noise and sensitivity at the settled loop
-* ==============================================================================
-
-* This ngspice is built with KLU, which refuses .noise, so the sparse solver
-* is forced whatever the defaults are, and the run log names it.  The
-* operating point goes straight to source stepping, because gmin stepping
-* fails at ff_cold and 1 Gb/s and costs most of the run there.
-.option sparse gminsteps=0
-
-.include ip/raimatch.spice
-.param speed=1
-
-* bit rate and Nyquist frequency of the mode
-.csparam rate    = {speed > 0.5 ? 2e9 : 1e9}
-.csparam nyquist = {speed > 0.5 ? 1e9 : 500e6}
-
-Vdd    vdd    0  {vdd}
-Iref   vdd    iref  50u
-Vspd   speed  0  {speed*vdd}
-
-* ------------------------------------------------------------------------------
-* Differential source about VDD, 50 ohm a side
-* ------------------------------------------------------------------------------
-
-Vdiff  drive  0  dc 0 ac 1
-Ep     srcp   vdd  drive 0  0.5
-En     srcn   vdd  drive 0 -0.5
-Rsp    srcp   padp  50
-Rsn    srcn   padn  50
-
-* corner temperature as a node voltage, in degrees C
-Btemp  tnode  0  v=temper
-Rtemp  tnode  0  1k  noisy=0
-
-Xdut   padp padn outp outn speed iref vdd 0 raimatch
-Cout_p outp 0 30f
-Cout_n outn 0 30f
-
-* ------------------------------------------------------------------------------
-* Measurement
-* ------------------------------------------------------------------------------
-
-* The operating point is the closed loop's, so the noise is taken about the
-* chain as the offset loop leaves it.  The band runs from 100 kHz, below the
-* loop's corner, to the bit rate, which is wider than a decision circuit's
-* noise bandwidth and so errs on the high side.
-.control
-op
-let offset_out = (v(outp) - v(outn)) * 1e3
-set offset_out = "$&offset_out"
-let temp_c = v(tnode)
-set temp_c = "$&temp_c"
-
-ac dec 20 100k $&rate
-let gain = abs((v(outp) - v(outn)) / (v(padp) - v(padn)))
-meas ac gain_flat find gain at=10meg
-meas ac gain_nyquist find gain at=$&nyquist
-set gain_flat = "$&gain_flat"
-set gain_nyquist = "$&gain_nyquist"
-
-noise v(outp, outn) Vdiff dec 20 100k $&rate 1
-set integrated = $curplot
-
-* source resistors, predicted
-* Their noise enters where Vdiff does, so the gain squared from Vdiff
-* (onoise over inoise) times 4kT 100 ohm, integrated over the band, is what
-* they must add at the output.
-setplot previous
-let points = length(frequency)
-let width = real(frequency[1,points-1] - frequency[0,points-2])
-let gain_sq = (onoise_spectrum / inoise_spectrum)^2
-let step = (gain_sq[1,points-1] + gain_sq[0,points-2]) / 2 * width
-let source_sq = mean(step) * (points - 1) * 4 * 1.380649e-23 * ($temp_c + 273.15) * 100
-let predicted = sqrt(source_sq)
-set predicted = "$&predicted"
-
-* The sensitivity is the receiver's own, so the source resistors' share is
-* taken out of the total and the transmitter's noise is left to its budget.
-setplot $integrated
-let source_out = sqrt(onoise_total_rsp^2 + onoise_total_rsn^2)
-let source_ratio = source_out / $predicted
-let out_rms = sqrt(onoise_total^2 - source_out^2) * 1e3
-let in_flat = out_rms / $gain_flat
-let in_nyquist = out_rms / $gain_nyquist
-let source_in = source_out * 1e3 / $gain_flat
-let offset_in = $offset_out / $gain_flat
-let noise_term = 2 * 7.03 * in_flat
-let offset_term = 2 * abs(offset_in)
-let sensitivity = noise_term + offset_term
-
-let gain_flat_db = db($gain_flat)
-let gain_nyquist_db = db($gain_nyquist)
-echo "gain_flat_db = $&gain_flat_db"
-echo "gain_nyquist_db = $&gain_nyquist_db"
-echo "out_rms_mv = $&out_rms"
-echo "in_rms_flat_mv = $&in_flat"
-echo "in_rms_nyquist_mv = $&in_nyquist"
-echo "source_rms_in_mv = $&source_in"
-echo "source_noise_ratio = $&source_ratio"
-echo "offset_out_mv = $offset_out"
-echo "offset_in_mv = $&offset_in"
-echo "noise_term_mv = $&noise_term"
-echo "offset_term_mv = $&offset_term"
-echo "sensitivity_mv = $&sensitivity"
-.endc
-.end
