@@ -14,9 +14,10 @@ bias_tails: tail currents of every tail copy fed by the bias lines
 Vdd   vdd    0      {vdd}
 Rsph  vdd    speed  {speed > 0.5 ? 1k : 1t}
 Rspl  speed  0      {speed > 0.5 ? 1t : 1k}
+Rpd   pd     0      1k
 Iref  vdd    iref   50u
 
-Xbias  iref  speed  speedb  vbn  vbc  vdd  0  bias
+Xbias  iref  speed  pd  speedb  pdb  vbn  vbc  vdd  0  bias
 
 * unit current (uA) and loop units of the mode, as sources to read back
 Vunit  unit   0  {speed > 0.5 ? 50 : 25}

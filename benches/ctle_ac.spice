@@ -15,6 +15,7 @@ Vquiet quiet  0  {vdd}
 Iref   vdd    iref  50u
 Vspd   spd    0  {tails*vdd}
 Rspd   spd    speed  1k
+Vpd    pd     0  0
 Vsw    swg    0  {switch*vdd}
 Rsw    swg    speedb 1k
 
@@ -44,7 +45,7 @@ Xln4   n4    inn  0  line_section  part=0.5
 Xcore  p1 p2 p3 p4 inp n1 n2 n3 n4 inn drp drn sp sn vdd 0  rx_core
 Xctle  drp drn sp sn vbn vbc speedb vdd 0                   ctle
 Xlim   drn drp outp outn vbn vbc vdd 0                      limiter
-Xbias  iref speed bias_speedb vbn vbc vdd 0                 bias
+Xbias  iref speed pd bias_speedb pdb vbn vbc vdd 0        bias
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

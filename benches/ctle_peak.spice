@@ -15,6 +15,7 @@ Vquiet quiet  0  {vdd}
 Iref   vdd    iref  50u
 Vspd   spd    0  {speed*vdd}
 Rspd   spd    speed  1k
+Vpd    pd     0  0
 
 * ------------------------------------------------------------------------------
 * Input line, core and CTLE, loaded by the limiter
@@ -46,7 +47,7 @@ Xctle  drp drn sp sn vbn vbc speedb vddct vssct            ctle
 Rctvdd vdd    vddct  {r_ctle_vdd}
 Rctvss vssct  0      {r_ctle_vss}
 Xlim   drn drp outp outn vbn vbc vdd 0                      limiter
-Xbias  iref speed speedb vbn vbc vdd 0                      bias
+Xbias  iref speed pd speedb pdb vbn vbc vdd 0             bias
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

@@ -14,12 +14,13 @@ eye1g: PRBS7 at 1 Gb/s through the 6 dB channel, low-power mode
 Vdd   vdd    0      {vdd}
 Rsph  vdd    speed  {speed > 0.5 ? 1k : 1t}
 Rspl  speed  0      {speed > 0.5 ? 1t : 1k}
+Rpd   pd     0      1k
 Iref  vdd    iref   50u
 
 * source, channel and receiver
 Xsrc  txp  txn  vdd  prbs7_1g
 Xch   txp  txn  padp  padn  0  channel
-Xdut  padp  padn  outp  outn  speed  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

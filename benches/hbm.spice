@@ -42,11 +42,12 @@ Rpadn  padn   0  {rpadn}
 Routp  outp   0  1g
 Routn  outn   0  1g
 Rspeed speed  0  1g
+Rpd    pd     0  1g
 Riref  iref   0  1g
 Cop    outp   0  30f
 Con    outn   0  30f
 
-Xdut  padp padn outp outn speed iref vdd vss raimatch
+Xdut  padp padn outp outn speed pd iref vdd vss raimatch
 
 .control
 save v(padp) v(vdd) v(vss) v(iref) i(vshort)

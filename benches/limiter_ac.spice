@@ -13,6 +13,7 @@ Vdd    vdd    0  {vdd}
 Vquiet quiet  0  {vdd}
 Iref   vdd    iref   50u
 Rsph   vdd    speed  1k
+Vpd    pd     0  0
 
 * ------------------------------------------------------------------------------
 * Core and CTLE as the driver, so that the limiter sits at their common mode
@@ -29,7 +30,7 @@ Rtn    n1  vdd  1t
 Xcore  p1 p1 p1 p1 inp n1 n1 n1 n1 inn drp drn sp sn vdd 0  rx_core
 Xctle  drp drn sp sn vbn vbc speedb vdd 0                  ctle
 Xlim   drn drp outp outn vbn vbc vdd 0                     limiter
-Xbias  iref speed speedb vbn vbc vdd 0                     bias
+Xbias  iref speed pd speedb pdb vbn vbc vdd 0            bias
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

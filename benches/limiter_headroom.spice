@@ -10,13 +10,14 @@ limiter_headroom: tail and cascode headroom of each limiter stage
 Vdd   vdd    0      {vdd}
 Rsph  vdd    speed  {speed > 0.5 ? 1k : 1t}
 Rspl  speed  0      {speed > 0.5 ? 1t : 1k}
+Rpd   pd     0      1k
 Iref  vdd    iref   50u
 
 * idle input at the source's common mode
 Rsp   vdd    padp   50
 Rsn   vdd    padn   50
 
-Xdut  padp  padn  outp  outn  speed  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

@@ -9,6 +9,7 @@ loop: offset-cancellation loop gain, broken at the filter input
 Vdd    vdd    0  {vdd}
 Iref   vdd    iref  50u
 Vspd   speed  0  {speed*vdd}
+Vpd    pd     0  0
 
 * idle input, 50 ohm a side to VDD
 Rsp    vdd  padp  50
@@ -36,7 +37,7 @@ Xln4   n4    inn  0  line_section  part=0.5
 Xcore   p1 p2 p3 p4 inp n1 n2 n3 n4 inn drp drn sp sn vdd 0  rx_core
 Xctle   drp drn sp sn vbn vbc speedb vdd 0                   ctle
 Xlim    drn drp outp outn vbn vbc vdd 0                      limiter
-Xbias   iref speed speedb vbn vbc vdd 0                      bias
+Xbias   iref speed pd speedb pdb vbn vbc vdd 0             bias
 Xclamp  vdd 0                                                clamp
 Xloop   senp senn sp sn vbn speedb vssl                      offset_loop
 Rlvss   vssl  0  {r_loop_vss}

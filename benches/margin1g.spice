@@ -14,6 +14,7 @@ margin1g: PRBS7 at 1 Gb/s through a scaled channel with a scaled launch, low-pow
 Vdd   vdd    0      {vdd}
 Rsph  vdd    speed  {speed > 0.5 ? 1k : 1t}
 Rspl  speed  0      {speed > 0.5 ? 1t : 1k}
+Rpd   pd     0      1k
 Iref  vdd    iref   50u
 
 * launch
@@ -27,7 +28,7 @@ Rln   ln   chn  50
 
 * channel and receiver
 Xch   chp  chn  padp  padn  0  channel
-Xdut  padp  padn  outp  outn  speed  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

@@ -19,6 +19,7 @@ noise: output and input-referred noise of the receiver
 Vdd    vdd    0  {vdd}
 Iref   vdd    iref  50u
 Vspd   speed  0  {speed*vdd}
+Vpd    pd     0  0
 
 * ------------------------------------------------------------------------------
 * Differential source about VDD, 50 ohm a side
@@ -34,7 +35,7 @@ Rsn    srcn   padn  50
 Btemp  tnode  0  v=temper
 Rtemp  tnode  0  1k  noisy=0
 
-Xdut   padp padn outp outn speed iref vdd 0 raimatch
+Xdut   padp padn outp outn speed pd iref vdd 0 raimatch
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

@@ -9,6 +9,7 @@ offset: input-referred offset of the receiver
 Vdd    vdd    0  {vdd}
 Iref   vdd    iref  50u
 Vspd   speed  0  {speed*vdd}
+Vpd    pd     0  0
 
 * ------------------------------------------------------------------------------
 * Differential source about VDD, 50 ohm a side
@@ -20,7 +21,7 @@ En     srcn   vdd  drive 0 -0.5
 Rsp    srcp   padp  50
 Rsn    srcn   padn  50
 
-Xdut   padp padn outp outn speed iref vdd 0 raimatch
+Xdut   padp padn outp outn speed pd iref vdd 0 raimatch
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

@@ -13,6 +13,7 @@ power: VDD power with PRBS7 data at the mode's rate
 Vdd   vdd    0      {vdd}
 Rsph  vdd    speed  {speed > 0.5 ? 1k : 1t}
 Rspl  speed  0      {speed > 0.5 ? 1t : 1k}
+Rpd   pd     0      1k
 Iref  vdd    iref   50u
 
 * data at the mode's rate, launched with no channel
@@ -25,7 +26,7 @@ Bsn   sn   vdd  v = {speed > 0.5 ? 1 : 0} * (v(n2g) - v(vdd)) + {speed > 0.5 ? 0
 Rsp   sp   padp  50
 Rsn   sn   padn  50
 
-Xdut  padp  padn  outp  outn  speed  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

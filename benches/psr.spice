@@ -17,6 +17,7 @@ Iref   vdd    iref  50u
 * SPEED is driven from the rippling rail when high, as a local gate would.
 Vspd   spd    0  dc {speed*vdd} ac {speed}
 Rspd   spd    speed  1k
+Rpd    pd     0      1k
 
 * ------------------------------------------------------------------------------
 * Idle input and load
@@ -27,7 +28,7 @@ Rspd   spd    speed  1k
 Rsp    quiet  padp  50
 Rsn    quiet  padn  50
 
-Xdut   padp padn outp outn speed iref vdd 0 raimatch
+Xdut   padp padn outp outn speed pd iref vdd 0 raimatch
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

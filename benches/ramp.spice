@@ -12,6 +12,7 @@ Vramp  vsrc   0     pwl(0 0 1u 0 11u {vdd})
 Rsrc   vsrc   vdd   0.5
 Vspd   spd    0     pwl(0 0 1u 0 11u {speed*vdd})
 Rspd   spd    speed 1k
+Rpd    pd     0     1k
 Iref   vdd    iref  pwl(0 0 1u 0 11u 50u)
 
 * pads idle at the common mode
@@ -20,7 +21,7 @@ Rpadn  padn   vdd   50
 Cop    outp   0     30f
 Con    outn   0     30f
 
-Xdut  padp padn outp outn speed iref vdd 0 raimatch
+Xdut  padp padn outp outn speed pd iref vdd 0 raimatch
 
 .control
 * The clamp current is read in the clamp's own VDD strap, because the drawn

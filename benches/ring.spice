@@ -13,6 +13,7 @@ ring: limiter overshoot with runs of 16 ones and zeros at the largest input
 Vdd   vdd    0      {vdd}
 Rsph  vdd    speed  {speed > 0.5 ? 1k : 1t}
 Rspl  speed  0      {speed > 0.5 ? 1t : 1k}
+Rpd   pd     0      1k
 Iref  vdd    iref   50u
 
 * launch with no channel, 400 mV open circuit behind 50 ohm a side
@@ -29,7 +30,7 @@ Rsn   sn     padn   50
 Vbp   bp     vdd    pwl(0  0.1  1.8n  0.1  {1.8n + ramp}  0)
 Vbn   bn     vdd    pwl(0 -0.1  1.8n -0.1  {1.8n + ramp}  0)
 
-Xdut  padp  padn  outp  outn  speed  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

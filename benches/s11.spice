@@ -6,11 +6,14 @@ raimatch return loss
 .include ip/raimatch.spice
 
 .param speed=1
+.param pd=0
 
-* supply and reference
+* supply, mode and reference
+* The host stops IREF while PD is high.
 Vdd    vdd    0     {vdd}
 Vspd   speed  0     {speed*vdd}
-Iref   vdd    iref  50u
+Vpd    pd     0     {pd*vdd}
+Iref   vdd    iref  {50u*(1-pd)}
 
 * One pad at a time is driven by a 1 A AC current while the other floats, so
 * each pad's voltages give one column of the 2x2 impedance matrix.  The pads
@@ -22,7 +25,7 @@ Ipadn  0  padn  dc 0  ac 0
 Cop    outp   0     30f
 Con    outn   0     30f
 
-Xdut  padp padn outp outn speed iref vdd 0 raimatch
+Xdut  padp padn outp outn speed pd iref vdd 0 raimatch
 
 .control
 save v(padp) v(padn)

@@ -24,6 +24,7 @@ seeded_noise: PRBS7 at 2 Gb/s, small launch, seeded noise at the pads
 Vdd   vdd    0      {vdd}
 Rsph  vdd    speed  {speed > 0.5 ? 1k : 1t}
 Rspl  speed  0      {speed > 0.5 ? 1t : 1k}
+Rpd   pd     0      1k
 Iref  vdd    iref   50u
 
 * launch, scaled from the PRBS source's 400 mV open-circuit wave
@@ -56,7 +57,7 @@ Cflt  flt    0     125f
 Enp   padp   rxp   flt 0  0.5
 Enn   padn   rxn   flt 0 -0.5
 
-Xdut  padp  padn  outp  outn  speed  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

@@ -9,6 +9,7 @@ tail_z: CTLE tail impedance at 100 MHz
 Vdd    vdd    0  {vdd}
 Iref   vdd    iref  50u
 Vspd   speed  0  {speed*vdd}
+Vpd    pd     0  0
 
 * Input pair held at its bias, cut from the tails above DC by 1 H so that
 * only the tail side of SP and SN is seen.
@@ -17,7 +18,7 @@ Lcutp  pairp  sp  1
 Lcutn  pairn  sn  1
 
 Xctle  drp drn sp sn vbn vbc speedb vdd 0   ctle
-Xbias  iref speed speedb vbn vbc vdd 0      bias
+Xbias  iref speed pd speedb pdb vbn vbc vdd 0  bias
 Xlim   drn drp outp outn vbn vbc vdd 0      limiter
 Cout_p outp 0 30f
 Cout_n outn 0 30f

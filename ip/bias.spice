@@ -2,7 +2,7 @@
 * bias.spice    tail-current mirror and SPEED decode
 * ==============================================================================
 
-.subckt bias iref speed speedb vbn vbc vdd vss
+.subckt bias iref speed pd speedb pdb vbn vbc vdd vss
 
 * ------------------------------------------------------------------------------
 * SPEED inverter
@@ -12,6 +12,16 @@
 XMsp  speedb  speed  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15
 +     ad=0.68  as=0.68  pd=4.68  ps=4.68
 XMsn  speedb  speed  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
++     ad=0.34  as=0.34  pd=2.68  ps=2.68
+
+* ------------------------------------------------------------------------------
+* PD inverter
+* ------------------------------------------------------------------------------
+
+* PDB also leaves the cell for the offset loop
+XMpp  pdb  pd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15
++     ad=0.68  as=0.68  pd=4.68  ps=4.68
+XMpn  pdb  pd  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
 +     ad=0.34  as=0.34  pd=2.68  ps=2.68
 
 * ------------------------------------------------------------------------------
@@ -50,6 +60,25 @@ XMp2  vbc   pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
 * and 1 Gb/s, and every limiter cascode 53 mV at ss_hot and 2 Gb/s
 * (limiter_headroom, schematic).
 XMc2  vbc   vbc   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1.31
++     ad=0.34  as=0.34  pd=2.68  ps=2.68
+
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+
+* The host stops IREF while PD is high, and the pin is then held at VSS.
+XMoi  iref  pd  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
++     ad=0.34  as=0.34  pd=2.68  ps=2.68
+
+* Every tail and cascode gate goes to VSS, so every tail is off.
+XMon  vbn   pd  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
++     ad=0.34  as=0.34  pd=2.68  ps=2.68
+XMoc  vbc   pd  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
++     ad=0.34  as=0.34  pd=2.68  ps=2.68
+
+* The pfet mirror's gate goes to VDD. Left to its own diode it would rest a
+* subthreshold VGS below VDD and feed XMoc.
+XMop  pg    pdb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.34  as=0.34  pd=2.68  ps=2.68
 
 * ------------------------------------------------------------------------------

@@ -25,7 +25,7 @@
 * tenth of the node.  Any further load on the line nodes adds its share here.
 .param cnode_line = 291f
 
-.subckt raimatch padp padn outp outn speed iref vdd vss
+.subckt raimatch padp padn outp outn speed pd iref vdd vss
 
 * pads, met5 area and fringe
 Cpadp  padp  vss  100f
@@ -85,7 +85,7 @@ Rctvss  vssct vss    {r_ctle_vss}
 Xcore   p1c p2c p3c p4c inp n1c n2c n3c n4c inn drp drn sp sn vddc vssc  rx_core
 Xctle   drp drn sp sn vbn vbc speedb vddct vssct               ctle
 Xlim    drn drp outp outn vbn vbc vdd vss                      limiter
-Xbias   iref speed speedb vbn vbc vdd vss                      bias
+Xbias   iref speed pd speedb pdb vbn vbc vdd vss             bias
 Xclamp  vddk vssk                                              clamp
 
 * estimated wire loads

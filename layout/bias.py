@@ -8,9 +8,9 @@
     python3 layout/bias.py --out GDS --png PICTURE
 
 From the left: Rvb as one straight res_high_po leg, the mirror row, the SPEEDB
-switch, the SPEED inverter's nfet and the VBC diode, then the three pfets in
-their n-well above the tracks, and the two decoupling gates stacked at the right
-end.  The mirror row holds the IREF diode (A), the cascode-gate generator's
+switch, the SPEED inverter's nfet, the VBC diode, the PD inverter's nfet and the
+power-down pull-downs on IREF, VBN and VBC, then the five pfets in their n-well
+above the tracks, and the two decoupling gates stacked at the right end.  The mirror row holds the IREF diode (A), the cascode-gate generator's
 unit (C) and the switched unit (B) in the order D A C B D, with dummies D at
 both ends.  A and B sit symmetric about C's gate, which is the row's axis.
 
@@ -52,12 +52,12 @@ RVB_W, RVB_L = 0.35, 20.0
 # ------------------------------------------------------------------------------
 VSS_Y = (0.0, 2.0)
 NROW_Y = 2.6
-TRACKS = ["iref", "dx", "pg", "vbc", "speedb", "speed", "vbn"]
+TRACKS = ["iref", "dx", "pg", "vbc", "speedb", "speed", "pd", "pdb", "vbn"]
 TRACK_Y = {net: (8.0 + k, 8.5 + k) for k, net in enumerate(TRACKS)}
-PROW_Y = 16.0
-NWELL_Y = (15.0, 22.6)
-NTAP_Y = (20.8, 21.8)
-VDD_Y = (27.4, 29.4)
+PROW_Y = 18.0
+NWELL_Y = (17.0, 24.6)
+NTAP_Y = (22.8, 23.8)
+VDD_Y = (29.4, 31.4)
 LEG_X, LEG_Y = 1.2, 3.0
 
 
@@ -142,8 +142,10 @@ class Bias:
         stub(c, d["tab"], d["bar"][0], "speedb")
         x = d["right"] + 2.0
 
-        # SPEED inverter's nfet, VBC diode
-        for w, l, drain, gate in ((1.0, 0.15, "speedb", "speed"), (1.0, 1.31, "vbc", "vbc")):
+        # SPEED inverter's nfet, VBC diode, PD inverter's nfet, power-down pull-downs
+        nfets = ((1.0, 0.15, "speedb", "speed"), (1.0, 1.31, "vbc", "vbc"), (1.0, 0.15, "pdb", "pd"),
+                 (1.0, 0.15, "iref", "pd"), (1.0, 0.15, "vbn", "pd"), (1.0, 0.15, "vbc", "pd"))
+        for w, l, drain, gate in nfets:
             x += 0.7
             d = device(c, x, NROW_Y, w, l, "n", top=True)
             c.box(M1, d["s"] - 0.13, VSS_Y[0], d["s"] + 0.13, NROW_Y + 0.2)
@@ -151,9 +153,11 @@ class Bias:
             stub(c, d["tab"], d["bar"][0], gate)
             x = d["right"] + 1.6
 
-        # pfets in their n-well: VBC generator and the SPEED inverter's pfet
+        # pfets in their n-well: VBC generator, the two inverters' pfets, the mirror gate's pull-up
         well_x1 = x - 0.2
-        for w, l, drain, gate in ((4.0, 0.5, "pg", "pg"), (4.0, 0.5, "vbc", "pg"), (2.0, 0.15, "speedb", "speed")):
+        pfets = ((4.0, 0.5, "pg", "pg"), (4.0, 0.5, "vbc", "pg"), (2.0, 0.15, "speedb", "speed"),
+                 (2.0, 0.15, "pdb", "pd"), (1.0, 0.15, "pg", "pdb"))
+        for w, l, drain, gate in pfets:
             x += 1.5
             d = device(c, x, PROW_Y, w, l, "p", top=False)
             c.box(M1, d["s"] - 0.13, PROW_Y + w - 0.2, d["s"] + 0.13, VDD_Y[0] + 0.5)

@@ -12,7 +12,7 @@ klayout = pytest.importorskip("klayout.db")
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "bias.py"
-PORTS = ["iref", "speed", "speedb", "vbc", "vbn", "vdd", "vss"]
+PORTS = ["iref", "pd", "pdb", "speed", "speedb", "vbc", "vbn", "vdd", "vss"]
 
 
 @pytest.fixture(scope="module")
@@ -50,7 +50,7 @@ def test_ports_on_metal(cell):
                 texts[shape.text_string] = (info.layer, info.datatype)
     assert sorted(texts) == PORTS
     assert texts["vdd"] == texts["vss"] == (71, 5)
-    for port in ("iref", "speed", "speedb", "vbc", "vbn"):
+    for port in ("iref", "pd", "pdb", "speed", "speedb", "vbc", "vbn"):
         assert texts[port] == (69, 5)
 
 
@@ -69,13 +69,14 @@ def test_device_sizes(cell):
     layout, top = cell
     found = gates(layout, top)
     sizes = sorted((round(w, 2), round(h, 2)) for _, w, h in found)
-    # 5 mirror fingers and 2 pfets at 4/0.5, the switch, the inverter, the VBC diode, 8 decoupling fingers
+    # 5 mirror fingers and 2 pfets at 4/0.5, the switch, two inverters, the VBC diode, 8 decoupling
+    # fingers, and the power-down devices: three pull-downs and the mirror gate's pull-up
     assert sizes.count((0.5, 4.0)) == 7
     assert sizes.count((0.15, 4.0)) == 1
-    assert sizes.count((0.15, 1.0)) == 1 and sizes.count((0.15, 2.0)) == 1
+    assert sizes.count((0.15, 1.0)) == 2 + 4 and sizes.count((0.15, 2.0)) == 2
     assert sizes.count((1.31, 1.0)) == 1
     assert sizes.count((8.0, 10.0)) == 8
-    assert len(sizes) == 19
+    assert len(sizes) == 25
 
 
 def test_rvb_is_one_straight_leg(cell):

@@ -206,7 +206,7 @@ CHAIN = """\
 Xcore{c}  inp{c} inp{c} inp{c} inp{c} inp{c} inn{c} inn{c} inn{c} inn{c} inn{c} drp{c} drn{c} sp{c} sn{c} vdd 0  rx_core
 Xctle{c}  drp{c} drn{c} sp{c} sn{c} vbn{c} vbc{c} speedb{c} vdd 0  ctle
 Xlim{c}   drn{c} drp{c} outp{c} outn{c} vbn{c} vbc{c} vdd 0  limiter
-Xbias{c}  iref{c} speed speedb{c} vbn{c} vbc{c} vdd 0  bias
+Xbias{c}  iref{c} speed 0 speedb{c} pdb{c} vbn{c} vbc{c} vdd 0  bias
 Iref{c}   vdd iref{c} 50u
 Cop{c}    outp{c} 0 30f
 Con{c}    outn{c} 0 30f
