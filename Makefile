@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PRBS    := build/prbs/prbs7_2g.spice build/prbs/prbs7_1g.spice
+PRBS    := build/prbs/prbs7_2g.spice build/prbs/prbs7_1g.spice build/prbs/prbs7_2g_wake.spice
 
 .PHONY: all layout prbs model test check records crossings datasheet margin-ctle margin-loss margin-launch margins model-sets model-prbs15 seeded-noise clean
 
@@ -80,6 +80,11 @@ build/prbs/prbs7_2g.spice: tools/prbs.py
 
 build/prbs/prbs7_1g.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --rate 1e9 --out $@
+
+# one pattern after a long idle, for the wake bench; its post script takes the
+# same start
+build/prbs/prbs7_2g_wake.spice: tools/prbs.py
+	$(PYTHON) tools/prbs.py --rate 2e9 --patterns 1 --start 10e-6 --name prbs7_2g_wake --out $@
 
 # Python packages
 build/requirements.stamp: requirements.txt

@@ -10,6 +10,7 @@ model_prbs15: PRBS15 at 2 Gb/s through the channel into the receiver model
 
 Vdd   vdd    0      {vdd}
 Vspd  speed  0      {speed*vdd}
+Vpd   pd     0      0
 
 * source, channel and termination
 * The model has no input conductance, so the bench terminates the channel at
@@ -21,8 +22,8 @@ Rtn   padn  vdd   50
 
 * receiver model with the committed parameter set
 .model receiver raimatch_rx
-Nrx padp padn outp outn speed receiver
-+ speed_threshold={speed_threshold}
+Nrx padp padn outp outn speed pd receiver
++ speed_threshold={speed_threshold} pd_threshold={pd_threshold} output_park={output_park}
 + loop_corner_2g={loop_corner_2g} ctle_gain_2g={ctle_gain_2g} ctle_zero_2g={ctle_zero_2g}
 + ctle_pole1_2g={ctle_pole1_2g} ctle_pole2_2g={ctle_pole2_2g}
 + gain1_2g={gain1_2g} pole1_2g={pole1_2g} swing1_2g={swing1_2g}

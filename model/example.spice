@@ -7,13 +7,14 @@ model example: the receiver model with the tt parameter set
 .model receiver raimatch_rx
 
 Vspeed speed  0  1.8
+Vpd    pd     0  0
 Vcm    cm     0  1.8
 Vdrive drive  0  dc 0 ac 1
 Ep     inp    cm  drive 0  0.5
 En     inn    cm  drive 0 -0.5
 
-Nrx inp inn outp outn speed receiver
-+ speed_threshold={speed_threshold}
+Nrx inp inn outp outn speed pd receiver
++ speed_threshold={speed_threshold} pd_threshold={pd_threshold} output_park={output_park}
 + loop_corner_2g={loop_corner_2g} ctle_gain_2g={ctle_gain_2g} ctle_zero_2g={ctle_zero_2g}
 + ctle_pole1_2g={ctle_pole1_2g} ctle_pole2_2g={ctle_pole2_2g}
 + gain1_2g={gain1_2g} pole1_2g={pole1_2g} swing1_2g={swing1_2g}

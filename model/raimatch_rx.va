@@ -5,17 +5,19 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module raimatch_rx(inp, inn, outp, outn, speed);
-    inout inp, inn, outp, outn, speed;
-    electrical inp, inn, outp, outn, speed;
+module raimatch_rx(inp, inn, outp, outn, speed, pd);
+    inout inp, inn, outp, outn, speed, pd;
+    electrical inp, inn, outp, outn, speed, pd;
     electrical loop, ctle1, ctle2, stage1, stage2, stage3;
 
     // --------------------------------------------------------------------------
-    // Mode select and output common mode
+    // Mode select, power-down and output levels
     // --------------------------------------------------------------------------
 
     (* type="instance" *) parameter real speed_threshold = 0.9;
+    (* type="instance" *) parameter real pd_threshold    = 0.9;
     (* type="instance" *) parameter real output_cm       = 1.2;
+    (* type="instance" *) parameter real output_park     = 1.8;
 
     // --------------------------------------------------------------------------
     // 2 Gb/s mode (SPEED high)
@@ -55,7 +57,7 @@ module raimatch_rx(inp, inn, outp, outn, speed);
     (* type="instance" *) parameter real swing3_1g      = 0.25  from (0:inf);
     (* type="instance" *) parameter real pole3_1g       = 2e9   from (0:inf);
 
-    real fast, slow, received, corrected;
+    real fast, slow, awake, received, corrected;
     real loop_w, gain0, zero_w, pole1_w, pole2_w;
     real gain1, swing1, w1, gain2, swing2, w2, gain3, swing3, w3;
 
@@ -64,6 +66,9 @@ module raimatch_rx(inp, inn, outp, outn, speed);
         // A smooth step keeps the Jacobian finite while SPEED moves.
         fast = 0.5 * (1.0 + tanh((V(speed) - speed_threshold) / 0.02));
         slow = 1.0 - fast;
+
+        // 1 while powered, 0 with PD high
+        awake = 0.5 * (1.0 - tanh((V(pd) - pd_threshold) / 0.02));
 
         // parameters of the selected mode
         loop_w  = `M_TWO_PI * (fast * loop_corner_2g + slow * loop_corner_1g);
@@ -85,8 +90,10 @@ module raimatch_rx(inp, inn, outp, outn, speed);
         // each line reads  v + (1/w) dv/dt = drive.
 
         // offset loop, the input less its low-pass
+        // Power-down holds the loop state at zero, so it starts from there
+        // when PD falls.
         received = V(inp, inn);
-        I(loop) <+ V(loop) - received + ddt(V(loop)) / loop_w;
+        I(loop) <+ V(loop) - awake * received + awake * ddt(V(loop)) / loop_w;
         corrected = received - V(loop);
 
         // CTLE, A0 (1 + s/wz) / ((1 + s/wp1) (1 + s/wp2))
@@ -98,8 +105,9 @@ module raimatch_rx(inp, inn, outp, outn, speed);
         I(stage2) <+ V(stage2) - swing2 * tanh(gain2 * V(stage1) / swing2) + ddt(V(stage2)) / w2;
         I(stage3) <+ V(stage3) - swing3 * tanh(gain3 * V(stage2) / swing3) + ddt(V(stage3)) / w3;
 
-        // differential output about its common mode
-        V(outp) <+ output_cm + 0.5 * V(stage3);
-        V(outn) <+ output_cm - 0.5 * V(stage3);
+        // differential output about its common mode, both sides parked in
+        // power-down
+        V(outp) <+ awake * (output_cm + 0.5 * V(stage3)) + (1.0 - awake) * output_park;
+        V(outn) <+ awake * (output_cm - 0.5 * V(stage3)) + (1.0 - awake) * output_park;
     end
 endmodule

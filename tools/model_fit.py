@@ -281,7 +281,9 @@ def read_runs(folder):
 
 def model_parameters(fits, vdd):
     """Instance parameters of the compiled model, both modes."""
-    parameters = {"speed_threshold": 0.5 * vdd}
+    # The transistors' outputs park at VDD in power-down, less 0.2 mV of the
+    # loop divider's current in the last loads (powerdown bench).
+    parameters = {"speed_threshold": 0.5 * vdd, "pd_threshold": 0.5 * vdd, "output_park": vdd}
     for speed, fit in fits.items():
         mode = MODE_NAME[speed]
         parameters[f"loop_corner_{mode}"] = fit["loop_corner"]
@@ -302,11 +304,12 @@ def model_deck(osdi, parameters, speed, vdd):
 .param vdd={vdd} speed={speed}
 
 Vspeed speed  0  {{speed*vdd}}
+Vpd    pd     0  0
 Vcm    cm     0  {{vdd}}
 Vdrive drive  0  dc 0 ac 1
 Ep     inp    cm  drive 0  0.5
 En     inn    cm  drive 0 -0.5
-Nrx    inp inn outp outn speed receiver {values}
+Nrx    inp inn outp outn speed pd receiver {values}
 
 .control
 pre_osdi {osdi}
