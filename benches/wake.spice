@@ -45,7 +45,9 @@ Con   outn  0  30f
 
 * The idle stretch runs at up to 20 ns a step. Every edge of the burst is a
 * breakpoint of the source, and ngspice restarts from a tenth of the edge
-* there, so the burst's steps follow the data.
+* there, so the burst's steps follow the data. The eye2g deck with the same
+* 20 ns limit gave 999.6 mV and no error at tt, against 999.8 mV with its own
+* 5 ps steps.
 .csparam burst = {prbs7_2g_wake_start}
 .control
 let stop = burst + 135 * 500p
