@@ -177,3 +177,31 @@ def test_prbs15_file(tmp_path):
     centres = (np.arange(len(bits)) + 0.5) * ui
     sampled = np.interp(centres, plus[:, 0], plus[:, 1])
     np.testing.assert_allclose(sampled, np.where(np.array(bits) == 1, 0.1, -0.1))
+
+
+# ------------------------------------------------------------------------------
+# Late single pattern, for the wake bench
+# ------------------------------------------------------------------------------
+
+def test_late_pattern_idles_until_its_start(tmp_path):
+    out = tmp_path / "prbs7_2g_wake.spice"
+    subprocess.run([sys.executable, str(ROOT / "tools/prbs.py"), "--rate", "2e9", "--patterns", "1",
+                    "--start", "10e-6", "--name", "prbs7_2g_wake", "--out", str(out)], check=True)
+    text = out.read_text()
+    assert re.search(r"^\.subckt prbs7_2g_wake p n ref$", text, re.M)
+    assert re.search(r"^\.param prbs7_2g_wake_start = 1e-05$", text, re.M)
+    plus = parse(out, "Vp")
+    assert plus[1, 0] == pytest.approx(10e-6) and plus[1, 1] == 0
+    ui = 500e-12
+    centres = 10e-6 + (np.arange(127) + 0.5) * ui
+    sampled = np.interp(centres, plus[:, 0], plus[:, 1])
+    expected = np.where(np.array(prbs.prbs7(127)) == 1, 0.1, -0.1)
+    np.testing.assert_allclose(sampled, expected)
+
+
+@pytest.mark.parametrize("options", [["--patterns", "0"], ["--start", "-1e-9"],
+                                     ["--order", "15", "--patterns", "1"]])
+def test_bad_late_pattern_refused(tmp_path, options):
+    result = subprocess.run([sys.executable, str(ROOT / "tools/prbs.py"), "--rate", "2e9", *options,
+                             "--out", str(tmp_path / "x.spice")], capture_output=True)
+    assert result.returncode != 0
