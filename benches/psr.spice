@@ -27,6 +27,7 @@ Iref   vdd    iref  50u
 * SPEED is driven from the rippling rail when high, as a local gate would.
 Vspd   spd    0  dc {speed*vdd} ac {speed}
 Rspd   spd    speed  1k  noisy=0
+Rpd    pd     0      1k  noisy=0
 
 * ------------------------------------------------------------------------------
 * Differential source about the quiet reference, 50 ohm a side
@@ -44,7 +45,7 @@ Rsn    srcn   padn   50
 Btemp  tnode  0  v=temper
 Rtemp  tnode  0  1k  noisy=0
 
-Xdut   padp padn outp outn speed iref vdd 0 raimatch
+Xdut   padp padn outp outn speed pd iref vdd 0 raimatch
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

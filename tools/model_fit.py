@@ -206,7 +206,7 @@ CHAIN = """\
 Xcore{c}  inp{c} inp{c} inp{c} inp{c} inp{c} inn{c} inn{c} inn{c} inn{c} inn{c} drp{c} drn{c} sp{c} sn{c} vdd 0  rx_core
 Xctle{c}  drp{c} drn{c} sp{c} sn{c} vbn{c} vbc{c} speedb{c} vdd 0  ctle
 Xlim{c}   drn{c} drp{c} outp{c} outn{c} vbn{c} vbc{c} vdd 0  limiter
-Xbias{c}  iref{c} speed speedb{c} vbn{c} vbc{c} vdd 0  bias
+Xbias{c}  iref{c} speed 0 speedb{c} pdb{c} vbn{c} vbc{c} vdd 0  bias
 Iref{c}   vdd iref{c} 50u
 Cop{c}    outp{c} 0 30f
 Con{c}    outn{c} 0 30f
@@ -281,7 +281,9 @@ def read_runs(folder):
 
 def model_parameters(fits, vdd):
     """Instance parameters of the compiled model, both modes."""
-    parameters = {"speed_threshold": 0.5 * vdd}
+    # The transistors' outputs park at VDD in power-down, less 0.2 mV of the
+    # loop divider's current in the last loads (powerdown bench).
+    parameters = {"speed_threshold": 0.5 * vdd, "pd_threshold": 0.5 * vdd, "output_park": vdd}
     for speed, fit in fits.items():
         mode = MODE_NAME[speed]
         parameters[f"loop_corner_{mode}"] = fit["loop_corner"]
@@ -302,11 +304,12 @@ def model_deck(osdi, parameters, speed, vdd):
 .param vdd={vdd} speed={speed}
 
 Vspeed speed  0  {{speed*vdd}}
+Vpd    pd     0  0
 Vcm    cm     0  {{vdd}}
 Vdrive drive  0  dc 0 ac 1
 Ep     inp    cm  drive 0  0.5
 En     inn    cm  drive 0 -0.5
-Nrx    inp inn outp outn speed receiver {values}
+Nrx    inp inn outp outn speed pd receiver {values}
 
 .control
 pre_osdi {osdi}
