@@ -38,7 +38,8 @@ Xctle   drp drn sp sn vbn vbc speedb vdd 0                   ctle
 Xlim    drn drp outp outn vbn vbc vdd 0                      limiter
 Xbias   iref speed speedb vbn vbc vdd 0                      bias
 Xclamp  vdd 0                                                clamp
-Xloop   senp senn sp sn vbn speedb vssl                      offset_loop
+* pdb held high until the bias cell drives it
+Xloop   senp senn sp sn vbn speedb vdd vdd vssl              offset_loop
 Rlvss   vssl  0  {r_loop_vss}
 
 Cw_drp  drp  0  20f
@@ -91,8 +92,10 @@ let phase_margin = 180 + loop_deg_u
 if abs(dc_deg) > 90
   let phase_margin = loop_deg_u - 180
 end
+let unity_khz = unity_gain_hz / 1e3
 echo "dc_loop_gain_db = $&dc_gain_db"
 echo "unity_gain_hz = $&unity_gain_hz"
+echo "unity_gain_khz = $&unity_khz"
 echo "phase_margin_deg = $&phase_margin"
 let tau = 1e6 / (2 * pi * pole_hz)
 echo "filter_tau_us = $&tau"

@@ -1,42 +1,69 @@
 * ==============================================================================
-* offset_loop.spice    offset-cancellation loop, filter and auxiliary pair
+* offset_loop.spice    offset-cancellation loop, Miller integrator and auxiliary pair
 * ==============================================================================
 
-.subckt offset_loop outp outn sp sn vbn speedb vss
+.subckt offset_loop outp outn sp sn vbn speedb pdb vdd vss
 
 * ------------------------------------------------------------------------------
-* Output low-pass, the loop's dominant pole
+* Filter resistors
 * ------------------------------------------------------------------------------
 
-* The divider drops the pair's gates 18% below the output common mode. The
-* pair's drains sit on SP and SN, near 0.7 V at the slow corners, and without
-* the drop they come within 60 mV of VDSAT, where the pair's drain conductance
-* turns SP ripple into differential current.
+* About 500 kohm a side at tt. They carry no DC current, so the integrator's
+* gates sit at the output common mode and nothing is left to switch off in
+* power-down (pdb has no load inside the cell).
 XRfp  outp  fp   vss  sky130_fd_pr__res_high_po  w=0.35  l=500
 XRfn  outn  fn   vss  sky130_fd_pr__res_high_po  w=0.35  l=500
-XRdp  fp    vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=2300
-XRdn  fn    vss  vss  sky130_fd_pr__res_high_po  w=0.35  l=2300
 
-* 410 kohm and about 11 pF a side with the pair's gate. The loop bench reads
-* at least 3.9 us at ff_cold, where res_high_po is low (schematic). The caps
-* return to VSS, so the gates hold still while VDD ripples.
-XMcp  vss  fp  vss  vss  sky130_fd_pr__nfet_01v8  w=160  l=8  nf=16
+* ------------------------------------------------------------------------------
+* Integrator stage
+* ------------------------------------------------------------------------------
+
+* Inverting pair with 20 kohm loads, a gain of about 5 in strong inversion.
+* The loads drop about 0.5 V below VDD, which sets the auxiliary pair's gates
+* where the old 18% divider put them at 2 Gb/s.
+XMgp  gn  fp  ts  vss  sky130_fd_pr__nfet_01v8  w=16  l=2.5  nf=4
++     ad=2.4  as=4.8  pd=17.2  ps=34.4
+XMgn  gp  fn  ts  vss  sky130_fd_pr__nfet_01v8  w=16  l=2.5  nf=4
++     ad=2.4  as=4.8  pd=17.2  ps=34.4
+XRlp  vdd  gn  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
+XRln  vdd  gp  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
+
+* Miller capacitors, about 9 pF a side in accumulation
+* The gate must stay on the filter side: fp sits 0.2 to 0.4 V above gn at
+* every corner, which holds the n-well in accumulation. Turned round, the
+* capacitor would be depleted and fall to half its value.
+XMcp  gn  fp  gn  gn  sky130_fd_pr__pfet_01v8  w=160  l=8  nf=16
 +     ad=24  as=48  pd=164.8  ps=329.6
-XMcn  vss  fn  vss  vss  sky130_fd_pr__nfet_01v8  w=160  l=8  nf=16
+XMcn  gp  fn  gp  gp  sky130_fd_pr__pfet_01v8  w=160  l=8  nf=16
 +     ad=24  as=48  pd=164.8  ps=329.6
+
+* Shunt capacitors, about 5 pF a side. They hold gn and gp still against VDD
+* ripple through the loads. Without them psr reached -29.2 dB at ss_cold and
+* 2 Gb/s (schematic loop).
+XMbp  vss  gn  vss  vss  sky130_fd_pr__nfet_01v8  w=80  l=8  nf=8
++     ad=12  as=15  pd=82.4  ps=103
+XMbn  vss  gp  vss  vss  sky130_fd_pr__nfet_01v8  w=80  l=8  nf=8
++     ad=12  as=15  pd=82.4  ps=103
+
+* stage tail, 50 uA at both speeds
+XMst1 ts  tg  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
++     ad=1.2  as=1.2  pd=8.6  ps=8.6
+XMst2 tz  tg  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
++     ad=1.2  as=1.2  pd=8.6  ps=8.6
+XMss  ts  speedb  tz  vss  sky130_fd_pr__nfet_01v8  w=8  l=0.15  nf=2
++     ad=1.2  as=2.4  pd=8.6  ps=17.2
 
 * ------------------------------------------------------------------------------
 * Auxiliary pair
 * ------------------------------------------------------------------------------
 
-* The filtered positive output sinks current from the negative CTLE source,
-* which pulls DRN and then the output down, so the loop is negative.
-* Near weak inversion, so gm follows the tail: 1.4 mS from 75 uA a side at
-* half the present tail (tt, 2 Gb/s, schematic). Each unit of two fingers has
-* its own two source stripes, so the sources carry twice the drains' area.
-XMap  sn  fp  as  vss  sky130_fd_pr__nfet_01v8  w=120  l=1.5  nf=12
+* The stage inverts, so each side's gate is taken from the other side's drain:
+* a rising outp lifts gp and sinks more current from SN, which pulls DRN and
+* then the output down. Each unit of two fingers has its own two source
+* stripes, so the sources carry twice the drains' area.
+XMap  sn  gp  as  vss  sky130_fd_pr__nfet_01v8  w=120  l=1.5  nf=12
 +     ad=18  as=36  pd=123.6  ps=247.2
-XMan  sp  fn  as  vss  sky130_fd_pr__nfet_01v8  w=120  l=1.5  nf=12
+XMan  sp  gn  as  vss  sky130_fd_pr__nfet_01v8  w=120  l=1.5  nf=12
 +     ad=18  as=36  pd=123.6  ps=247.2
 
 * ------------------------------------------------------------------------------
@@ -44,10 +71,7 @@ XMan  sp  fn  as  vss  sky130_fd_pr__nfet_01v8  w=120  l=1.5  nf=12
 * ------------------------------------------------------------------------------
 
 * Six bias units at 2 Gb/s and twenty-four at 1 Gb/s, where each unit carries
-* half. The chain's gain falls by about five at 1 Gb/s, and the doubled tail
-* keeps the loop gain within about 2 dB of the 2 Gb/s figure. Half these
-* tails left no loop gain at ff, 105 C and 1.62 V, where the chain's gain is
-* lowest and the pair's gm per amp falls with temperature.
+* half. The tail sets the range of offset that the loop can take out.
 XRt   vbn  tg   vss  sky130_fd_pr__res_high_po  w=0.35  l=100
 XMct  vss  tg   vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=8  nf=2
 +     ad=2.9  as=5.8  pd=20.58  ps=41.16

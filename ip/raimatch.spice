@@ -100,6 +100,7 @@ Cw_vbc  vbc  vss  50f
 
 * offset-cancellation loop, into the CTLE sources, with the drawn loop's tail
 * contacts and ring from its sources to its vss port
+* pdb held high until the bias cell drives it
 Rlvss   vssl  vss    {r_loop_vss}
-Xloop   outp outn sp sn vbn speedb vssl                       offset_loop
+Xloop   outp outn sp sn vbn speedb vdd vdd vssl               offset_loop
 .ends raimatch

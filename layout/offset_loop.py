@@ -7,13 +7,13 @@
     python3 layout/offset_loop.py [--out build/layout/offset_loop.gds] [--straps build/layout/offset_loop_straps.spice]
     python3 layout/offset_loop.py --out GDS --png PICTURE
 
-The cell is symmetric about x = 0, the P side (outp, fp, sp) on the left.  From
-the bottom: Rt lying in two legs under the tail's p+ ring, which holds Mct, Mt1,
-Mt2 and Ms in one row; the auxiliary pair, common-centroid in units of two
-fingers with a dummy at each end; and the two filter capacitors side by side.
-Rf and Rd of each side stand at the outer edge as one serpentine of equal
-legs, Rf first, so that fp is the jumper between its fifth and sixth legs.
-A met3 spine on each side carries fp or fn up past the pair and the capacitor.
+The cell is symmetric about x = 0 above the tail row, with outp, fp, gn and sp on
+the left and their N nets on the right.  From the bottom: Rt in two legs under
+the tail ring, which holds Mct, Mt1, Mt2, Ms and the stage tail in one row; the
+auxiliary pair; the integrator pair; the Miller capacitors, each in its own
+n-well; and the shunt capacitors on gn and gp.  Rf stands at the outer edge as
+a serpentine of five legs, and each load leg above it.  Two met3 spines a side
+carry fp (outer) and gn (inner) up the cell.
 
 Tail path resistance
 --------------------
@@ -30,7 +30,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from primitives import (  # noqa: E402
-    BOUNDARY, CUT_OHM, LI, LICON, M1, M2, M3, MCON, NPC, NSDM, PSDM, RPM, SHEET, TAP, VIA1, VIA2,
+    BOUNDARY, CUT_OHM, LI, M1, M2, M3, M4, MCON, NPC, NSDM, NWELL, PSDM, RPM, SHEET, TAP, VIA1,
     Canvas, cut_array, fingers, picture, res_leg, ring, sd_contacts, via, write)
 
 
@@ -39,22 +39,26 @@ from primitives import (  # noqa: E402
 # ------------------------------------------------------------------------------
 SD = 0.30
 THIN_W, PITCH, HEAD = 0.35, 1.5, 2.08
-LEG_L, RF_LEGS, RD_LEGS = 100.0, 5, 23                   # 500 um and 2300 um
+LEG_L, RF_LEGS = 100.0, 5                                 # Rf, 500 um
+RL_L = 20.0                                               # load leg
 RT_LEGS, RT_L = 2, 50.0                                   # 100 um
-CAP_ROWS, CAP_NF, CAP_W, CAP_L = 4, 4, 10.0, 8.0          # 16 fingers of 10/8 um a side
+CAP_ROWS, CAP_NF, CAP_W, CAP_L = 4, 4, 10.0, 8.0          # Miller, 16 fingers of 10/8 um a side
+SHUNT_ROWS = 2                                            # shunt, 8 fingers of 10/8 um a side
 PAIR_UNITS, PAIR_W, PAIR_L = "DABBAABBAABBAD", 10.0, 1.5  # 12 fingers of 10/1.5 um a side
+STAGE_UNITS, STAGE_W, STAGE_L = "DABBAD", 4.0, 2.5        # 4 fingers of 4/2.5 um a side
 MCT = (2, 10.0, 8.0)                                      # nf, finger w, l
 MT1 = (4, 6.0, 0.5)
 MT2 = (12, 6.0, 0.5)
 MS = (8, 6.0, 0.15)
+MST = (1, 4.0, 0.5)
+MSS = (2, 4.0, 0.15)
 T, INNER = 0.6, 0.8                                       # ring bar, and its gap to the devices
 
-SERP_X0 = 42.0
-SPINE = (40.0, 40.6)
-TAP_W, TAP_GAP = 0.8, 0.4                                 # p+ tap column between capacitor halves
-
-
-
+SERP_X0 = 44.0
+G_SPINE = (40.0, 40.6)                                    # gn and gp
+F_SPINE = (41.2, 41.8)                                    # fp and fn
+TAP_W, TAP_GAP = 0.8, 0.4                                 # tap column between capacitor halves
+WELL = 0.18                                               # n-well beyond its tap ring
 
 
 def serpentine(c, x0, y0, legs, step):
@@ -97,20 +101,22 @@ class OffsetLoop:
         self.counts = {}
         self.tail(c)
         self.pair(c)
-        self.caps(c)
+        self.stage(c)
+        self.miller(c)
+        self.shunt(c)
         self.filters(c)
-        self.vss(c)
+        self.rails(c)
         c.box(BOUNDARY, -self.x_max, self.y_min, self.x_max, self.y_max)
         self.size = (2 * self.x_max, self.y_max - self.y_min)
         return self
 
     # --------------------------------------------------------------------------
-    # tail: Mct, Mt1, Mt2 and Ms in one row, Rt underneath
+    # tail: Mct, Mt1, Mt2, Ms and the stage tail in one row, Rt underneath
     # --------------------------------------------------------------------------
     def tail(self, c):
-        devices = [("mct", MCT, "n"), ("mt1", MT1, "n"), ("mt2", MT2, "n"), ("ms", MS, "n")]
+        devices = [("mct", MCT), ("mt1", MT1), ("mt2", MT2), ("ms", MS), ("mst1", MST), ("mst2", MST), ("mss", MSS)]
         gap = 1.0
-        width = sum(row_width(nf, l) for _, (nf, _, l), _ in devices) + gap * (len(devices) - 1)
+        width = sum(row_width(nf, l) for _, (nf, _, l) in devices) + gap * (len(devices) - 1)
         x = -width / 2
         half = width / 2 + INNER + T
         y0 = 2.0
@@ -118,45 +124,51 @@ class OffsetLoop:
         self.tail_ring = (-half, 0.0, half, top)
         ring(c, *self.tail_ring, T, T, PSDM, metal=True)
 
-        # tracks over the 6 um rows: vss, as, tx
-        tracks = {"vss": (y0 + 0.4, y0 + 1.4), "as": (y0 + 2.4, y0 + 3.4), "tx": (y0 + 4.4, y0 + 5.4)}
-        stripes_net = {"mct": ("vss", "vss"), "mt1": ("vss", "as"), "mt2": ("vss", "tx"), "ms": ("tx", "as")}
-        spans = {"as": [], "tx": []}
+        # tracks over the rows: vss, as or ts, tx, and tz under ts
+        tracks = {"vss": (y0 + 0.4, y0 + 1.4), "as": (y0 + 2.4, y0 + 3.4), "ts": (y0 + 2.4, y0 + 3.4),
+                  "tz": (y0 + 1.65, y0 + 2.15), "tx": (y0 + 4.4, y0 + 5.4)}
+        stripes_net = {"mct": ("vss", "vss"), "mt1": ("vss", "as"), "mt2": ("vss", "tx"), "ms": ("tx", "as"),
+                       "mst1": ("vss", "ts"), "mst2": ("vss", "tz"), "mss": ("tz", "ts")}
+        spans = {"as": [], "tx": [], "ts": [], "tz": []}
         tg_bars = []
         vss_licon = vss_via1 = 0
-        for name, (nf, w, l), kind in devices:
-            bars = (False, True) if name == "ms" else (True, False)
-            xs, boxes, (licon, _) = fingers(c, x, y0, nf, w, l, SD, kind, bars=bars)
+        speedb_y = None
+        for name, (nf, w, l) in devices:
+            bars = (False, True) if name in ("ms", "mss") else (True, False)
+            xs, boxes, (licon, _) = fingers(c, x, y0, nf, w, l, SD, "n", bars=bars)
             for j, xc in enumerate(xs):
                 net = stripes_net[name][j % 2]
+                spans[net] = spans.get(net, []) + [xc]
                 y1, y2 = tracks[net]
                 cuts = cut_array(c, VIA1, xc - 0.075, y1 + 0.085, xc + 0.075, y2 - 0.085)
-                if net in spans:
-                    spans[net] += [xc]
                 if net == "vss" and name in ("mt1", "mt2"):
                     vss_licon += licon
                     vss_via1 += cuts
-            if name == "ms":
+            if name in ("ms", "mss"):
                 bx1, by1, bx2, by2 = boxes["top"]
                 cut_array(c, MCON, bx1 + 0.06, by1 + 0.08, bx2 - 0.06, by2 - 0.08)
-                c.box(M1, bx1, by1 - 0.05, bx2, by2 + 0.4)
-                via(c, 1, bx1, by2 - 0.1, bx2, by2 + 0.4)
-                c.box(M2, bx1, by2 - 0.1, half + 2.0, by2 + 0.4)
-                self.speedb_at = (half + 1.0, by2 + 0.15)
+                if speedb_y is None:
+                    speedb_y = (by2 - 0.1, by2 + 0.4)
+                c.box(M1, bx1, by1 - 0.05, bx2, speedb_y[1])
+                via(c, 1, bx1, speedb_y[0], bx2, speedb_y[1])
+                if name == "ms":
+                    self.speedb_at = (half + 1.0, sum(speedb_y) / 2)
             else:
                 tg_bars.append(boxes["bottom"])
             x += row_width(nf, l) + gap
+        c.box(M2, spans["tx"][0] - 0.2, speedb_y[0], half + 2.0, speedb_y[1])
         self.counts.update({"tail_licon_s": vss_licon, "tail_via1_s": vss_via1, "track_um": 2 * half})
 
-        # vss track across the row onto the ring's side bars; as and tx over their devices
+        # vss track across the row onto the ring's side bars; as, tx and ts over their devices
         y1, y2 = tracks["vss"]
         c.box(M2, -half, y1, half, y2)
         for x1 in (-half, half - T):
             cut_array(c, VIA1, x1 + 0.1, y1 + 0.085, x1 + T - 0.1, y2 - 0.085)
-        for net, xs in spans.items():
+        for net in ("as", "tx", "ts", "tz"):
             y1, y2 = tracks[net]
-            c.box(M2, min(xs) - 0.2, y1, max(xs) + 0.2, y2)
+            c.box(M2, min(spans[net]) - 0.2, y1, max(spans[net]) + 0.2, y2)
         self.as_track = (min(spans["as"]), tracks["as"][0], max(spans["as"]), tracks["as"][1])
+        self.ts_track = (min(spans["ts"]), tracks["ts"][0], max(spans["ts"]), tracks["ts"][1])
 
         # tg bus over the bottom gate bars
         for bx1, by1, bx2, by2 in tg_bars:
@@ -181,25 +193,26 @@ class OffsetLoop:
         self.x_max = max(half + 2.0, upper[1][2] + 1.0)
 
     # --------------------------------------------------------------------------
-    # auxiliary pair: A is Map (fp, drain sn), B is Man (fn, drain sp), D dummies to vss
+    # common-centroid pair in units of two fingers, dummies D tied to vss
     # --------------------------------------------------------------------------
-    def pair(self, c):
-        unit = 2 * PAIR_L + 3 * SD
+    def pair_row(self, c, y0, units, w, l, tracks, drains, gates):
+        """tracks: net -> (y1, y2) above the diffusion's bottom edge; drains: unit -> drain net;
+        gates: unit -> (side sign, spine).  Returns the ring box and the track boxes."""
+        unit = 2 * l + 3 * SD
         gap = 0.6
-        row = len(PAIR_UNITS) * unit + (len(PAIR_UNITS) - 1) * gap
+        row = len(units) * unit + (len(units) - 1) * gap
         half = row / 2 + INNER + T
-        y0 = self.tail_ring[3] + 2.4
         d1 = y0 + T + 1.2
-        d2 = d1 + PAIR_W
+        d2 = d1 + w
         top = d2 + 0.3 + 0.33 + 1.0 + T
-        self.pair_ring = (-half, y0, half, top)
-        ring(c, *self.pair_ring, T, T, PSDM, metal=True)
-        tracks = {"as": (d1 + 0.8, d1 + 2.0), "sn": (d1 + 4.4, d1 + 5.6), "sp": (d1 + 7.8, d1 + 9.0)}
-        gates = {"A": [], "B": []}
+        ring(c, -half, y0, half, top, T, T, PSDM, metal=True)
+        tracks = {net: (d1 + a, d1 + b) for net, (a, b) in tracks.items()}
+        source = [net for net in tracks if net not in drains.values()][0]
+        bars = {u: [] for u in gates}
         x = -row / 2
-        for u in PAIR_UNITS:
-            bars = (False, True) if u in "BD" else (True, False)
-            xs, boxes, _ = fingers(c, x, d1, 2, PAIR_W, PAIR_L, SD, "n", bars=bars)
+        for u in units:
+            bar_side = (False, True) if u in "BD" else (True, False)
+            xs, boxes, _ = fingers(c, x, d1, 2, w, l, SD, "n", bars=bar_side)
             if u == "D":
                 bx1, by1, bx2, by2 = boxes["top"]
                 c.box(LI, bx1, by1, bx2, top - 0.1)
@@ -208,43 +221,50 @@ class OffsetLoop:
             else:
                 box = boxes["bottom" if u == "A" else "top"]
                 cut_array(c, MCON, box[0] + 0.06, box[1] + 0.08, box[2] - 0.06, box[3] - 0.08)
-                gates[u].append(box)
-                for xc, net in zip(xs, ("as", "sn" if u == "A" else "sp", "as")):
+                bars[u].append(box)
+                for xc, net in zip(xs, (source, drains[u], source)):
                     y1, y2 = tracks[net]
                     cut_array(c, VIA1, xc - 0.075, y1 + 0.085, xc + 0.075, y2 - 0.085)
             x += unit + gap
         c.box(NSDM, -row / 2 - 0.125, d1 - 0.125, row / 2 + 0.125, d2 + 0.125)
-        for net, (y1, y2) in tracks.items():
-            x1, x2 = -row / 2, row / 2
+
+        # gate buses on met1 over the bars, out to their spines on met2
+        for u, (sign, spine) in gates.items():
+            boxes = bars[u]
+            y1, y2 = boxes[0][1] - 0.05, boxes[0][3] + 0.05
+            end = sign * (row / 2 + 0.3)
+            c.box(M1, min(end, boxes[0][0]), y1, max(end, boxes[-1][2]), y2)
+            v = sorted((end, end - sign * 0.5))
+            via(c, 1, v[0], y1 - 0.1, v[1], y2 + 0.1)
+            s = sorted((end, sign * spine[1]))
+            c.box(M2, s[0], y1 - 0.1, s[1], y2 + 0.1)
+            s = sorted((sign * spine[0], sign * spine[1]))
+            via(c, 2, s[0], y1 - 0.1, s[1], y2 + 0.1)
+        boxes = {net: (-row / 2, y1, row / 2, y2) for net, (y1, y2) in tracks.items()}
+        return (-half, y0, half, top), boxes
+
+    # --------------------------------------------------------------------------
+    # auxiliary pair: A is Map (gate gp, drain sn), B is Man (gate gn, drain sp)
+    # --------------------------------------------------------------------------
+    def pair(self, c):
+        y0 = self.tail_ring[3] + 2.4
+        tracks = {"as": (0.8, 2.0), "sn": (4.4, 5.6), "sp": (7.8, 9.0)}
+        self.pair_ring, boxes = self.pair_row(c, y0, PAIR_UNITS, PAIR_W, PAIR_L, tracks, {"A": "sn", "B": "sp"},
+                                              {"A": (1, G_SPINE), "B": (-1, G_SPINE)})
+        half = self.pair_ring[2]
+        for net, (x1, y1, x2, y2) in boxes.items():
             if net == "sp":
                 x1 = -half - 1.5
             if net == "sn":
                 x2 = half + 1.5
             c.box(M2, x1, y1, x2, y2)
-        self.sp_at = (-half - 0.9, sum(tracks["sp"]) / 2)
-        self.sn_at = (half + 0.9, sum(tracks["sn"]) / 2)
-
-        # fp and fn buses on met1 over the gate bars, out to the spines on met2
-        self.pair_gate_y = {}
-        for u, sign in (("A", -1), ("B", 1)):
-            boxes = gates[u]
-            y1, y2 = boxes[0][1] - 0.05, boxes[0][3] + 0.05
-            end = sign * (row / 2 + 0.3)
-            x1, x2 = sorted((end, boxes[0][0] if sign < 0 else boxes[-1][2]))
-            x1, x2 = min(x1, boxes[0][0]), max(x2, boxes[-1][2])
-            c.box(M1, x1, y1, x2, y2)
-            v = sorted((end, end - sign * 0.5))
-            via(c, 1, v[0], y1 - 0.1, v[1], y2 + 0.1)
-            s = sorted((end, sign * SPINE[1]))
-            c.box(M2, s[0], y1 - 0.1, s[1], y2 + 0.1)
-            s = sorted((sign * SPINE[0], sign * SPINE[1]))
-            via(c, 2, s[0], y1 - 0.1, s[1], y2 + 0.1)
-            self.pair_gate_y[u] = (y1 - 0.1, y2 + 0.1)
+        self.sp_at = (-half - 0.9, (boxes["sp"][1] + boxes["sp"][3]) / 2)
+        self.sn_at = (half + 0.9, (boxes["sn"][1] + boxes["sn"][3]) / 2)
 
         # as down to the tail on met3
         ax1, ay1, ax2, ay2 = self.as_track
         xc = (ax1 + ax2) / 2
-        y1, y2 = tracks["as"]
+        y1, y2 = boxes["as"][1], boxes["as"][3]
         via(c, 2, xc - 0.4, y1, xc + 0.4, y2)
         via(c, 2, xc - 0.4, ay1, xc + 0.4, ay2)
         c.box(M3, xc - 0.4, ay1, xc + 0.4, y2)
@@ -255,101 +275,171 @@ class OffsetLoop:
         self.x_max = max(self.x_max, half + 2.0)
 
     # --------------------------------------------------------------------------
-    # filter capacitors: four rows of four 10/8 um fingers a side, gates up the spine
+    # integrator pair: A is Mgp (gate fp, drain gn), B is Mgn (gate fn, drain gp)
     # --------------------------------------------------------------------------
-    def caps(self, c):
+    def stage(self, c):
+        y0 = self.pair_ring[3] + 2.0
+        tracks = {"ts": (0.3, 1.1), "gn": (1.6, 2.4), "gp": (2.9, 3.7)}
+        self.stage_ring, boxes = self.pair_row(c, y0, STAGE_UNITS, STAGE_W, STAGE_L, tracks,
+                                               {"A": "gn", "B": "gp"}, {"A": (-1, F_SPINE), "B": (1, F_SPINE)})
+
+        # drains out to the gn and gp spines
+        for net, sign in (("gn", -1), ("gp", 1)):
+            x1, y1, x2, y2 = boxes[net]
+            c.box(M2, min(x1, sign * G_SPINE[1]), y1, max(x2, sign * G_SPINE[1]), y2)
+            s = sorted((sign * G_SPINE[0], sign * G_SPINE[1]))
+            via(c, 2, s[0], y1, s[1], y2)
+
+        # ts down to the stage tail on met3
+        tx1, ty1, tx2, ty2 = self.ts_track
+        xc = (tx1 + tx2) / 2
+        x1, y1, x2, y2 = boxes["ts"]
+        c.box(M2, x1, y1, max(x2, xc + 0.4), y2)
+        via(c, 2, xc - 0.4, y1, xc + 0.4, y2)
+        via(c, 2, xc - 0.4, ty1, xc + 0.4, ty2)
+        c.box(M3, xc - 0.4, ty1, xc + 0.4, y2)
+
+        for sx in (-1, 1):
+            c.box(M1, sx * 8.0 - 1.0, self.pair_ring[3] - T, sx * 8.0 + 1.0, y0 + T)
+
+    # --------------------------------------------------------------------------
+    # capacitor rows: four 10/8 um fingers a row, two halves about a tap column
+    # --------------------------------------------------------------------------
+    def cap_rows(self, side, x0, y0, rows, kind, spine, plate_spine):
+        """One side's rows in their own tap ring from (x0, y0).  Gates go out to spine; the
+        sources, drains and taps join the ring, and plate_spine, when given, joins the ring to
+        that spine.  Returns the ring's top and right edges."""
         half_row = row_width(CAP_NF // 2, CAP_L)
         dl = 2 * half_row + 2 * TAP_GAP + TAP_W
         width = dl + 2 * (INNER + T)
-        y0 = self.pair_ring[3] + 2.0
         pitch = CAP_W + 0.3 + 0.33 + 1.2
-        top = y0 + T + INNER + CAP_ROWS * pitch + T
-        self.cap_top = top
-        for sign in (-1, 1):
-            side = c.at(0, 0, sign)
-            x0 = 1.0
-            ring(side, x0, y0, x0 + width, top, T, T, PSDM, metal=True)
-            for r in range(CAP_ROWS):
-                yd = y0 + T + INNER + r * pitch
-                # two halves of two fingers with a p+ tap column between, so that no n+
-                # lies more than 15 um from a p+ tap (rule LU.2)
-                xs, bars = [], []
-                xl = x0 + T + INNER
-                for k in range(2):
-                    stripes, boxes, _ = fingers(side, xl, yd, CAP_NF // 2, CAP_W, CAP_L, SD, "n", bars=(False, True))
-                    xs += stripes
-                    bars.append(boxes["top"])
-                    xl += half_row + 2 * TAP_GAP + TAP_W
-                xt = x0 + T + INNER + half_row + TAP_GAP + TAP_W / 2
-                side.box(TAP, xt - TAP_W / 2, yd, xt + TAP_W / 2, yd + CAP_W)
-                side.box(PSDM, xt - TAP_W / 2 - 0.125, yd - 0.125, xt + TAP_W / 2 + 0.125, yd + CAP_W + 0.125)
-                sd_contacts(side, xt, yd, yd + CAP_W)
-                side.box(M1, xt - 0.13, yd + 0.03, xt + 0.13, yd + CAP_W - 0.03)
-                xs.append(xt)
+        top = y0 + T + INNER + rows * pitch + T
+        tap_implant, body = (NSDM, PSDM) if kind == "p" else (PSDM, NSDM)
+        ring(side, x0, y0, x0 + width, top, T, T, tap_implant, metal=True)
+        if kind == "p":
+            side.box(NWELL, x0 - WELL, y0 - WELL, x0 + width + WELL, top + WELL)
+        for r in range(rows):
+            yd = y0 + T + INNER + r * pitch
+            # two halves of two fingers with a tap column between, so that no diffusion
+            # lies more than 15 um from a tap (rule LU.2)
+            xs, bars = [], []
+            xl = x0 + T + INNER
+            for k in range(2):
+                stripes, boxes, _ = fingers(side, xl, yd, CAP_NF // 2, CAP_W, CAP_L, SD, kind, bars=(False, True))
+                xs += stripes
+                bars.append(boxes["top"])
+                xl += half_row + 2 * TAP_GAP + TAP_W
+            xt = x0 + T + INNER + half_row + TAP_GAP + TAP_W / 2
+            side.box(TAP, xt - TAP_W / 2, yd, xt + TAP_W / 2, yd + CAP_W)
+            side.box(tap_implant, xt - TAP_W / 2 - 0.125, yd - 0.125, xt + TAP_W / 2 + 0.125, yd + CAP_W + 0.125)
+            sd_contacts(side, xt, yd, yd + CAP_W)
+            side.box(M1, xt - 0.13, yd + 0.03, xt + 0.13, yd + CAP_W - 0.03)
+            xs.append(xt)
 
-                # sources, drains and tap onto a met2 track that meets both side bars
-                ty1, ty2 = yd + 3.0, yd + 7.0
-                side.box(M2, x0, ty1, x0 + width, ty2)
-                for xc in xs:
-                    cut_array(side, VIA1, xc - 0.075, ty1 + 0.085, xc + 0.075, ty2 - 0.085)
-                for bx in (x0, x0 + width - T):
-                    cut_array(side, VIA1, bx + 0.1, ty1 + 0.085, bx + T - 0.1, ty2 - 0.085)
+            # sources, drains and tap onto a met2 track that meets both side bars
+            ty1, ty2 = yd + 3.0, yd + 7.0
+            end = plate_spine[1] if plate_spine else x0 + width
+            side.box(M2, x0, ty1, end, ty2)
+            for xc in xs:
+                cut_array(side, VIA1, xc - 0.075, ty1 + 0.085, xc + 0.075, ty2 - 0.085)
+            for bx in (x0, x0 + width - T):
+                cut_array(side, VIA1, bx + 0.1, ty1 + 0.085, bx + T - 0.1, ty2 - 0.085)
+            if plate_spine:
+                via(side, 2, plate_spine[0], ty1, plate_spine[1], ty2)
 
-                # gate bars out past the outer side bar to the spine
-                for bx1, by1, bx2, by2 in bars:
-                    cut_array(side, MCON, bx1 + 0.06, by1 + 0.08, bx2 - 0.06, by2 - 0.08)
-                by1, by2 = bars[0][1], bars[0][3]
-                side.box(M1, bars[0][0], by1 - 0.05, x0 + width - T - 0.3, by2 + 0.4)
-                via(side, 1, x0 + width - T - 0.9, by1 - 0.05, x0 + width - T - 0.3, by2 + 0.4)
-                side.box(M2, x0 + width - T - 0.9, by1 - 0.05, SPINE[1], by2 + 0.4)
-                via(side, 2, SPINE[0], by1 - 0.05, SPINE[1], by2 + 0.4)
-            # ring to the pair's ring
-            side.box(M1, 20.0, self.pair_ring[3] - T, 22.0, y0 + T)
-        self.cap_x = 1.0 + width
-        self.y_max = top + 1.0
+            # gate bars out past the outer side bar to the spine
+            for bx1, by1, bx2, by2 in bars:
+                cut_array(side, MCON, bx1 + 0.06, by1 + 0.08, bx2 - 0.06, by2 - 0.08)
+            by1, by2 = bars[0][1], bars[0][3]
+            side.box(M1, bars[0][0], by1 - 0.05, x0 + width - T - 0.3, by2 + 0.4)
+            via(side, 1, x0 + width - T - 0.9, by1 - 0.05, x0 + width - T - 0.3, by2 + 0.4)
+            side.box(M2, x0 + width - T - 0.9, by1 - 0.05, spine[1], by2 + 0.4)
+            via(side, 2, spine[0], by1 - 0.05, spine[1], by2 + 0.4)
+        return top, x0 + width
 
     # --------------------------------------------------------------------------
-    # Rf and Rd: one serpentine a side, fp at the jumper after Rf's last leg
+    # Miller capacitors: pfet, gate on fp, body, sources and drains on gn
+    # --------------------------------------------------------------------------
+    def miller(self, c):
+        y0 = self.stage_ring[3] + 2.0 + WELL
+        for sign in (-1, 1):
+            top, right = self.cap_rows(c.at(0, 0, sign), 1.0 + WELL, y0, CAP_ROWS, "p", F_SPINE, G_SPINE)
+        self.miller_top = top + WELL
+        self.cap_right = right
+
+    # --------------------------------------------------------------------------
+    # shunt capacitors: nfet, gate on gn, sources, drains and ring on vss
+    # --------------------------------------------------------------------------
+    def shunt(self, c):
+        y0 = self.miller_top + 2.0
+        self.shunt_y0 = y0
+        for sign in (-1, 1):
+            top, _ = self.cap_rows(c.at(0, 0, sign), 1.0 + WELL, y0, SHUNT_ROWS, "n", G_SPINE, None)
+        self.shunt_top = top
+
+    # --------------------------------------------------------------------------
+    # Rf: one serpentine a side, fp at the far end; the load leg above it
     # --------------------------------------------------------------------------
     def filters(self, c):
         y0 = 0.0
-        legs = RF_LEGS + RD_LEGS
+        xl = SERP_X0 + RF_LEGS * PITCH + 1.0
+        yl = self.shunt_y0
         for sign, out in ((-1, "outp"), (1, "outn")):
             side = c.at(0, 0, sign)
-            heads = serpentine(side, SERP_X0, y0, legs, PITCH)
-            # fp: the bottom jumper between the last Rf leg and the first Rd leg, over to the spine
-            jx = SERP_X0 + (RF_LEGS - 0.5) * PITCH
-            jy1, jy2 = heads[RF_LEGS][0][1], heads[RF_LEGS][0][3]
-            via(side, 1, jx - 0.3, jy1 + 0.3, jx + 0.3, jy2 - 0.3)
-            side.box(M2, SPINE[0], jy1 + 0.3, jx + 0.3, jy2 - 0.3)
-            via(side, 2, SPINE[0], jy1 + 0.3, SPINE[1], jy2 - 0.3)
-            side.box(M3, SPINE[0], jy1 + 0.3, SPINE[1], self.cap_top - 1.0)
+            heads = serpentine(side, SERP_X0, y0, RF_LEGS, PITCH)
+            # fp: the last leg's bottom head, over to the outer spine
+            hx1, hy1, hx2, hy2 = heads[-1][0]
+            via(side, 1, hx1, hy1 + 0.3, hx2, hy2 - 0.3)
+            side.box(M2, F_SPINE[0], hy1 + 0.3, hx2, hy2 - 0.3)
+            via(side, 2, F_SPINE[0], hy1 + 0.3, F_SPINE[1], hy2 - 0.3)
+            side.box(M3, F_SPINE[0], hy1 + 0.3, F_SPINE[1], self.miller_top - 1.0)
             ox1, oy1, ox2, oy2 = heads[0][1]
             side.label(out, M1, (ox1 + ox2) / 2, (oy1 + oy2) / 2)
-            self.vss_heads = heads[-1][1]
+
+            # load leg: gn at the bottom head, over to the inner spine, which runs from the
+            # integrator pair to the shunt capacitors' top row
+            bottom, upper, _ = res_leg(side, xl, yl, THIN_W, RL_L)
+            side.box(RPM, xl - 0.7, yl - 0.2, xl + 0.7, yl + 2 * HEAD + RL_L + 0.2)
+            bx1, by1, bx2, by2 = bottom
+            via(side, 1, bx1, by1 + 0.3, bx2, by2 - 0.3)
+            side.box(M2, G_SPINE[0], by1 + 0.3, bx2, by2 - 0.3)
+            via(side, 2, G_SPINE[0], by1 + 0.3, G_SPINE[1], by2 - 0.3)
+            side.box(M3, G_SPINE[0], self.pair_ring[1], G_SPINE[1], self.shunt_top - 1.0)
+            self.load_head = upper
         self.serp_top = y0 + 2 * HEAD + LEG_L
-        self.x_max = max(self.x_max, SERP_X0 + (legs - 1) * PITCH + 1.5)
-        self.y_max = max(self.y_max, self.serp_top + 3.0)
+        self.x_max = max(self.x_max, xl + 1.5)
+        self.top = max(self.shunt_top, self.load_head[3], self.serp_top)
 
     # --------------------------------------------------------------------------
-    # vss: the Rd ends and the capacitor rings on a met3 bar along the top
+    # rails: vss on met3 and vdd on met4 along the top, ports
     # --------------------------------------------------------------------------
-    def vss(self, c):
-        bar = (self.serp_top + 1.0, self.serp_top + 2.0)
-        c.box(M3, -self.x_max + 0.5, bar[0], self.x_max - 0.5, bar[1])
-        vx1, vy1, vx2, vy2 = self.vss_heads
+    def rails(self, c):
+        vss_bar = (self.top + 1.0, self.top + 2.0)
+        vdd_bar = (self.top + 2.6, self.top + 3.6)
+        c.box(M3, -self.x_max + 0.5, vss_bar[0], self.x_max - 0.5, vss_bar[1])
+        c.box(M4, -self.x_max + 0.5, vdd_bar[0], self.x_max - 0.5, vdd_bar[1])
+        lx1, ly1, lx2, ly2 = self.load_head
         for sign in (-1, 1):
             side = c.at(0, 0, sign)
-            side.box(M1, vx1, vy1, vx2, bar[1])
-            side.stack(vx1, bar[0], vx2, bar[1], 1, 3)
-            side.box(M3, 20.0, self.cap_top - T, 22.0, bar[1])
-            side.stack(20.0, self.cap_top - T, 22.0, self.cap_top, 1, 3)
+            # load heads up to vdd
+            side.stack(lx1, ly2 - 1.2, lx2, ly2, 1, 4)
+            side.box(M4, lx1, ly2 - 1.2, lx2, vdd_bar[1])
+            # vss strap from the integrator ring's top bar through the shunt rings to the bar
+            ring_top = self.stage_ring[3]
+            side.stack(20.0, ring_top - T, 22.0, ring_top, 1, 3)
+            side.stack(20.0, self.shunt_y0, 22.0, self.shunt_y0 + T, 1, 3)
+            side.stack(20.0, self.shunt_top - T, 22.0, self.shunt_top, 1, 3)
+            side.box(M3, 20.0, ring_top - T, 22.0, vss_bar[1])
 
         c.label("sp", M2, *self.sp_at)
         c.label("sn", M2, *self.sn_at)
         c.label("vbn", M1, *self.vbn_at)
         c.label("speedb", M2, *self.speedb_at)
         c.label("vss", M1, 0.0, self.tail_ring[1] + T / 2)
+        c.label("vdd", M4, 0.0, sum(vdd_bar) / 2)
+        c.box(M4, -1.0, vdd_bar[1] + 0.6, 1.0, vdd_bar[1] + 1.6)
+        c.label("pdb", M4, 0.0, vdd_bar[1] + 1.1)
+        self.y_max = vdd_bar[1] + 2.6
 
     # --------------------------------------------------------------------------
     # tail path resistance
