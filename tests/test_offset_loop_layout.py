@@ -34,12 +34,12 @@ def test_ports(drawn):
         for shape in cell.shapes(index).each():
             if shape.is_text():
                 texts.add(shape.text_string)
-    assert texts == {"outp", "outn", "sp", "sn", "vbn", "speedb", "vss"}
+    assert texts == {"outp", "outn", "sp", "sn", "vbn", "speedb", "pdb", "vdd", "vss"}
 
 
-@pytest.mark.parametrize("layer", [(66, 20), (65, 20), (86, 20), (66, 13), (65, 44)])
+@pytest.mark.parametrize("layer", [(66, 20), (65, 20), (86, 20), (66, 13), (65, 44), (64, 20)])
 def test_halves_mirror_above_the_tail(drawn, layer):
-    # poly, diffusion, resistor marks and taps of the pair, the capacitors and the serpentines
+    # poly, diffusion, resistor marks, taps and wells of the pairs, the capacitors and the resistors
     layout, _ = drawn
     loop = load_script()
     bottom = int(1000 * 15.0)
@@ -49,16 +49,16 @@ def test_halves_mirror_above_the_tail(drawn, layer):
     assert not shapes.is_empty()
     mirrored = shapes.transformed(klayout.Trans(klayout.Trans.M90))
     assert (shapes ^ mirrored).is_empty()
-    assert loop.RF_LEGS * loop.LEG_L == 500.0 and loop.RD_LEGS * loop.LEG_L == 2300.0
+    assert loop.RF_LEGS * loop.LEG_L == 500.0 and loop.RL_L == 20.0
 
 
-def test_pair_common_centroid():
-    loop = load_script()
-    units = loop.PAIR_UNITS
+@pytest.mark.parametrize("row, count", [("PAIR_UNITS", 6), ("STAGE_UNITS", 2)])
+def test_pairs_common_centroid(row, count):
+    units = getattr(load_script(), row)
     assert units[0] == units[-1] == "D"
     places = {u: [k for k, v in enumerate(units) if v == u] for u in "AB"}
     middle = (len(units) - 1) / 2
-    assert len(places["A"]) == len(places["B"]) == 6
+    assert len(places["A"]) == len(places["B"]) == count
     for u in "AB":
         assert sum(places[u]) / len(places[u]) == pytest.approx(middle)
     assert units == units[::-1]
