@@ -19,8 +19,8 @@ XRfn  outn  fn   vss  sky130_fd_pr__res_high_po  w=0.35  l=500
 * ------------------------------------------------------------------------------
 
 * Inverting pair with 20 kohm loads, a gain of about 5 in strong inversion.
-* The loads drop about 0.5 V below VDD, which sets the auxiliary pair's gates
-* where the old 18% divider put them at 2 Gb/s.
+* The loads drop about 0.5 V below VDD, which leaves the auxiliary pair
+* 0.39 V from drain to source at ss_cold and 2 Gb/s.
 XMgp  gn  fp  ts  vss  sky130_fd_pr__nfet_01v8  w=16  l=2.5  nf=4
 +     ad=2.4  as=4.8  pd=17.2  ps=34.4
 XMgn  gp  fn  ts  vss  sky130_fd_pr__nfet_01v8  w=16  l=2.5  nf=4
@@ -29,13 +29,20 @@ XRlp  vdd  gn  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
 XRln  vdd  gp  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
 
 * Miller capacitors, about 9 pF a side in accumulation
-* The gate must stay on the filter side: fp sits 0.2 to 0.4 V above gn at
-* every corner, which holds the n-well in accumulation. Turned round, the
-* capacitor would be depleted and fall to half its value.
-XMcp  gn  fp  gn  gn  sky130_fd_pr__pfet_01v8  w=160  l=8  nf=16
+* Keep the gate on the filter side, because fp sits 0.2 to 0.4 V above gn at
+* every corner and so holds the n-well in accumulation. Turned round, the
+* capacitor would be depleted and fall below half its value.
+XMcp  gn  fc  gn  gn  sky130_fd_pr__pfet_01v8  w=160  l=8  nf=16
 +     ad=24  as=48  pd=164.8  ps=329.6
-XMcn  gp  fn  gp  gp  sky130_fd_pr__pfet_01v8  w=160  l=8  nf=16
+XMcn  gp  fd  gp  gp  sky130_fd_pr__pfet_01v8  w=160  l=8  nf=16
 +     ad=24  as=48  pd=164.8  ps=329.6
+
+* Rz, about 5 kohm, at least 1/gm of the pair at every corner
+* Without it the Miller path feeds forward above gm/Cm (about 3 MHz), the
+* loop turns positive there, and the closed loop rose by 0.9 dB between 1 and
+* 10 MHz (model bench, ss_cold, 2 Gb/s).
+XRzp  fp  fc  vss  sky130_fd_pr__res_high_po  w=0.35  l=5
+XRzn  fn  fd  vss  sky130_fd_pr__res_high_po  w=0.35  l=5
 
 * Shunt capacitors, about 5 pF a side. They hold gn and gp still against VDD
 * ripple through the loads. Without them psr reached -29.2 dB at ss_cold and

@@ -13,7 +13,8 @@ the tail ring, which holds Mct, Mt1, Mt2, Ms and the stage tail in one row; the
 auxiliary pair; the integrator pair; the Miller capacitors, each in its own
 n-well; and the shunt capacitors on gn and gp.  Rf stands at the outer edge as
 a serpentine of five legs, and each load leg above it.  Two met3 spines a side
-carry fp (outer) and gn (inner) up the cell.
+carry fp (outer) and gn (inner) up the cell, and Rz lies under the outer one
+between fp and the Miller gates.
 
 Tail path resistance
 --------------------
@@ -41,6 +42,7 @@ SD = 0.30
 THIN_W, PITCH, HEAD = 0.35, 1.5, 2.08
 LEG_L, RF_LEGS = 100.0, 5                                 # Rf, 500 um
 RL_L = 20.0                                               # load leg
+RZ_L = 5.0                                                # Miller zero leg
 RT_LEGS, RT_L = 2, 50.0                                   # 100 um
 CAP_ROWS, CAP_NF, CAP_W, CAP_L = 4, 4, 10.0, 8.0          # Miller, 16 fingers of 10/8 um a side
 SHUNT_ROWS = 2                                            # shunt, 8 fingers of 10/8 um a side
@@ -378,21 +380,29 @@ class OffsetLoop:
         self.shunt_top = top
 
     # --------------------------------------------------------------------------
-    # Rf: one serpentine a side, fp at the far end; the load leg above it
+    # Rf: one serpentine a side, fp at the far end; Rz and the load leg
     # --------------------------------------------------------------------------
     def filters(self, c):
         y0 = 0.0
         xl = SERP_X0 + RF_LEGS * PITCH + 1.0
         yl = self.shunt_y0
+        xz, yz = sum(F_SPINE) / 2, self.stage_ring[3] + 3.0
         for sign, out in ((-1, "outp"), (1, "outn")):
             side = c.at(0, 0, sign)
             heads = serpentine(side, SERP_X0, y0, RF_LEGS, PITCH)
+            zb, zt, _ = res_leg(side, xz, yz, THIN_W, RZ_L)
             # fp: the last leg's bottom head, over to the outer spine
             hx1, hy1, hx2, hy2 = heads[-1][0]
             via(side, 1, hx1, hy1 + 0.3, hx2, hy2 - 0.3)
             side.box(M2, F_SPINE[0], hy1 + 0.3, hx2, hy2 - 0.3)
             via(side, 2, F_SPINE[0], hy1 + 0.3, F_SPINE[1], hy2 - 0.3)
-            side.box(M3, F_SPINE[0], hy1 + 0.3, F_SPINE[1], self.miller_top - 1.0)
+            side.box(M3, F_SPINE[0], hy1 + 0.3, F_SPINE[1], zb[3])
+
+            # Rz under the outer spine, which it splits into fp below and fc above
+            side.box(RPM, xz - 0.7, yz - 0.2, xz + 0.7, yz + 2 * HEAD + RZ_L + 0.2)
+            side.stack(*zb, 1, 3)
+            side.stack(*zt, 1, 3)
+            side.box(M3, F_SPINE[0], zt[1], F_SPINE[1], self.miller_top - 1.0)
             ox1, oy1, ox2, oy2 = heads[0][1]
             side.label(out, M1, (ox1 + ox2) / 2, (oy1 + oy2) / 2)
 
