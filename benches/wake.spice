@@ -57,7 +57,9 @@ wrdata eye.txt diff
 
 * settling
 * Each node is settled from the last time that it stood further than its
-* tolerance from its value just before the burst, 0 if never.
+* tolerance from its value just before the burst, 0 if never.  The receiver
+* has woken once the last of them has settled, because from then on it is in
+* the state in which the burst is received.
 let before = burst - 2n
 meas tran vbn_end  find v(xdut.vbn) at=$&before
 meas tran vbc_end  find v(xdut.vbc) at=$&before
@@ -74,12 +76,14 @@ let settle[0] = vbn_us
 let settle[1] = vbc_us
 let settle[2] = out_us
 let settle[3] = scm_us
-let margin = burst * 1e6 - vecmax(settle)
+let wake = vecmax(settle)
+let margin = burst * 1e6 - wake
 let offset = diff_end * 1e3
 echo "vbn_settle_us = $&vbn_us"
 echo "vbc_settle_us = $&vbc_us"
 echo "out_settle_us = $&out_us"
 echo "source_cm_settle_us = $&scm_us"
+echo "wake_us = $&wake"
 echo "settle_margin_us = $&margin"
 echo "out_offset_mv = $&offset"
 .endc

@@ -268,39 +268,36 @@ def test_prbs15_record_against_prbs7_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# First good bit after a wake-up
+# Burst after a wake-up
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("wrong", [[], [3], [0, 5, 40]])
-def test_first_good_bit_follows_the_last_error(wrong):
-    symbols = np.where(np.array(BITS) == 1, 1.0, -1.0)
-    overrides = {index: -LEVEL * symbols[index] for index in wrong}
+def late_record(tmp_path, start, overrides):
     time, volts = nrz(1.37 * UI, overrides=overrides)
-    eye_mv, errors, latency = eye.measure(time, volts, RATE, BITS)
-    good = eye.first_good_bit(time, volts, RATE, BITS, latency)
-    assert good == (max(wrong) + 1 if wrong else 0)
-
-
-def test_wake_time_from_a_late_start(tmp_path):
-    start = 3e-6
-    time, volts = nrz(1.37 * UI, overrides={2: -LEVEL if BITS[2] else LEVEL})
     record = tmp_path / "eye.txt"
     np.savetxt(record, np.column_stack([np.concatenate(([0.0], time + start)),
                                         np.concatenate(([0.0], volts))]), fmt="%.12e")
+    return record
+
+
+def run_late(record, start):
     result = subprocess.run([sys.executable, str(ROOT / "tools/eye.py"), "--rate", str(RATE),
-                             "--file", str(record), "--start", str(start), "--since", "1e-6"],
+                             "--file", str(record), "--start", str(start), "--first", "0"],
                             capture_output=True, text=True)
+    return result
+
+
+@pytest.mark.parametrize("wrong", [[], [2], [0, 5, 40]])
+def test_late_burst_counts_every_bit(tmp_path, wrong):
+    start = 3e-6
+    overrides = {index: -LEVEL if BITS[index] else LEVEL for index in wrong}
+    result = run_late(late_record(tmp_path, start, overrides), start)
     assert result.returncode == 0, result.stderr
     figures = {name: float(value) for name, value in
                (line.split(" = ") for line in result.stdout.splitlines())}
-    assert figures["first_good_bit"] == 3
-    expected = start + 3.5 * UI + figures["latency_ps"] * 1e-12 - 1e-6
-    assert figures["wake_us"] == pytest.approx(expected * 1e6, abs=1e-4)
+    assert figures["bit_errors"] == len(wrong)
 
 
-def test_last_bit_wrong_refused():
-    time, volts = nrz(1.37 * UI, overrides={len(BITS) - 1: -LEVEL if BITS[-1] else LEVEL})
-    _, errors, latency = eye.measure(time, volts, RATE, BITS)
-    assert errors == 1
-    with pytest.raises(eye.RecordError):
-        eye.first_good_bit(time, volts, RATE, BITS, latency)
+def test_late_burst_with_the_wrong_start_fails(tmp_path):
+    start = 3e-6
+    result = run_late(late_record(tmp_path, start, {}), start + 5e-6)
+    assert result.returncode != 0

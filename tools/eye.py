@@ -80,20 +80,6 @@ def measure(time, volts, rate, bits, first=prbs.PERIOD, start=prbs.START,
     return eye, errors, latency
 
 
-def first_good_bit(time, volts, rate, bits, latency, start=prbs.START):
-    """Index of the first bit from which every later bit is received right at the latency."""
-    bits = np.asarray(bits, dtype=int)
-    centres = start + (np.arange(len(bits)) + 0.5) / rate
-    if time[0] > centres[0] or time[-1] < centres[-1] + latency:
-        raise RecordError("record does not cover every bit")
-    sampled = np.interp(centres + latency, time, volts)
-    wrong = np.flatnonzero((sampled > 0) != bits.astype(bool))
-    good = 0 if wrong.size == 0 else int(wrong[-1]) + 1
-    if good >= len(bits):
-        raise RecordError("the last bit is wrong")
-    return good
-
-
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -111,8 +97,6 @@ def main(argv=None):
                         help="time of the first bit's leading boundary in s (default 0)")
     parser.add_argument("--first", type=int, default=prbs.PERIOD,
                         help=f"first bit of the eye, the earlier ones discarded (default {prbs.PERIOD})")
-    parser.add_argument("--since", type=float, default=None,
-                        help="also print the time from this instant (s) to the first bit from which every bit is right")
     parser.add_argument("--prefix", default="",
                         help="put before every figure name, for a second record of one run")
     args = parser.parse_args(argv)
@@ -130,8 +114,6 @@ def main(argv=None):
         time, volts = read_record(args.file)
         bits = prbs.pattern_bits(args.patterns, args.order)
         eye, errors, latency = measure(time, volts, args.rate, bits, first=args.first, start=args.start)
-        if args.since is not None:
-            good = first_good_bit(time, volts, args.rate, bits, latency, args.start)
     except RecordError as error:
         print(f"eye.py: {error}", file=sys.stderr)
         return 1
@@ -139,10 +121,6 @@ def main(argv=None):
     print(f"{args.prefix}eye_mv = {eye * 1e3:.2f}")
     print(f"{args.prefix}bit_errors = {errors}")
     print(f"{args.prefix}latency_ps = {latency * 1e12:.1f}")
-    if args.since is not None:
-        wake = args.start + (good + 0.5) / args.rate + latency - args.since
-        print(f"{args.prefix}first_good_bit = {good}")
-        print(f"{args.prefix}wake_us = {wake * 1e6:.4f}")
     return 0
 
 
