@@ -543,3 +543,74 @@ now overlap the jumpers.
 The offset loop's filter capacitors were first drawn in 33 um rows, which
 left n+ more than 15 um from a p+ tap (LU.2). Each row now has a p+ tap
 column between its two halves.
+
+9. Power-down, loop gain and CI cost
+====================================
+
+9.1 Comparisons read as redirection
+-----------------------------------
+
+``let idle = time < before`` failed in the wake bench, because ngspice's
+control language takes ``<`` and ``>`` on a command line as redirection. The
+bench uses ``lt`` and ``gt``.
+
+9.2 Parameters out of reach of the control block
+------------------------------------------------
+
+The wake stimulus's ``.param prbs7_2g_wake_start`` could not be read inside
+``.control``, and the stop time came out invalid. It is passed in with
+``.csparam burst``.
+
+9.3 Breakpoints to force a fine step
+------------------------------------
+
+A dummy source with a corner every 5 ps was tried to hold the burst at the
+eye bench's step. ngspice restarts at a tenth of the breakpoint spacing
+there, so the run took about 1 ps steps (88,554 points in 100 ns). The burst
+is stepped by the stimulus's own edges instead, and the eye2g deck run that
+way gave 999.6 mV and no error at tt, against 999.8 mV with 5 ps steps.
+
+9.4 Model sets without the new parameters
+-----------------------------------------
+
+Adding ``pd_threshold`` and ``output_park`` to the fit made the model bench
+fail at every corner against the committed sets, which lacked them.
+``make model-sets`` wrote them again, and again after the loop changed.
+
+9.5 Mismatch draws follow the instance order
+--------------------------------------------
+
+Six more devices in the bias moved the psr seeds' output offsets by up to
+1.7 mV, and the worst seed at ss_cold and 2 Gb/s from -37.92 to -37.40 dB.
+Mismatch is drawn per instance from one seeded stream, so every device
+added ahead of another changes the later draws. The nominal figures did not
+move. A schematic run with the new devices placed last gave -38.49 dB
+against -38.40 dB before.
+
+9.6 Planted power-down fault not caught
+---------------------------------------
+
+The fault was to leave one tail without its power-down gate. Every tail is
+mirrored from IREF, which the host stops in power-down, and the IREF pin's
+own pull-down holds VBN at VSS through RVB, so no single missing gate moves
+the power-down current. The VBN pull-down drawn onto the PDB track gave
+0.046 uA at tt, against 0.045 uA without the slip (``powerdown``,
+extracted bias). A pull-up on the VBC mirror's gate left out gave the same
+(schematic). The slip is caught by the bias's LVS and stays a listed miss
+of ``pd_current``.
+
+9.7 CI over its budget
+----------------------
+
+A clean-clone CI of commit 73a55bc took 38.7 minutes and 204.7 CPU-minutes
+on 8 cores, run beside two other workers, against 25 minutes and 150
+CPU-minutes. The offset bench swept 501 DC points a seed (about a third of
+the CPU time), the eye and ring benches stepped at 5 ps whatever the edges,
+and psr and noise each found the same 240 operating points. The offset
+bench now closes in on the crossing in three sweeps of 93 points in all,
+which gave the same figure to five digits at tt (seeds 1 and 2). The eye
+benches step at 20 ps, five steps to a 100 ps edge (999.78 against 999.79 mV
+at tt, 833.7 against 833.9 mV at ff_cold), and the ring bench at 10 ps
+(6.742 against 6.733% at ss_hot, 1 Gb/s). One psr deck now settles each seed
+once for the ripple, the gain and the noise, and gave every figure of both
+decks to five digits on two seeds at ss_hot.
