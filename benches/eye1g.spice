@@ -3,6 +3,11 @@ eye1g: PRBS7 at 1 Gb/s through the 6 dB channel, low-power mode
 * eye1g.spice    1 Gb/s PRBS7 eye, low-power mode
 * ==============================================================================
 
+* KLU rather than the default sparse solver, because the offset loop's
+* integrator costs the sparse solver many Newton failures (eye2g and hbm at
+* tt: the same figures in about a quarter less time)
+.option klu
+
 .include ip/raimatch.spice
 .include benches/channel.spice
 .include build/prbs/prbs7_1g.spice

@@ -3,6 +3,11 @@ eye2g: PRBS7 at 2 Gb/s through the 6 dB channel
 * eye2g.spice    2 Gb/s PRBS7 eye at the limiter output
 * ==============================================================================
 
+* KLU rather than the default sparse solver, because the offset loop's
+* integrator costs the sparse solver many Newton failures (eye2g and hbm at
+* tt: the same figures in about a quarter less time)
+.option klu
+
 .include ip/raimatch.spice
 .include benches/channel.spice
 .include build/prbs/prbs7_2g.spice

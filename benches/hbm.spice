@@ -3,6 +3,11 @@ raimatch HBM zap, unpowered IP
 * hbm.spice    HBM zap of PADP to a rail or to PADN
 * ==============================================================================
 
+* KLU rather than the default sparse solver, because the offset loop's
+* integrator costs the sparse solver many Newton failures (eye2g and hbm at
+* tt: the same figures in about a quarter less time)
+.option klu
+
 .include ip/raimatch.spice
 
 .param zap=1 vzap=2000

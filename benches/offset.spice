@@ -3,6 +3,11 @@ offset: input-referred offset of the receiver
 * offset.spice    input-referred offset, DC sweep
 * ==============================================================================
 
+* KLU rather than the default sparse solver, because the offset loop's
+* integrator costs the sparse solver many Newton failures (eye2g and hbm at
+* tt: the same figures in about a quarter less time)
+.option klu
+
 .include ip/raimatch.spice
 .param speed=1
 
@@ -30,11 +35,12 @@ Cout_n outn 0 30f
 * ------------------------------------------------------------------------------
 
 * Three sweeps close in on the crossing, each across two steps of the one
-* before it, so the last steps the pads by 50 uV.  The last two windows are
-* nearly linear, and the crossing matched a 500-point sweep to five digits
-* (tt, seeds 1 and 2) at a fifth of its cost.
+* before it, so the last steps the pads by 0.2 mV.  The last two windows are
+* nearly linear: at tt, seeds 1 and 2 gave 5.219 and 14.438 mV, against
+* 5.199 and 14.434 mV from 93 points with the sparse solver.  The first sweep
+* spans 60 mV at the pads either way, over six sigma of the offset.
 .control
-dc Vdiff -0.3 0.3 0.02
+dc Vdiff -0.12 0.12 0.02
 let vout = v(outp) - v(outn)
 meas dc coarse find v(drive) when vout=0
 let low = coarse - 0.02
@@ -44,7 +50,7 @@ let vout = v(outp) - v(outn)
 meas dc middle find v(drive) when vout=0
 let low = middle - 0.002
 let high = middle + 0.002
-dc Vdiff $&low $&high 0.0001
+dc Vdiff $&low $&high 0.0004
 let vin = v(padp) - v(padn)
 let vout = v(outp) - v(outn)
 meas dc vin_zero find vin when vout=0

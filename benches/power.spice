@@ -3,6 +3,11 @@ power: VDD power with PRBS7 data at the mode's rate
 * power.spice    supply power with data
 * ==============================================================================
 
+* KLU rather than the default sparse solver, because the offset loop's
+* integrator costs the sparse solver many Newton failures (eye2g and hbm at
+* tt: the same figures in about a quarter less time)
+.option klu
+
 .include ip/raimatch.spice
 .include build/prbs/prbs7_2g.spice
 .include build/prbs/prbs7_1g.spice

@@ -3,6 +3,11 @@ ring: limiter overshoot with runs of 16 ones and zeros at the largest input
 * ring.spice    output overshoot at the largest input
 * ==============================================================================
 
+* KLU rather than the default sparse solver, because the offset loop's
+* integrator costs the sparse solver many Newton failures (eye2g and hbm at
+* tt: the same figures in about a quarter less time)
+.option klu
+
 .include ip/raimatch.spice
 .param speed=1
 .param ui  = {speed > 0.5 ? 500p : 1n}

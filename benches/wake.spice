@@ -3,6 +3,11 @@ wake: PD falling with the input idle, then PRBS7 at 2 Gb/s through the channel
 * wake.spice    wake-up from power-down to error-free data
 * ==============================================================================
 
+* KLU rather than the default sparse solver, because the offset loop's
+* integrator costs the sparse solver many Newton failures (eye2g and hbm at
+* tt: the same figures in about a quarter less time)
+.option klu
+
 .include ip/raimatch.spice
 .include benches/channel.spice
 .include build/prbs/prbs7_2g_wake.spice

@@ -162,8 +162,9 @@ distance from the worst figure to the limit.
 
 The configuration's own rows hold the testbench, the rest state of the HBM
 zaps, the CTLE pair's gate-to-drain in every zap, the pin-to-pin zaps
-(section 4.5), the noise and sensitivity (section 4.7) and the model's
-corner sets (section 4.4). They are met in the same run, except the stretch
+(section 4.6), the noise and sensitivity (section 4.8), the model's
+corner sets (section 4.5), the power-down mode (section 4.4) and the offset
+loop's gain and corner (section 4.3). They are met in the same run, except the stretch
 rows marked below.
 
 .. list-table::
@@ -312,13 +313,18 @@ The IP has the following ports.
      - Differential line input, 100 ohm, common mode at VDD
    * - OUTP, OUTN
      - output
-     - Limiter output, CML, 30 fF load a side
+     - Limiter output, CML, 30 fF load a side, parked at VDD in power-down
    * - SPEED
      - input
      - CMOS level, high for 2 Gb/s, low for 1 Gb/s
+   * - PD
+     - input
+     - CMOS level, high for power-down
    * - IREF
      - input
-     - 50 uA reference current, sunk by the IP from a source at VDD
+     - 50 uA reference current, sunk by the IP from a source at VDD. The
+       host must stop it while PD is high, and the IP then holds the pin at
+       VSS
    * - VDD, VSS
      - supply
      - Supply and ground
@@ -383,24 +389,70 @@ from 300 to 600 uA at 1 Gb/s, because the chain's gain falls by about five.
 4.3 Offset-cancellation loop
 ----------------------------
 
-The loop low-passes the limiter output through about 410 kohm and 11 pF a
-side and feeds a differential current into the CTLE sources. Its filter time
-constant is 3.9 to 5.1 us, its DC loop gain 8 to 20 dB, and its closed-loop
-corner at most 348 kHz (``loop`` bench, every corner, schematic). The loop
-removes DC from the data path below that corner. Over the longest run of
-PRBS7 at 1 Gb/s (seven equal bits) the signal droops by at most 1.2%
-(ss_cold), taken from the measured unity-gain frequency. The residual output
-offset over the 30 psr seeds has a standard deviation of 18 to 22 mV at
-2 Gb/s and 8 to 10 mV at 1 Gb/s (``psr``, extracted core, CI run of commit
-3461abf). The input-referred
-offset is not trimmed.
+The loop low-passes the limiter output through 500 kohm a side into a
+Miller integrator, a resistor-loaded pair with about 9 pF from each output
+back to its input, and its outputs drive an auxiliary pair that feeds a
+differential current into the CTLE sources. The Miller capacitance raises
+the DC loop gain to 24.3 to 38.4 dB over the corners while the closed-loop
+corner stays at 80.6 to 351 kHz, with 91.5 deg of phase margin or more
+(``loop`` bench, every corner and both speeds, the CI run named in section 2).
+The loop removes DC from the data path below that corner. Over the longest
+run of PRBS7 at 1 Gb/s (seven equal bits) the signal droops by at most DROOP
+(ss_cold), taken from the measured unity-gain frequency. The residual
+output offset over the 30 psr seeds has a standard deviation of PSR_SIGMA
+(``psr``, every drawn block extracted). The input-referred offset is not
+trimmed.
 
-At ff, 105 C and 1.62 V with passives low, a crossing inside the supply and
-temperature ranges, the loop's DC gain at 1 Gb/s is -2.5 dB, so it does not
-centre the chain there. psr is -42.1 dB and the 1 Gb/s eye 225 mV at that
-crossing (``make crossings`` and ``signoff sim benches/crossings.toml``).
+At the crossings inside the supply and temperature ranges the DC gain is
+11.7 to 38.0 dB and the corner 29.6 to 287 kHz, the lowest gain at ff,
+105 C and 1.62 V with passives low and SPEED low (``make crossings``,
+schematic).
 
-4.4 Behavioural model
+4.4 Power-down and wake-up
+--------------------------
+
+PD high pulls the bias lines VBN and VBC to VSS, so every tail of the CTLE,
+the limiter and the offset loop is off, and holds the IREF pin at VSS. The
+host must stop IREF while PD is high. The termination, the ESD ladder and
+the clamp are unchanged, so the return loss still holds. Both outputs park
+at VDD through the limiter's loads.
+
+The power-down figures are given below, with every drawn block extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - VDD current, PD high, IREF stopped (limit 5 uA at tt)
+     - PD_TT
+     - PD_SSH
+     - PD_SSC
+     - PD_FFC
+   * - Sdd11 to 2 GHz, PD high, worst of both speeds (limit -10 dB)
+     - S11PD_TT
+     - S11PD_SSH
+     - S11PD_SSC
+     - S11PD_FFC
+   * - Wake-up time (limit 20 us)
+     - WK_TT
+     - WK_SSH
+     - WK_SSC
+     - WK_FFC
+
+The wake-up starts when PD falls, with IREF started on the same edge. The
+bias lines settle within 1.5 us, and the offset loop then takes out a
+23 mV input offset within the closed-loop corner's time. The wake-up time
+is the last instant at which VBN or VBC stood more than 1 mV, the output
+offset more than 5 mV, or the CTLE sources' common mode more than 1 mV from
+its settled value. A PRBS7 burst at 2 Gb/s after it is received with no
+error at every corner.
+
+4.5 Behavioural model
 ---------------------
 
 ``model/raimatch_rx.va`` is a Verilog-A model of the CTLE, the limiter and
@@ -494,7 +546,7 @@ eye at tt and 1,118.9 mV at ss_cold with no bit error, against 999.8 and
 ``doc/records/model_prbs15.txt``). The model takes 45 s of CPU time per
 simulated microsecond, and the transistors 30 times as much.
 
-4.5 ESD
+4.6 ESD
 -------
 
 The HBM rows zap PADP on the unpowered IP, with every other pin floating
@@ -596,7 +648,7 @@ slower and releases after the source is spent. The release therefore sits
 close to a point where the rail lifts again. A longer trigger would move it
 away, at a cost on the ramp row, and was not tried.
 
-4.6 Margins
+4.7 Margins
 -----------
 
 The eye rows are taken at the limiter's saturated output, so they show that
@@ -641,7 +693,7 @@ the launch sweep holds no noise. The real floor is set by the input-referred
 noise and the residual offset, and no noise run has been made. The searches
 were not refined below the coarse grid, and none was run at the crossings.
 
-4.7 Noise and sensitivity
+4.8 Noise and sensitivity
 -------------------------
 
 The ``noise`` bench runs ``.noise`` on the whole receiver at the operating
@@ -799,15 +851,15 @@ offset loop's missing gain at 1 Gb/s at the ff, 105 C, 1.62 V crossing, four
 planted schematic faults that no bench reaches now that their blocks are
 drawn, the 5 mV sensitivity goal and the missed 4 kV stretch rows.
 
-- The margin records of section 4.6 come from the extracted core before its
+- The margin records of section 4.7 come from the extracted core before its
   segments were contacted and before the clamp and the signal path were
-  drawn, and were not run again. ``make crossings`` was not run again on the
-  drawn signal path, and runs every block from its schematic.
+  drawn, and were not run again. ``make crossings`` runs every block from
+  its schematic.
 - The pin-to-pin diodes are not drawn. Their contact and well resistance is
   an estimate, and their capacitance is the schematic's.
 - The run from the core to the clamp (0.09 ohm a rail) and the wiring
   between the drawn blocks are estimates until a top level is drawn.
 - The eye and margin rows are noiseless transients. Noise enters only the
-  sensitivity (section 4.7) and the seeded-noise check.
+  sensitivity (section 4.8) and the seeded-noise check.
 - Fine margin sweeps on the model.
 - The offset row runs at tt only, as the specification sets.

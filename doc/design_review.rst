@@ -7,8 +7,9 @@ raimatch design review findings
 
 The plan was reviewed before any circuit was designed, and a second set of
 cases was raised later by reading the plan and the specification. Later
-reviews read the first cut, the drawn core, and the plan for the work beyond
-the specification. Each finding
+reviews read the first cut, the drawn core, the plan for the work beyond
+the specification, the drawn signal path and the plan for the offset trim.
+Each finding
 below gives the failing case, its severity, the fix taken in the design, and
 the test or run that covers it. Figures are from the schematic, from the
 ``signoff sim`` run named beside them, unless the row says otherwise.
@@ -380,15 +381,28 @@ landed design. The table lists its five cases.
      - The offset loop's auxiliary pair cannot give a 6 dB floor on the
        loop gain without taking the CTLE pair out of saturation at 1.62 V.
      - major
-     - Not yet done. The gain must come from a stage ahead of the
-       auxiliary pair.
-     - ``make crossings`` (``loop`` at ff_hot_low, 1 Gb/s: no unity-gain
-       crossing). Listed in ``signoff/pending``.
+     - A Miller integrator (a resistor-loaded pair with 9 pF from each
+       output back to its filter input) sits between the filter and the
+       auxiliary pair. It multiplies the filter's capacitance by its gain,
+       so the DC gain rises while the unity-gain frequency stays set by the
+       filter resistor and the Miller capacitor. The divider to VSS is gone.
+     - Own rows ``loop_gain`` (at least 6 dB) and ``loop_unity`` (at most
+       500 kHz) at every corner and both speeds, beside
+       ``loop_stability``. ``make crossings``: 11.7 dB, 29.6 kHz and
+       104.9 deg at ff_hot_low, 1 Gb/s, where the old loop had no
+       crossing.
    * - P2
      - A 2 uA power-down budget cannot hold while IREF is sourced from VDD.
      - major
-     - Not yet done. The IP has no power-down mode.
-     - None yet.
+     - PD high pulls VBN and VBC to VSS in the bias, holds the IREF pin at
+       VSS and turns the VBC generator's pfet mirror off. The host stops
+       IREF, and every bench does the same while PD is high. The loop
+       carries no divider, so nothing draws from the parked outputs.
+     - Own rows ``pd_current`` (at most 5 uA at tt) and
+       ``pd_current_corners`` (printed), ``s11_pd``, ``wake_up``,
+       ``wake_errors`` and ``wake_settled``. The planted slip
+       ``bias_vbn_pulldown_off`` is caught by the bias's LVS and is a
+       listed miss of ``pd_current``.
    * - P3
      - A junction from each CTLE source to its gate helps neither positive
        gate-to-source nor gate-to-drain, and the SCR of the pin-to-pin
@@ -431,3 +445,101 @@ landed design. The table lists its five cases.
        12.47 mV at ss_hot, goal missed and listed. ``make seeded-noise``:
        counted errors against the prediction in
        ``doc/records/seeded_noise.txt``.
+
+7. Cases of the review of the drawn signal path
+===============================================
+
+One review read the drawn signal path, its benches and the CI run. The
+table lists its five cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - E1
+     - CI took 31 minutes and 210 CPU-minutes on 8 cores, against 25
+       minutes and 150 CPU-minutes.
+     - major
+     - The offset bench closes in on its crossing in three sweeps, the eye
+       benches step at 20 ps and the ring bench at 10 ps, and one psr deck
+       settles each seed once for the ripple, the gain and the noise. No
+       corner, seed or bit was dropped.
+     - ``.ci/run`` prints its CPU time, and the README gives it with its
+       commit.
+   * - E2
+     - No planted circuit fault moves a figure of the model, since the
+       CTLE is drawn.
+     - major
+     - Not yet done.
+     - None yet. ``ctle_switch_on_speed`` stays a listed miss.
+   * - E3
+     - The untrimmed offset is measured at 2 Gb/s only.
+     - minor
+     - Not yet done.
+     - None yet.
+   * - E4
+     - The noise term alone exceeds the 5 mV goal at ss_hot and 2 Gb/s,
+       and its flat-band referral is cautious by about 1.5 times.
+     - minor
+     - Not yet done.
+     - None yet. ``sensitivity_5mv`` in ``signoff/pending``.
+   * - E5
+     - ``make margin-loss`` fails on a clean clone, because nothing makes
+       ``build/margin/`` first.
+     - minor
+     - Not yet done.
+     - None yet.
+
+8. Cases of the review of the offset trim plan
+==============================================
+
+One review read the plan for the offset trim and its calibration logic.
+The trim is not built yet, and the table lists the five cases with their
+planned fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - T1
+     - A trim DAC whose current halves with SPEED covers only 2.6 sigma at
+       1 Gb/s.
+     - major
+     - Planned: the DAC's current is the same in both modes.
+     - None yet, the DAC is not built.
+   * - T2
+     - A search that stops where the comparator flips leaves the
+       comparator's offset in the chain.
+     - major
+     - Planned: a SWAP pair and a second, inverted search, with the mean
+       code loaded.
+     - None yet, the comparator is not built.
+   * - T3
+     - With CLK stopped after READY, a SPEED change never reaches a
+       synchroniser.
+     - major
+     - Planned: asynchronous reset on PD, SPEED latched at each search, and
+       READY cleared combinationally.
+     - None yet, the logic is not built.
+   * - T4
+     - A free-running clock in power-down costs about 33 uA at 50 MHz.
+     - major
+     - Planned: the kit's clock-gate cell ahead of every flop, and the
+       logic's power added to the power-down row.
+     - None yet, the logic is not built.
+   * - T5
+     - The trim's runs were outside the CI budget.
+     - major
+     - Planned: two operating points and a check per mismatched run, in
+       the merged psr deck.
+     - None yet.

@@ -12,7 +12,7 @@ and keeps VDD ripple out of the output. An RC-triggered clamp protects VDD to
 VSS, a pair of anti-parallel diodes between the pads takes pin-to-pin zaps,
 and a current mirror fed by a 50 uA reference sets every tail. SPEED low
 selects a 1 Gb/s low-power mode, which halves every tail and switches in more
-CTLE peaking.
+CTLE peaking. PD high powers the lane down.
 
 ```
            L/2        L          L          L         L/2
@@ -27,7 +27,7 @@ CTLE peaking.
   Sk    ESD segment: nfet_01v8 to VSS and pfet_01v8 to VDD, gates off
   CROSS anti-parallel p+/n-well diodes between PADP and PADN
   CLAMP RC trigger, three inverters, 5000/0.18 um nfet_01v8, rail decoupling
-  BIAS  IREF mirror and SPEED decode, VBN and VBC to every tail
+  BIAS  IREF mirror, SPEED and PD decode, VBN and VBC to every tail
 ```
 
 The input must be AC-coupled, or driven by a transmitter that sets its own
@@ -52,6 +52,17 @@ whole signal path drawn (`offset`, tt, CI run of commit 1b524c0), and the
 causes were not separated. What the loop leaves sets most of the
 sensitivity (section 1.7). At ff, 105 C and 1.62 V the loop has too little
 gain at 1 Gb/s to centre the chain (section 1.4).
+
+The IP has the following ports.
+
+| Port | Direction | Description |
+|---|---|---|
+| PADP, PADN | input | Differential line input, 100 ohm, common mode at VDD |
+| OUTP, OUTN | output | Limiter output, CML, 30 fF load a side, parked at VDD in power-down |
+| SPEED | input | CMOS level, high for 2 Gb/s, low for 1 Gb/s |
+| PD | input | CMOS level, high for power-down |
+| IREF | input | 50 uA reference current sunk from VDD. The host must stop it while PD is high, and the IP then holds the pin at VSS |
+| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 105 C |
 
 ## 1. Results
 
@@ -518,6 +529,90 @@ Per simulated microsecond the transistors take 30 times the model's CPU
 time at both corners (`make model-prbs15` on commit 1b524c0's design, run
 beside other simulations). The model's eye is 7% lower at tt and 1% lower at
 ss_cold than the transistors', with a longer pattern.
+
+### 1.9 Power-down mode
+
+PD is a CMOS input like SPEED. When it is high, the bias cell pulls VBN and
+VBC to VSS, so every tail of the CTLE, the limiter and the offset loop is
+off. It also holds the IREF pin at VSS through a 1/0.15 um nfet and pulls the
+VBC generator's pfet mirror gate to VDD. The host must stop IREF while PD is
+high, and every bench does the same. The termination, the ESD ladder and the
+clamp are unchanged. With the tails off, both outputs park at VDD through
+the limiter's loads, because the offset loop's filter no longer carries a
+divider to VSS. The bias makes PDB for the offset loop. The bias cell is
+redrawn with the PD inverter and four power-down devices (91.02 x 31.40 um,
+2,877 um2), and `signoff/bias.toml` signs it off alone.
+
+The power-down rows come from the `powerdown`, `s11` and `wake` benches, in
+the CI run named in section 1.11, with every drawn block extracted.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| pd_current: VDD current, PD high, IREF stopped | at most 5 uA at tt | PD_TT | PD_SSH | PD_SSC | PD_FFC |
+| s11_pd: Sdd11 to 2 GHz with PD high, worst of both speeds | at most -10 dB | S11PD_TT | S11PD_SSH | S11PD_SSC | S11PD_FFC |
+| wake_up: PD falling to the last node settled | at most 20 us | WK_TT | WK_SSH | WK_SSC | WK_FFC |
+| wake_errors: errors in the PRBS7 burst after it | 0 | 0 | 0 | 0 | 0 |
+
+The `powerdown` bench holds PD high for 30 us and averages the VDD current
+over the last 10 us. The outputs sit at VDD (the bench's
+`park_below_vdd_mv` prints 0), and IREF within 2 pV of VSS.
+
+The `wake` bench lowers PD at t = 0, with IREF started on the same edge and
+the input idle but offset by 23 mV at the pads, three sigma of the untrimmed
+receiver's offset, so that the offset loop must build its state from zero.
+It steps at up to 20 ns through 10 us and then sends one PRBS7 pattern at
+2 Gb/s through the channel, stepped by the stimulus's own edges. The
+wake-up time is the last instant at which VBN or VBC stood more than 1 mV,
+the output offset more than 5 mV, or the CTLE sources' common mode more than
+1 mV from its value just before the burst. From then on the receiver is in
+the state in which the burst is received with no error, and `wake_settled`
+holds the burst after that instant. The output offset is the last node to
+settle at every corner, through the loop's closed-loop corner.
+
+The Verilog-A model has a PD pin. Its outputs park at `output_park`, the
+corner's VDD in the fitted sets, and its loop state is held at zero while
+PD is high, so it wakes with the fitted loop corner.
+
+The planted slip `bias_vbn_pulldown_off` draws the VBN pull-down's drain
+onto the PDB track. The bias's LVS catches it. It is a listed miss of
+`pd_current`, because every tail is mirrored from IREF, which the host
+stops, and the IREF pin's own pull-down holds VBN at VSS through RVB. The
+patched receiver drew 0.046 uA at tt against 0.045 uA (`powerdown`,
+extracted), so no single missing power-down gate can move that row
+(doc/failures.rst 9.6).
+
+### 1.10 Offset loop with gain at every corner
+
+The loop's auxiliary pair could not reach a DC loop gain of 6 dB at the
+weakest crossing without taking the CTLE pair out of saturation. The gain
+now comes from a Miller integrator between the filter and the auxiliary
+pair. Each side's 500 kohm filter resistor drives one gate of a
+resistor-loaded nfet pair (16/2.5 um, 20 kohm loads, 50 uA tail from VBN at
+both speeds, a gain of about 5), and a 160/8 um pfet capacitor in
+accumulation (about 9 pF) with a 5 um res_high_po leg in series runs from each
+output back to its filter node. The Miller effect multiplies that
+capacitance by the stage's gain, so the DC gain rises while the unity-gain
+frequency stays set by the filter resistor and the Miller capacitor, and
+the corners' spread of the stage's gain does not reach it. The stage
+inverts, so the auxiliary pair takes each gate from the other side. The
+output divider to VSS is gone, and 80/8 um nfet capacitors hold the stage's
+outputs against VDD ripple through its loads.
+
+The `loop` bench prints the DC gain, the unity-gain frequency and the phase
+margin, and own rows hold the first two.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| loop_gain: DC loop gain | at least 6 dB | LG_MIN | LG_WHERE |
+| loop_unity: unity-gain frequency, the closed loop's corner | at most 500 kHz | LU_MAX | LU_WHERE |
+| loop_stability: phase margin | at least 60 deg | LS_MIN | LS_WHERE |
+
+At the crossings (`make crossings`, schematic) the DC gain is 11.7 to
+38.0 dB, the unity-gain frequency 29.6 to 287 kHz and the phase margin 92.2
+to 104.9 deg. At ff_hot_low and 1 Gb/s, where the old loop had -2.5 dB and
+no crossing, it has 11.7 dB, 29.6 kHz and 104.9 deg, so that case has left
+`signoff/pending`. Over PRBS7's longest run at 1 Gb/s the loop droops the
+signal by at most DROOP (ss_cold), taken from the unity-gain frequency.
 
 The datasheet is `doc/datasheet.rst`.
 
