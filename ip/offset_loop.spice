@@ -29,7 +29,7 @@ XRlp  vdd  gn  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
 XRln  vdd  gp  vss  sky130_fd_pr__res_high_po  w=0.35  l=20
 
 * Miller capacitors, about 9 pF a side in accumulation
-* Keep the gate on the filter side, because fp sits 0.2 to 0.4 V above gn at
+* Keep the gate on the filter side, because fp sits 0.22 to 0.44 V above gn at
 * every corner and so holds the n-well in accumulation. Turned round, the
 * capacitor would be depleted and fall below half its value.
 XMcp  gn  fc  gn  gn  sky130_fd_pr__pfet_01v8  w=160  l=8  nf=16
