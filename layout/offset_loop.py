@@ -130,7 +130,7 @@ class OffsetLoop:
         tracks = {"vss": (y0 + 0.4, y0 + 1.4), "as": (y0 + 2.4, y0 + 3.4), "ts": (y0 + 2.4, y0 + 3.4),
                   "tz": (y0 + 1.65, y0 + 2.15), "tx": (y0 + 4.4, y0 + 5.4)}
         stripes_net = {"mct": ("vss", "vss"), "mt1": ("vss", "as"), "mt2": ("vss", "tx"), "ms": ("tx", "as"),
-                       "mst1": ("vss", "ts"), "mst2": ("vss", "tz"), "mss": ("tz", "ts")}
+                       "mst1": ("vss", "ts"), "mst2": ("tz", "ts"), "mss": ("vss", "tz")}
         spans = {"as": [], "tx": [], "ts": [], "tz": []}
         tg_bars = []
         vss_licon = vss_via1 = 0
