@@ -696,8 +696,8 @@ were not refined below the coarse grid, and none was run at the crossings.
 4.8 Noise and sensitivity
 -------------------------
 
-The ``noise`` bench runs ``.noise`` on the whole receiver at the operating
-point that the offset loop settles to, from the pads to the output, with
+The ``psr`` bench, after its ripple analysis, runs ``.noise`` on the whole
+receiver at the operating point that the offset loop settles to, from the pads to the output, with
 ngspice's sparse solver. The output noise is integrated from 100 kHz to the
 bit rate and referred to the pads through the gain at 10 MHz, which is the
 cautious choice because the chain peaks above it. The source's own noise is

@@ -319,13 +319,15 @@ schematic there, the core included. The figures are in
 | ctle, `ctle_ac` | 4.84 dB of peaking at 1 GHz, pair 0.41 V above VDSAT | ss_rc_low, ff_hot_low |
 | limiter and bias, `limiter_headroom` | tail 50.3 mV above VDSAT | ss_rc_low, 1 Gb/s |
 | clamp, `ramp` | 41.1 uA in the clamp's VDD strap in the 10 us ramp | ff_hot_low |
-| offset_loop, `loop` | no unity-gain crossing (DC gain -2.5 dB) | ff_hot_low, 1 Gb/s |
+| offset_loop, `loop` | DC loop gain 11.7 dB, unity gain 29.6 kHz, phase margin 104.9 deg | ff_hot_low, 1 Gb/s |
 
-The loop case is listed in `signoff/pending`. At that crossing psr was
--42.1 dB, and the eyes were 563 mV at 2 Gb/s and 225 mV at 1 Gb/s with no
-errors (`signoff sim benches/crossings.toml eye2g` and `eye1g --corner
-ff_hot_low`, extracted core before its segments were contacted). The 1 Gb/s
-eye has the least margin of any run so far. These eye and psr runs were not
+The crossings were run again on the receiver with the power-down mode and
+the Miller loop (commit f0f66a2's design). Before it, the loop had no
+unity-gain crossing at ff_hot_low and 1 Gb/s (DC gain -2.5 dB), and that
+case stood in `signoff/pending`. At that crossing psr was -42.1 dB, and the
+eyes were 563 mV at 2 Gb/s and 225 mV at 1 Gb/s with no errors (`signoff sim
+benches/crossings.toml eye2g` and `eye1g --corner ff_hot_low`, extracted
+core before its segments were contacted). These eye and psr runs were not
 repeated on the present design.
 
 ### 1.5 Logic and planted faults
@@ -346,6 +348,7 @@ extraction, so each drawn block carries a fault in its layout script.
 | `limiter_tail_source_open` | the limiter's tail-source stubs stopped short of the ring | LVS of `signoff/limiter.toml` |
 | `bias_switch_gate_on_speed` | the bias's mode switch gate landed on the SPEED track instead of SPEEDB | LVS of `signoff/bias.toml` |
 | `ctle_switch_gate_open` | the via from the CTLE's peaking switch gate to the SPEEDB line left out | LVS of `signoff/ctle.toml` |
+| `bias_vbn_pulldown_off` | the bias's VBN pull-down drawn with its drain on the PDB track | LVS of `signoff/bias.toml`; listed miss of `pd_current` in the receiver (section 1.9) |
 | `loop_gates_swapped_layout` | the offset loop's filter outputs drawn to the wrong sides of its pair | LVS of `signoff/offset_loop.toml`, and `loop_stability` in the receiver (-84.7 deg at ss_cold) |
 | `loop_gates_swapped` | the same slip in the loop's schematic | not caught since the loop is drawn, listed miss |
 | `ctle_switch_on_speed` | the CTLE's peaking switch driven by SPEED instead of SPEEDB in its schematic | not caught since the CTLE is drawn, listed miss (it moved `model_switch_rise` to -1.00 dB at tt on the schematic) |
@@ -417,8 +420,8 @@ without the extractions.
 
 The kit's res_high_po makes its full thermal noise in ngspice's `.noise`:
 one resistor gives 1.000 times sqrt(4kTR) at every corner (`res_noise`). The
-`noise` bench runs `.noise` on the whole receiver at the operating point
-that the offset loop settles to, from the pads to the output, with the
+`psr` bench, after its ripple analysis, runs `.noise` on the whole receiver
+at the operating point that the offset loop settles to, from the pads to the output, with the
 sparse solver forced (KLU refuses `.noise` in this ngspice). The output
 noise is integrated from 100 kHz, below the loop's corner, to the bit rate,
 which is wider than a decision circuit's noise bandwidth and errs high. The
@@ -632,7 +635,7 @@ install the Python packages of `requirements.txt` first.
 | `make records` | Outside CI: the design-support benches at the four corners, recorded in `doc/records/` |
 | `make margins` | Outside CI: the margin records, `doc/records/margin_*.txt` |
 | `make model-sets` | The model's parameter set of each corner, fitted by the model bench, written to `model/sets/` |
-| `make seeded-noise` | Outside CI: the seeded-noise transient against the noise bench's prediction, `doc/records/seeded_noise.txt` |
+| `make seeded-noise` | Outside CI: the seeded-noise transient against the prediction of the psr bench's noise run, `doc/records/seeded_noise.txt` |
 | `make model-prbs15` | Outside CI: PRBS15 through the model beside the transistors' PRBS7, `doc/records/model_prbs15.txt` |
 | `make datasheet` | Outside CI: the datasheet's bench runs and plots, written to `doc/plots/` |
 
