@@ -27,7 +27,7 @@ between the blocks are schematic estimates until a top level is drawn.
 ==========
 
 Every figure in the table below comes from one ``signoff run
-signoff/raimatch.toml``, the CI run of commit 1b524c0 on a clean clone, over
+signoff/raimatch.toml``, the CI run of commit 106d8bf on a clean clone, over
 the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, passives high),
 ss_cold (1.62 V, -40 C, passives high) and ff_cold (1.98 V, -40 C, passives
 low). Every drawn block is simulated from its Magic extraction with the
@@ -59,14 +59,14 @@ distance from the worst figure to the limit.
      - met
    * - eye_2g: vertical eye at the limiter output
      - >= 150 mV
-     - 833.9 mV
+     - 833.8 mV
      - ff_cold
-     - 683.9 mV
+     - 683.8 mV
    * - eye_1g: vertical eye at the limiter output
      - >= 200 mV
-     - 383.5 mV
+     - 383.6 mV
      - ff_cold
-     - 183.5 mV
+     - 183.6 mV
    * - s11_2g: Sdd11, DC to 2 GHz
      - <= -10 dB
      - -16.1 dB
@@ -84,29 +84,29 @@ distance from the worst figure to the limit.
      - 1.44 V
    * - psr: 100 MHz VDD ripple at the output, worst of 30 seeds
      - <= -30 dB
-     - -37.9 dB
-     - ss_cold and ss_hot, 2 Gb/s, seed 14
-     - 7.9 dB
+     - -37.7 dB
+     - ss_cold, 2 Gb/s, seed 9
+     - 7.7 dB
    * - loop_stability: offset loop phase margin
      - >= 60 deg
-     - 95.3 deg
+     - 91.5 deg
      - ss_cold, 2 Gb/s
-     - 35.3 deg
+     - 31.5 deg
    * - power_2g
      - <= 22 mW
-     - 15.07 mW
+     - 15.16 mW
      - tt
-     - 6.93 mW
+     - 6.84 mW
    * - power_1g
      - <= 11 mW
-     - 8.32 mW
+     - 8.38 mW
      - tt
-     - 2.68 mW
+     - 2.62 mW
    * - ring: overshoot at the largest input
      - <= 10%
-     - 6.73%
+     - 6.80%
      - ss_hot, 1 Gb/s
-     - 3.27%
+     - 3.20%
    * - ramp: current in the clamp's VDD strap in a 10 us power-up ramp
      - <= 1 mA
      - 21.6 uA
@@ -114,14 +114,14 @@ distance from the worst figure to the limit.
      - met
    * - model_peak_2g: model against transistors, peaking at 1 GHz
      - <= 1 dB
-     - 0.140 dB
+     - 0.115 dB
      - ss_cold
-     - 0.86 dB
+     - 0.89 dB
    * - model_peak_1g: model against transistors, peaking at 500 MHz
      - <= 1 dB
-     - 0.317 dB
+     - 0.299 dB
      - ss_hot
-     - 0.68 dB
+     - 0.70 dB
    * - model_switch_rise (own row): fitted CTLE peaking at 500 MHz, 1 Gb/s
        less 2 Gb/s
      - >= -0.4 dB
@@ -145,7 +145,7 @@ distance from the worst figure to the limit.
      - 1.13 V
    * - offset: input-referred offset, sigma of 30 seeds (reported)
      - none
-     - 7.60 mV
+     - 8.66 mV
      - tt
      -
    * - core_area (reported)
@@ -234,16 +234,16 @@ rows marked below.
    * - sensitivity_2g, sensitivity_1g: sensitivity at a BER of 1e-12,
        worst of 30 seeds (stretch, missed)
      - <= 5 mV
-     - 12.47 mV, 12.47 mV
+     - 8.16 mV, 7.68 mV
      - ss_hot, seed 8
    * - sensitivity_noise: its noise term, no mismatch (reported)
      - none
-     - 6.59 mV
+     - 6.58 mV
      - ss_hot, 2 Gb/s
    * - sensitivity_offset: its offset term, worst seed (reported)
      - none
-     - 7.94 mV
-     - ff_cold, 1 Gb/s, seed 8
+     - 2.80 mV
+     - ss_hot, 1 Gb/s, seed 8
    * - model_set_match: committed model set against the fit
      - <= 0.05%
      - 0%
@@ -293,7 +293,7 @@ each block's rows over the four corners is given below.
      - ss_cold, 1 Gb/s
    * - loop_block_stability: phase margin of the drawn loop
      - >= 60 deg
-     - 95.2 deg
+     - 91.5 deg
      - ss_cold, 2 Gb/s
 
 3. Ports and operating conditions
@@ -397,9 +397,9 @@ the DC loop gain to 24.3 to 38.4 dB over the corners while the closed-loop
 corner stays at 80.6 to 351 kHz, with 91.5 deg of phase margin or more
 (``loop`` bench, every corner and both speeds, the CI run named in section 2).
 The loop removes DC from the data path below that corner. Over the longest
-run of PRBS7 at 1 Gb/s (seven equal bits) the signal droops by at most DROOP
+run of PRBS7 at 1 Gb/s (seven equal bits) the signal droops by at most 1.1%
 (ss_cold), taken from the measured unity-gain frequency. The residual
-output offset over the 30 psr seeds has a standard deviation of PSR_SIGMA
+output offset over the 30 psr seeds has a standard deviation of 2.2 to 3.5 mV at 2 Gb/s (largest 8.5 mV, ss_hot) and 1.5 to 2.1 mV at 1 Gb/s (largest 6.3 mV)
 (``psr``, every drawn block extracted). The input-referred offset is not
 trimmed.
 
@@ -429,20 +429,20 @@ The power-down figures are given below, with every drawn block extracted.
      - ss_cold
      - ff_cold
    * - VDD current, PD high, IREF stopped (limit 5 uA at tt)
-     - PD_TT
-     - PD_SSH
-     - PD_SSC
-     - PD_FFC
+     - 0.046 uA
+     - 0.314 uA
+     - 0.001 uA
+     - 0.016 uA
    * - Sdd11 to 2 GHz, PD high, worst of both speeds (limit -10 dB)
-     - S11PD_TT
-     - S11PD_SSH
-     - S11PD_SSC
-     - S11PD_FFC
+     - S110.046 uA
+     - S110.314 uA
+     - S110.001 uA
+     - S110.016 uA
    * - Wake-up time (limit 20 us)
-     - WK_TT
-     - WK_SSH
-     - WK_SSC
-     - WK_FFC
+     - 5.36 us
+     - 4.92 us
+     - 3.54 us
+     - 4.16 us
 
 The wake-up starts when PD falls, with IREF started on the same edge. The
 bias lines settle within 1.5 us, and the offset loop then takes out a
@@ -704,7 +704,7 @@ cautious choice because the chain peaks above it. The source's own noise is
 left out, and its share is checked against 4kT 100 ohm (own row
 ``source_noise``). ngspice's devices make no noise in a transient, so every
 noise figure is an estimate from ``.noise``. The table gives the nominal
-runs of the CI run of commit 1b524c0.
+runs of the CI run of commit 106d8bf.
 
 .. list-table::
    :header-rows: 1
@@ -717,53 +717,53 @@ runs of the CI run of commit 1b524c0.
      - Input rms, Nyquist gain
      - Noise term
    * - tt, 2 Gb/s
-     - 20.40 dB
-     - 4.12 mV
+     - 20.42 dB
+     - 4.14 mV
      - 0.394 mV
-     - 0.199 mV
-     - 5.53 mV
+     - 0.200 mV
+     - 5.54 mV
    * - ss_hot, 2 Gb/s
-     - 20.58 dB
-     - 5.01 mV
-     - 0.469 mV
-     - 0.215 mV
-     - 6.59 mV
+     - 20.61 dB
+     - 5.02 mV
+     - 0.468 mV
+     - 0.216 mV
+     - 6.58 mV
    * - ss_cold, 2 Gb/s
-     - 26.60 dB
-     - 7.09 mV
-     - 0.332 mV
-     - 0.149 mV
-     - 4.66 mV
+     - 26.58 dB
+     - 7.13 mV
+     - 0.335 mV
+     - 0.150 mV
+     - 4.70 mV
    * - ff_cold, 2 Gb/s
-     - 19.03 dB
-     - 2.90 mV
-     - 0.324 mV
-     - 0.189 mV
-     - 4.56 mV
+     - 19.05 dB
+     - 2.91 mV
+     - 0.325 mV
+     - 0.190 mV
+     - 4.57 mV
    * - tt, 1 Gb/s
      - 13.34 dB
-     - 1.28 mV
-     - 0.277 mV
-     - 0.181 mV
-     - 3.89 mV
+     - 1.30 mV
+     - 0.281 mV
+     - 0.184 mV
+     - 3.95 mV
    * - ss_hot, 1 Gb/s
-     - 13.22 dB
-     - 1.57 mV
-     - 0.343 mV
-     - 0.198 mV
-     - 4.82 mV
+     - 13.20 dB
+     - 1.59 mV
+     - 0.348 mV
+     - 0.202 mV
+     - 4.89 mV
    * - ss_cold, 1 Gb/s
-     - 20.52 dB
-     - 2.49 mV
-     - 0.235 mV
-     - 0.136 mV
-     - 3.30 mV
+     - 20.48 dB
+     - 2.56 mV
+     - 0.242 mV
+     - 0.140 mV
+     - 3.40 mV
    * - ff_cold, 1 Gb/s
-     - 12.60 dB
-     - 0.946 mV
-     - 0.222 mV
-     - 0.165 mV
-     - 3.12 mV
+     - 12.61 dB
+     - 0.964 mV
+     - 0.226 mV
+     - 0.168 mV
+     - 3.17 mV
 
 Sensitivity, peak-to-peak differential at the pads at a bit error ratio of
 1e-12, is 2 x 7.03 x the input-referred rms plus twice the input-referred
@@ -781,37 +781,37 @@ reported. The goal is at most 5 mV.
      - 1 Gb/s
      - offset term, 1 Gb/s
    * - tt
-     - 11.52 mV
-     - 6.00 mV
-     - 11.38 mV
-     - 7.49 mV
+     - 7.05 mV
+     - 1.53 mV
+     - 6.48 mV
+     - 2.55 mV
    * - ss_hot
-     - 12.47 mV
-     - 5.87 mV
-     - 12.47 mV
-     - 7.65 mV
+     - 8.16 mV
+     - 1.60 mV
+     - 7.67 mV
+     - 2.80 mV
    * - ss_cold
-     - 7.20 mV
-     - 2.57 mV
-     - 6.32 mV
-     - 3.06 mV
+     - 5.23 mV
+     - 0.55 mV
+     - 4.24 mV
+     - 0.86 mV
    * - ff_cold
-     - 11.49 mV
-     - 6.95 mV
-     - 11.05 mV
-     - 7.94 mV
+     - 6.25 mV
+     - 1.70 mV
+     - 5.74 mV
+     - 2.58 mV
 
-The worst seed of the sum is seed 8 at every corner. The worst psr seed,
-14, gives 5.59 to 7.98 mV at 2 Gb/s and 4.95 to 8.11 mV at 1 Gb/s. The
-residual offset is the larger term except at ss_cold, where the loop's gain
-is highest. The goal is missed, and it needs more loop gain or an offset
-trim, and at 2 Gb/s more gain ahead of the limiter or a narrower band.
+The figures are the worst seed of each corner and mode, and its offset
+term. With the Miller loop the noise term is the larger term at every
+corner. The goal is met only at ss_cold and 1 Gb/s. At 2 Gb/s the noise term
+alone exceeds 5 mV at tt and ss_hot, so the goal needs more gain ahead of
+the limiter or a narrower band there, beside an offset trim.
 
 A transient at tt and 2 Gb/s checks the prediction (``make seeded-noise``,
 ``doc/records/seeded_noise.txt``). A seeded trrandom source of the
 flat-band input-referred rms (0.394 mV at the pads, white to the bit rate)
 is added at the pads to a 5.5 mV launch, whose clean eye (24.70 mV) and the
-bench's output rms (4.12 mV) predict 3.2 errors in 7,620 bits (1.4e-3 on the
+bench's output rms (4.12 mV, commit 1b524c0) predict 3.2 errors in 7,620 bits (1.4e-3 on the
 worst bit). 77 errors were counted. The injected noise gave 6.17 mV rms at
 the output, and the prediction from that measured rms is 79.7 errors, which
 the count matches. A white source of the flat-band figure is amplified by the
@@ -827,7 +827,7 @@ the model) and by each layout script's ``--png`` (the layouts), which the
 main job runs. Each says in its title whether it comes from the schematic or
 an extraction. The committed eye, return-loss, HBM, psr and model plots were
 drawn by ``tools/plot.py``, with the target's titles, from the run folders of
-the CI run of commit 1b524c0, which hold the same runs at the same corners
+the CI run of commit 106d8bf, which hold the same runs at the same corners
 that ``make datasheet`` makes.
 
 .. image:: plots/eye2g_ff_cold.png
@@ -846,10 +846,10 @@ that ``make datasheet`` makes.
 6. Not run
 ==========
 
-The following were not run. Open items stand in ``signoff/pending``: the
-offset loop's missing gain at 1 Gb/s at the ff, 105 C, 1.62 V crossing, four
+The following were not run. Open items stand in ``signoff/pending``: four
 planted schematic faults that no bench reaches now that their blocks are
-drawn, the 5 mV sensitivity goal and the missed 4 kV stretch rows.
+drawn, the power-down fault that no single missing gate can show
+(section 4.4), the 5 mV sensitivity goal and the missed 4 kV stretch rows.
 
 - The margin records of section 4.7 come from the extracted core before its
   segments were contacted and before the clamp and the signal path were
@@ -863,3 +863,6 @@ drawn, the 5 mV sensitivity goal and the missed 4 kV stretch rows.
   sensitivity (section 4.8) and the seeded-noise check.
 - Fine margin sweeps on the model.
 - The offset row runs at tt only, as the specification sets.
+- The offset trim and its calibration logic are not built.
+- The seeded-noise check and the model's PRBS15 record were not run again
+  on the receiver with the Miller loop.

@@ -607,10 +607,25 @@ on 8 cores, run beside two other workers, against 25 minutes and 150
 CPU-minutes. The offset bench swept 501 DC points a seed (about a third of
 the CPU time), the eye and ring benches stepped at 5 ps whatever the edges,
 and psr and noise each found the same 240 operating points. The offset
-bench now closes in on the crossing in three sweeps of 93 points in all,
-which gave the same figure to five digits at tt (seeds 1 and 2). The eye
+bench now closes in on the crossing in three sweeps, at first of 93 points
+in all, which gave the same figure to five digits at tt (seeds 1 and 2), and
+now of 45 (section 9.8). The eye
 benches step at 20 ps, five steps to a 100 ps edge (999.78 against 999.79 mV
 at tt, 833.7 against 833.9 mV at ff_cold), and the ring bench at 10 ps
 (6.742 against 6.733% at ss_hot, 1 Gb/s). One psr deck now settles each seed
 once for the ripple, the gain and the noise, and gave every figure of both
 decks to five digits on two seeds at ss_hot.
+
+9.8 Newton failures around the integrator
+-----------------------------------------
+
+On the first Miller loop every DC point of the offset bench fell into gmin
+stepping at three points in four, and its CI share grew from 62 to 66
+minutes although it took a fifth of the points. The integrator's 1 Gb/s
+tail unit was switched at its drain, so at 2 Gb/s the idle unit sat at zero
+drain voltage. The switch now sits at the unit's source, which took the
+bench from 455 to 155 s a run at tt (schematic loop). The transient, zap
+and offset decks also use KLU, which gave the same eye2g and hbm figures at
+tt in about a quarter less time. The psr deck keeps the sparse solver,
+which `.noise` needs.
+

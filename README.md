@@ -37,21 +37,16 @@ common-mode input impedance is 1225 ohm at DC and 242 ohm at 100 MHz (`s11`
 bench, tt, extracted core, run by `make`). A DC-coupled CML transmitter that
 sinks 4 to 8 mA through the termination would pull the pads towards ground.
 
-The offset loop's filter is about 410 kohm and 11 pF a side (3.9 to 5.1 us
-over the corners), and the closed loop's corner is at most 348 kHz
-(`loop` bench, ss_cold, 2 Gb/s, schematic). Over the longest run of PRBS7 at
-1 Gb/s (seven equal bits) the loop droops the signal by at most 1.2%
-(ss_cold), taken from the measured unity-gain frequency. The residual output
-offset over the 30 psr seeds has a standard deviation of 18 to 22 mV at
-2 Gb/s (largest 55 mV, ss_hot) and 8 to 10 mV at 1 Gb/s (largest 24 mV)
-(`psr` at the four corners, CI run of commit 3461abf, extracted core),
-against 156 mV without the loop (before the core was drawn). The
-input-referred offset is reported and not trimmed. Its sigma over the 30
-seeds moved from 8.6 to 10.1 mV with the redrawn core and to 7.60 mV with the
-whole signal path drawn (`offset`, tt, CI run of commit 1b524c0), and the
-causes were not separated. What the loop leaves sets most of the
-sensitivity (section 1.7). At ff, 105 C and 1.62 V the loop has too little
-gain at 1 Gb/s to centre the chain (section 1.4).
+The offset loop low-passes the limiter output through 500 kohm a side into
+a Miller integrator, whose 9 pF feedback capacitors take the loop's DC gain
+to 24.3 dB or more at every corner while its closed-loop corner stays at
+most 351 kHz (`loop` bench, CI run of section 1.11, extracted loop). The
+residual output offset over the 30 psr seeds has a standard deviation of
+2.2 to 3.5 mV at 2 Gb/s (largest 8.5 mV, ss_hot) and 1.5 to 2.1 mV at 1 Gb/s (largest 6.3 mV), against 18 to 22 mV at 2 Gb/s with the earlier loop (`psr`, CI run
+of commit 3461abf). The input-referred offset is reported and not trimmed.
+Its sigma over the 30 seeds is 8.66 mV (`offset`, tt), against 7.60 mV
+with the earlier loop (CI run of commit 1b524c0). What the loop leaves still
+sets part of the sensitivity (section 1.7).
 
 The IP has the following ports.
 
@@ -67,9 +62,8 @@ The IP has the following ports.
 ## 1. Results
 
 The figures below come from one `signoff run signoff/raimatch.toml`, the CI
-run of commit 1b524c0 on a clean clone (18.2 minutes for the whole CI on 8
-cores), at the four corners of the specification (tt, ss_hot, ss_cold,
-ff_cold). Every leaf block is drawn and simulated from its Magic extraction,
+run of commit 106d8bf on a clean clone (section 1.11), at the four corners
+of the specification (tt, ss_hot, ss_cold, ff_cold). Every leaf block is drawn and simulated from its Magic extraction,
 with the resistance that its layout script computes for its high-current
 paths: the core (rx_core, with the ESD segments, the termination and the
 CTLE input pair), the CTLE, the limiter, the bias, the offset loop and the
@@ -82,29 +76,30 @@ its corner.
 |---|---|---|---|---|
 | prbs_tt, prbs_2g: bit errors, 2 Gb/s through the 6 dB channel | 0 | 0 | every corner | met |
 | prbs_1g: bit errors, 1 Gb/s | 0 | 0 | every corner | met |
-| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 833.9 mV | ff_cold | met |
-| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 383.5 mV | ff_cold | met |
+| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 833.8 mV | ff_cold | met |
+| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 383.6 mV | ff_cold | met |
 | s11_2g: Sdd11 to 2 GHz | at most -10 dB | -16.1 dB | ss_hot, 2 Gb/s | met |
 | s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -15.6 dB | ss_hot, 2 Gb/s | met |
 | 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 1.76 V | ss_cold, PS | met |
 | 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 2.16 V | ss_cold, ND | met |
 | 4 kV HBM, gate-to-source, PS NS PD ND (stretch) | at most 3.6 V | 2.42 V | ss_cold, PS | met |
 | 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.47 V | ss_cold, ND | met |
-| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -37.9 dB | ss_cold and ss_hot, 2 Gb/s, seed 14 | met |
-| loop_stability: offset loop phase margin | at least 60 deg | 95.3 deg | ss_cold, 2 Gb/s | met |
-| power_2g: power at 2 Gb/s | at most 22 mW | 15.07 mW | tt | met |
-| power_1g: power at 1 Gb/s | at most 11 mW | 8.32 mW | tt | met |
-| ring: overshoot at the largest input | at most 10% | 6.73% | ss_hot, 1 Gb/s | met |
+| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -37.7 dB | ss_cold, 2 Gb/s, seed 9 | met |
+| loop_stability: offset loop phase margin | at least 60 deg | 91.5 deg | ss_cold, 2 Gb/s | met |
+| power_2g: power at 2 Gb/s | at most 22 mW | 15.16 mW | tt | met |
+| power_1g: power at 1 Gb/s | at most 11 mW | 8.38 mW | tt | met |
+| ring: overshoot at the largest input | at most 10% | 6.80% | ss_hot, 1 Gb/s | met |
 | ramp: current in the clamp's VDD strap in a 10 us power-up ramp | at most 1 mA | 21.6 uA | ff_cold | met |
-| offset: input-referred offset, sigma of 30 seeds (reported) | none | 7.60 mV | tt | reported |
+| offset: input-referred offset, sigma of 30 seeds (reported) | none | 8.66 mV | tt | reported |
 | core_area: drawn core (reported) | none | 17,454 um2 | | reported |
-| model_peak_2g: model against transistors, peaking at 1 GHz | at most 1 dB | 0.140 dB | ss_cold | met |
-| model_peak_1g: model against transistors, peaking at 500 MHz | at most 1 dB | 0.317 dB | ss_hot | met |
+| model_peak_2g: model against transistors, peaking at 1 GHz | at most 1 dB | 0.115 dB | ss_cold | met |
+| model_peak_1g: model against transistors, peaking at 500 MHz | at most 1 dB | 0.299 dB | ss_hot | met |
 | conductance: ladder against the segments lumped on the pad, straps as wiring (reported) | none | 0.263 | ff_cold, ND | reported |
 
 The own rows of the configuration hold the bench channel, the HBM rest
 state, the pair's gate oxide in every zap, the pin-to-pin zaps, the noise
-and sensitivity, and the model's corner sets. They are met in the same run,
+and sensitivity, the model's corner sets, the power-down mode (section 1.9)
+and the offset loop's gain and corner (section 1.10). They are met in the same run,
 except the stretch rows named below, which stand in `signoff/pending` as
 goals not met.
 
@@ -116,17 +111,19 @@ goals not met.
 | hbm4k_vgd: 4 kV, gate-to-drain (stretch) | at most 3.6 V | 4.30 V | ss_hot, ND | missed (stretch) |
 | hbm4k_p2p_vgs: 4 kV pin-to-pin, gate-to-source (stretch) | at most 3.6 V | 3.98 V | ss_hot, PADP negative | missed (stretch) |
 | hbm4k_p2p_vgd: 4 kV pin-to-pin, gate-to-drain (stretch) | at most 3.6 V | 3.99 V | ss_hot, PADP positive | missed (stretch) |
-| hbm_supply_t0, hbm_iref_t0: VDD and IREF before each of the six zaps | at most 10 mV | 8.5e-19 V | every corner | met |
+| hbm_supply_t0, hbm_iref_t0: VDD and IREF before each of the six zaps | at most 10 mV | 4.1e-16 V | every corner | met |
 | cross_leakage: pin-to-pin diodes, lines at VDD and 100 mV apart (reported) | none | 1.39 nA | ss_hot | reported |
 | cross_c_diff: their differential capacitance a side (reported) | none | 47.4 fF | ss_hot | reported |
 | res_noise: one res_high_po's noise over sqrt(4kTR) | 0.9 to 1.1 | 1.000 | every corner | met |
 | source_noise: the 50 ohm sources' output noise over 4kT 100 ohm through their gain | 0.98 to 1.02 | 0.9997 | ss_hot, 2 Gb/s | met |
-| sensitivity_2g: 2 Gb/s, worst of 30 seeds (stretch) | at most 5 mV | 12.47 mV | ss_hot, seed 8 | missed (stretch) |
-| sensitivity_1g: 1 Gb/s, worst of 30 seeds (stretch) | at most 5 mV | 12.47 mV | ss_hot, seed 8 | missed (stretch) |
-| sensitivity_noise: its noise term, no mismatch (reported) | none | 6.59 mV | ss_hot, 2 Gb/s | reported |
-| sensitivity_offset: its offset term, worst seed (reported) | none | 7.94 mV | ff_cold, 1 Gb/s, seed 8 | reported |
+| sensitivity_2g: 2 Gb/s, worst of 30 seeds (stretch) | at most 5 mV | 8.16 mV | ss_hot, seed 8 | missed (stretch) |
+| sensitivity_1g: 1 Gb/s, worst of 30 seeds (stretch) | at most 5 mV | 7.68 mV | ss_hot, seed 8 | missed (stretch) |
+| sensitivity_noise: its noise term, no mismatch (reported) | none | 6.58 mV | ss_hot, 2 Gb/s | reported |
+| sensitivity_offset: its offset term, worst seed (reported) | none | 2.80 mV | ss_hot, 1 Gb/s, seed 8 | reported |
 | model_switch_rise: fitted 500 MHz peaking, 1 Gb/s less 2 Gb/s | at least -0.4 dB | -0.184 dB | ss_hot | met |
 | model_set_match: committed model set against the fit | at most 0.05% | 0% | every corner | met |
+| pd_current, s11_pd, wake_up, wake_errors, wake_settled | section 1.9 | 0.046 uA, -16.31 dB, 5.36 us, 0, 4.64 us | tt, ss_hot, tt, every corner, tt | met |
+| loop_gain, loop_unity | at least 6 dB, at most 500 kHz | 24.27 dB, 351.1 kHz | ss_hot 1 Gb/s, ss_cold 2 Gb/s | met |
 | channel_loss_1g, _0g1, _2g, channel_impedance | section 2 of the datasheet | 6.003, 1.249, 10.236 dB, 1.17% | tt | met |
 
 The HBM zaps are made on the unpowered IP, and their rows say so in their
@@ -322,7 +319,9 @@ schematic there, the core included. The figures are in
 | offset_loop, `loop` | DC loop gain 11.7 dB, unity gain 29.6 kHz, phase margin 104.9 deg | ff_hot_low, 1 Gb/s |
 
 The crossings were run again on the receiver with the power-down mode and
-the Miller loop (commit f0f66a2's design). Before it, the loop had no
+the Miller loop (commit e2793da, before the integrator's 1 Gb/s tail switch
+moved to its source, which moved the fitted 1 Gb/s loop corners by under
+1%). Before it, the loop had no
 unity-gain crossing at ff_hot_low and 1 Gb/s (DC gain -2.5 dB), and that
 case stood in `signoff/pending`. At that crossing psr was -42.1 dB, and the
 eyes were 563 mV at 2 Gb/s and 225 mV at 1 Gb/s with no errors (`signoff sim
@@ -361,21 +360,22 @@ Each block of the signal path has its own klayout.db script under `layout/`,
 built by `make layout`, and its own configuration of kind analog that signs
 it off alone at the four corners: DRC in both decks, LVS, its own row on a
 short bench, and a planted layout fault. All four end `SIGNOFF PASS` in the
-CI run of commit 1b524c0. The pictures are in `doc/plots/`.
+CI run of commit 106d8bf. The pictures are in `doc/plots/`.
 
 | Block | Area | Matching as drawn | Rail resistance written |
 |---|---|---|---|
 | limiter | 3,916 um2 | three stages in a row, each pair in two-finger units ABBA...AB with a dummy at each end, loads mirrored about the stage axis, equal L-shaped crossings between stages | none over 0.5 ohm (0.19 ohm VDD and 0.15 ohm VSS to the far stage, in the script) |
 | ctle | 9,844 um2 | loads, shunt legs, RS, CS and the extension mirrored about the axis, tails ABABBBAAABAB and cascodes ABBABAAB, CS as two anti-parallel MIMs | `r_ctle_vdd` 0.685 ohm, `r_ctle_vss` 1.609 ohm |
-| offset_loop | 18,804 um2 | the auxiliary pair D ABBAABBAABBA D, Rf and Rd as one serpentine of equal 100 um legs on each side, mirrored | `r_loop_vss` 3.74 ohm (tail path) |
-| bias | 2,140 um2 | the mirror units D A C B D, symmetric about the cascode-gate unit but not common-centroid (doc/failures.rst 8.3) | none over 0.5 ohm (17.7 ohm in the IREF diode's drain cuts moves it by under 1 mV) |
+| offset_loop | 14,083 um2 | mirrored about its axis, the auxiliary pair D ABBAABBAABBA D and the integrator pair D ABBA D in common centroid, Rf as a serpentine of five legs a side, each Miller capacitor in its own n-well | `r_loop_vss` 4.14 ohm (tail path) |
+| bias | 2,877 um2 | the mirror units D A C B D, symmetric about the cascode-gate unit but not common-centroid (doc/failures.rst 8.3) | none over 0.5 ohm (17.7 ohm in the IREF diode's drain cuts moves it by under 1 mV) |
 
 The ideal wire loads inside the limiter are gone. The loads on the nets
 between cells in `ip/raimatch.spice` stay as stated estimates until a top
 level is drawn.
 
-Each block's own row comes from its configuration in the same CI run, on its
-extraction.
+Each block's own row comes from its configuration in the CI run of commit
+106d8bf, on its extraction. The limiter's and the CTLE's rows are those of
+commit 1b524c0, and neither block changed since.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -383,7 +383,7 @@ extraction.
 | limiter_bandwidth: its -3 dB frequency | at least 1.0 GHz | 2.06 GHz | 1.68 GHz | 1.72 GHz | 2.61 GHz |
 | ctle_peak_2g: peaking at 1 GHz, 2 Gb/s | 4.5 to 9.0 dB | 6.51 dB | 7.58 dB | 7.82 dB | 5.16 dB |
 | ctle_peak_1g: peaking at 500 MHz, 1 Gb/s | 1.8 to 6.6 dB | 3.60 dB | 4.66 dB | 4.74 dB | 2.51 dB |
-| loop_block_stability: phase margin, 2 Gb/s and 1 Gb/s | at least 60 deg | 104.2, 111.5 deg | 104.2, 111.9 deg | 95.2, 96.9 deg | 106.7, 113.4 deg |
+| loop_block_stability: phase margin, 2 Gb/s and 1 Gb/s | at least 60 deg | 91.9, 93.1 deg | 91.7, 93.3 deg | 91.5, 91.6 deg | 92.3, 93.3 deg |
 | bias_tails: worst tail current against its units, 2 Gb/s and 1 Gb/s | at most 15% | 5.5, 7.0% | 4.7, 5.9% | 9.0, 11.4% | 6.2, 7.9% |
 
 The CTLE's limits come from the bench channel, which loses 4.75 dB more at
@@ -429,42 +429,45 @@ two 50 ohm source resistors' share is left out, and the row `source_noise`
 checks that share against 4kT 100 ohm. Their noise would add 0.02 to
 0.06 mV rms at the pads.
 
-The table gives the nominal runs of the CI run of commit 1b524c0 (all drawn
+The table gives the nominal runs of the CI run of commit 106d8bf (all drawn
 blocks extracted). The input-referred rms is referred through the flat-band
 gain at 10 MHz, which is the cautious figure, and also through the gain at
 the mode's Nyquist frequency.
 
 | Corner, mode | Gain at 10 MHz | Gain at Nyquist | Output rms | Input rms, flat-band | Input rms, Nyquist |
 |---|---|---|---|---|---|
-| tt, 2 Gb/s | 20.40 dB | 26.32 dB | 4.12 mV | 0.394 mV | 0.199 mV |
-| ss_hot, 2 Gb/s | 20.58 dB | 27.33 dB | 5.01 mV | 0.469 mV | 0.215 mV |
-| ss_cold, 2 Gb/s | 26.60 dB | 33.54 dB | 7.09 mV | 0.332 mV | 0.149 mV |
-| ff_cold, 2 Gb/s | 19.03 dB | 23.72 dB | 2.90 mV | 0.324 mV | 0.189 mV |
-| tt, 1 Gb/s | 13.34 dB | 17.03 dB | 1.28 mV | 0.277 mV | 0.181 mV |
-| ss_hot, 1 Gb/s | 13.22 dB | 17.97 dB | 1.57 mV | 0.343 mV | 0.198 mV |
-| ss_cold, 1 Gb/s | 20.52 dB | 25.27 dB | 2.49 mV | 0.235 mV | 0.136 mV |
-| ff_cold, 1 Gb/s | 12.60 dB | 15.16 dB | 0.946 mV | 0.222 mV | 0.165 mV |
+| tt, 2 Gb/s | 20.42 dB | 26.32 dB | 4.14 mV | 0.394 mV | 0.200 mV |
+| ss_hot, 2 Gb/s | 20.61 dB | 27.32 dB | 5.02 mV | 0.468 mV | 0.216 mV |
+| ss_cold, 2 Gb/s | 26.58 dB | 33.54 dB | 7.13 mV | 0.335 mV | 0.150 mV |
+| ff_cold, 2 Gb/s | 19.05 dB | 23.72 dB | 2.91 mV | 0.325 mV | 0.190 mV |
+| tt, 1 Gb/s | 13.34 dB | 17.02 dB | 1.30 mV | 0.281 mV | 0.184 mV |
+| ss_hot, 1 Gb/s | 13.20 dB | 17.93 dB | 1.59 mV | 0.348 mV | 0.202 mV |
+| ss_cold, 1 Gb/s | 20.48 dB | 25.24 dB | 2.56 mV | 0.242 mV | 0.140 mV |
+| ff_cold, 1 Gb/s | 12.61 dB | 15.16 dB | 0.964 mV | 0.226 mV | 0.168 mV |
 
 Sensitivity, peak-to-peak differential at a bit error ratio of 1e-12, is
 2 x 7.03 x the input-referred rms plus twice the input-referred residual
 offset, the offset that the loop leaves at the output divided by the 10 MHz
 gain. The bench runs every one of the 30 psr seeds, and the rows take the
-worst seed of the sum, which is seed 8 at every corner. The worst psr seed,
-14, gives less. The goal of 5 mV is missed everywhere, and it stands in
-`signoff/pending`.
+worst seed of the sum. The goal of 5 mV is still missed at every corner but
+ss_cold at 1 Gb/s, and it stands in `signoff/pending`. The table gives each
+corner's worst seed from the same CI run, with the worst offset term of any
+seed and the nominal noise term.
 
-| Corner | 2 Gb/s, worst seed | noise term | offset term | 2 Gb/s, psr seed 14 | 1 Gb/s, worst seed | noise term | offset term | 1 Gb/s, psr seed 14 |
-|---|---|---|---|---|---|---|---|---|
-| tt | 11.52 mV | 5.53 mV | 6.00 mV | 6.77 mV | 11.38 mV | 3.89 mV | 7.49 mV | 6.85 mV |
-| ss_hot | 12.47 mV | 6.59 mV | 5.87 mV | 7.98 mV | 12.47 mV | 4.82 mV | 7.65 mV | 8.11 mV |
-| ss_cold | 7.20 mV | 4.66 mV | 2.57 mV | 5.59 mV | 6.32 mV | 3.30 mV | 3.06 mV | 4.95 mV |
-| ff_cold | 11.49 mV | 4.56 mV | 6.95 mV | 5.62 mV | 11.05 mV | 3.12 mV | 7.94 mV | 5.87 mV |
+| Corner | 2 Gb/s, worst seed | noise term | offset term | 1 Gb/s, worst seed | noise term | offset term |
+|---|---|---|---|---|---|---|
+| tt | 7.05 mV | 5.54 mV | 1.53 mV | 6.48 mV | 3.95 mV | 2.55 mV |
+| ss_hot | 8.16 mV | 6.58 mV | 1.60 mV | 7.67 mV | 4.89 mV | 2.80 mV |
+| ss_cold | 5.23 mV | 4.70 mV | 0.55 mV | 4.24 mV | 3.40 mV | 0.86 mV |
+| ff_cold | 6.25 mV | 4.57 mV | 1.70 mV | 5.74 mV | 3.17 mV | 2.58 mV |
 
-The residual offset is the larger term wherever the loop's gain is low, and
-at 2 Gb/s the noise term alone exceeds 5 mV at tt and ss_hot. Meeting the
-goal needs more loop gain (section 8.4 of "raimatch architecture") or an offset
-trim, and more gain ahead of the limiter or a narrower band at 2 Gb/s. No
-attempt on either was made here.
+With the Miller loop the worst sensitivity fell from 12.47 to 8.16 mV
+(ss_hot, 2 Gb/s) and from 12.47 to 7.67 mV (ss_hot, 1 Gb/s), and the worst
+offset term from 7.94 to 2.80 mV (CI runs of commits 1b524c0 and 106d8bf).
+The noise term did not move, and it alone exceeds 5 mV at tt and ss_hot at
+2 Gb/s. Meeting the goal there needs a lower noise term, for example more
+gain ahead of the limiter or a narrower band at 2 Gb/s, beside the offset
+trim.
 
 `make seeded-noise` checks the prediction with a transient at tt and
 2 Gb/s. A seeded trrandom source of the input-referred rms (0.394 mV at the
@@ -476,7 +479,7 @@ chunks of 20 PRBS7 patterns are counted against a clean run. The record is
 | Seeded-noise check, tt, 2 Gb/s, 7,620 judged bits | Figure |
 |---|---|
 | clean eye at the output, 5.5 mV launch | 24.70 mV |
-| output rms, `noise` bench | 4.12 mV |
+| output rms, `noise` bench (commit 1b524c0) | 4.12 mV |
 | output rms of the injected noise, measured against the clean run | 6.17 mV |
 | errors predicted from the bench's rms | 3.2 (bit error ratio 4.2e-4, 1.4e-3 on the worst bit) |
 | errors predicted from the measured rms | 79.7 (1.0e-2) |
@@ -551,9 +554,9 @@ the CI run named in section 1.11, with every drawn block extracted.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| pd_current: VDD current, PD high, IREF stopped | at most 5 uA at tt | PD_TT | PD_SSH | PD_SSC | PD_FFC |
-| s11_pd: Sdd11 to 2 GHz with PD high, worst of both speeds | at most -10 dB | S11PD_TT | S11PD_SSH | S11PD_SSC | S11PD_FFC |
-| wake_up: PD falling to the last node settled | at most 20 us | WK_TT | WK_SSH | WK_SSC | WK_FFC |
+| pd_current: VDD current, PD high, IREF stopped | at most 5 uA at tt | 0.046 uA | 0.314 uA | 0.001 uA | 0.016 uA |
+| s11_pd: Sdd11 to 2 GHz with PD high, worst of both speeds | at most -10 dB | S110.046 uA | S110.314 uA | S110.001 uA | S110.016 uA |
+| wake_up: PD falling to the last node settled | at most 20 us | 5.36 us | 4.92 us | 3.54 us | 4.16 us |
 | wake_errors: errors in the PRBS7 burst after it | 0 | 0 | 0 | 0 | 0 |
 
 The `powerdown` bench holds PD high for 30 us and averages the VDD current
@@ -606,16 +609,35 @@ margin, and own rows hold the first two.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| loop_gain: DC loop gain | at least 6 dB | LG_MIN | LG_WHERE |
-| loop_unity: unity-gain frequency, the closed loop's corner | at most 500 kHz | LU_MAX | LU_WHERE |
-| loop_stability: phase margin | at least 60 deg | LS_MIN | LS_WHERE |
+| loop_gain: DC loop gain | at least 6 dB | 24.27 dB | ss_hot, 1 Gb/s |
+| loop_unity: unity-gain frequency, the closed loop's corner | at most 500 kHz | 351.1 kHz | ss_cold, 2 Gb/s |
+| loop_stability: phase margin | at least 60 deg | 91.5 deg | ss_cold, 2 Gb/s |
 
 At the crossings (`make crossings`, schematic) the DC gain is 11.7 to
 38.0 dB, the unity-gain frequency 29.6 to 287 kHz and the phase margin 92.2
 to 104.9 deg. At ff_hot_low and 1 Gb/s, where the old loop had -2.5 dB and
 no crossing, it has 11.7 dB, 29.6 kHz and 104.9 deg, so that case has left
 `signoff/pending`. Over PRBS7's longest run at 1 Gb/s the loop droops the
-signal by at most DROOP (ss_cold), taken from the unity-gain frequency.
+signal by at most 1.1% (ss_cold), taken from the unity-gain frequency.
+
+### 1.11 Cost of CI
+
+`.ci/run` prints the CPU time of its children at the end. The run of commit
+106d8bf on a clean clone with an empty HOME took 22.8 minutes on 8 cores
+and 128.0 CPU-minutes (121.2 user and 6.8 system), with two simulations of
+another worktree beside it. That of commit 73a55bc took 38.7 minutes and
+204.7 CPU-minutes on the same machine, also beside other work, and included
+no power-down or wake-up bench.
+
+Every bench judges the same figures at the same corners, seeds and bits as
+before (doc/failures.rst 9.7 and 9.8). The offset bench closes in on its
+crossing in three sweeps of 45 points in all instead of 501 points. The eye
+benches step at 20 ps and the ring bench at 10 ps instead of 5 ps. One psr
+deck settles each seed for the ripple, the gain and the noise, in place of
+the psr and noise decks. The transient, zap and offset decks use KLU.
+
+The offset bench's crossing at 45 points with KLU differs from that at 93
+points with the sparse solver by up to 0.02 mV (tt, seeds 1 and 2).
 
 The datasheet is `doc/datasheet.rst`.
 
