@@ -34,8 +34,9 @@ Con   outn  0  30f
 * ------------------------------------------------------------------------------
 
 * A failed operating point would pass silently into the transient, so the
-* current is averaged over its last 10 us, after the loop filter has had
-* five of its time constants.
+* current is averaged over its last 10 us, by when the loop's filter nodes
+* have charged to the parked outputs through 500 kohm and about 9 pF
+* (4.5 us) more than four times over.
 .control
 tran 10n 30u 0 200n
 meas tran supply_a avg i(vdd) from=20u to=30u
