@@ -627,7 +627,9 @@ signal by at most 1.1% (ss_cold), taken from the unity-gain frequency.
 and 128.0 CPU-minutes (121.2 user and 6.8 system), with two simulations of
 another worktree beside it. That of commit 73a55bc took 38.7 minutes and
 204.7 CPU-minutes on the same machine, also beside other work, and included
-no power-down or wake-up bench.
+no power-down or wake-up bench. The run of commit 4035960, which changed
+only a bench comment, the pending list's reasons and the documents, took
+18.9 minutes and 122.5 CPU-minutes.
 
 Every bench judges the same figures at the same corners, seeds and bits as
 before (doc/failures.rst 9.7 and 9.8). The offset bench closes in on its
