@@ -53,9 +53,6 @@ XMbn  vss  gp  vss  vss  sky130_fd_pr__nfet_01v8  w=80  l=8  nf=8
 +     ad=12  as=15  pd=82.4  ps=103
 
 * stage tail, 50 uA at both speeds
-* The 1 Gb/s unit is switched at its source. With the switch at its drain,
-* the idle unit sat at zero drain voltage and the offset bench's DC sweep fell
-* into gmin stepping at three points in four (455 s against 155 s a run at tt).
 XMst1 ts  tg  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
 +     ad=1.2  as=1.2  pd=8.6  ps=8.6
 XMst2 ts  tg  tz  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.5
