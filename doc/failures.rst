@@ -624,8 +624,10 @@ stepping at three points in four, and its CI share grew from 62 to 66
 minutes although it took a fifth of the points. The integrator's 1 Gb/s
 tail unit was switched at its drain, so at 2 Gb/s the idle unit sat at zero
 drain voltage. The switch now sits at the unit's source, which took the
-bench from 455 to 155 s a run at tt (schematic loop). The transient, zap
-and offset decks also use KLU, which gave the same eye2g and hbm figures at
-tt in about a quarter less time. The psr deck keeps the sparse solver,
+bench from 455 to 155 s a run at tt on the schematic loop. On the extracted
+loop the sweep still falls into gmin stepping at about half its points, for
+a reason not yet found. The transient, zap and offset decks also use KLU,
+which gave the same eye2g and hbm figures at tt in about a quarter less
+time, and the offset bench took 25 s a seed in CI (commit 4035960). The psr deck keeps the sparse solver,
 which `.noise` needs.
 

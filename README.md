@@ -636,7 +636,9 @@ before (doc/failures.rst 9.7 and 9.8). The offset bench closes in on its
 crossing in three sweeps of 45 points in all instead of 501 points. The eye
 benches step at 20 ps and the ring bench at 10 ps instead of 5 ps. One psr
 deck settles each seed for the ripple, the gain and the noise, in place of
-the psr and noise decks. The transient, zap and offset decks use KLU.
+the psr and noise decks. The transient, zap and offset decks use KLU. The
+offset bench's DC sweep still falls into gmin stepping at about half its
+points on the extracted loop (doc/failures.rst 9.8).
 
 The offset bench's crossing at 45 points with KLU differs from that at 93
 points with the sparse solver by up to 0.02 mV (tt, seeds 1 and 2).
