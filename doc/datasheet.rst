@@ -434,10 +434,10 @@ The power-down figures are given below, with every drawn block extracted.
      - 0.001 uA
      - 0.016 uA
    * - Sdd11 to 2 GHz, PD high, worst of both speeds (limit -10 dB)
-     - S110.046 uA
-     - S110.314 uA
-     - S110.001 uA
-     - S110.016 uA
+     - -25.30 dB
+     - -16.31 dB
+     - -19.44 dB
+     - -24.34 dB
    * - Wake-up time (limit 20 us)
      - 5.36 us
      - 4.92 us

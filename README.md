@@ -555,7 +555,7 @@ the CI run named in section 1.11, with every drawn block extracted.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | pd_current: VDD current, PD high, IREF stopped | at most 5 uA at tt | 0.046 uA | 0.314 uA | 0.001 uA | 0.016 uA |
-| s11_pd: Sdd11 to 2 GHz with PD high, worst of both speeds | at most -10 dB | S110.046 uA | S110.314 uA | S110.001 uA | S110.016 uA |
+| s11_pd: Sdd11 to 2 GHz with PD high, worst of both speeds | at most -10 dB | -25.30 dB | -16.31 dB | -19.44 dB | -24.34 dB |
 | wake_up: PD falling to the last node settled | at most 20 us | 5.36 us | 4.92 us | 3.54 us | 4.16 us |
 | wake_errors: errors in the PRBS7 burst after it | 0 | 0 | 0 | 0 | 0 |
 
