@@ -631,3 +631,28 @@ which gave the same eye2g and hbm figures at tt in about a quarter less
 time, and the offset bench took 25 s a seed in CI (commit 4035960). The psr deck keeps the sparse solver,
 which `.noise` needs.
 
+9.9 Miller capacitor depleted by the divider
+--------------------------------------------
+
+With the old 18% divider kept ahead of the integrator, fp sat within 0.02 V
+of gn, where a 160/8 um pfet gives only 4 to 6 pF instead of 9 pF. The
+divider was removed, so fp sits at the output common mode, 0.22 to 0.44 V
+above gn, and the pfet stays in accumulation (schematic loop).
+
+9.10 Supply ripple through the integrator's loads
+-------------------------------------------------
+
+The integrator's loads tie gn and gp to VDD, and psr reached -29.2 dB at
+ss_cold and 2 Gb/s (schematic loop, 30 seeds). An 80/8 um nfet capacitor
+from each of gn and gp to VSS brought it to -38.4 dB.
+
+9.11 Miller feedforward
+-----------------------
+
+Above gm/Cm, about 3 MHz, the Miller path fed forward and the loop turned
+positive. The closed loop rose 0.9 dB above the open chain between 1 and
+10 MHz, and ``model_peak_2g`` grew to 0.48 dB at ss_cold. A 5 um
+res_high_po (about 5 kohm, at least 1/gm at every corner) in series with
+each Miller capacitor removed the rise (0.115 dB), and the phase margin went
+from 84 to 91.5 deg.
+
