@@ -191,6 +191,7 @@ MARGIN_CHANNEL := build/margin/channel_scaled.spice
 MARGIN_DEPS    := build/requirements.stamp prbs layout model $(MARGIN_CHANNEL)
 
 $(MARGIN_CHANNEL): tools/channel_fit.py
+	mkdir -p $(dir $@)
 	$(PYTHON) tools/channel_fit.py --scale-param loss_scale --out $@
 
 margin-ctle margin-loss margin-launch: margin-%: $(MARGIN_DEPS)
