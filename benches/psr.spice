@@ -15,6 +15,8 @@ psr: supply ripple and noise at the settled loop
 * bit rate and Nyquist frequency of the mode
 .csparam rate    = {speed > 0.5 ? 2e9 : 1e9}
 .csparam nyquist = {speed > 0.5 ? 1e9 : 500e6}
+.csparam ui      = {speed > 0.5 ? 500p : 1n}
+.param   ui      = {speed > 0.5 ? 500p : 1n}
 
 * ------------------------------------------------------------------------------
 * Supply with ripple, quiet source reference
@@ -35,7 +37,9 @@ Rpd    pd     0      1k  noisy=0
 
 * The remote transmitter does not carry this rail, so the sources return to a
 * quiet reference at VDD's DC level.  The drive is idle for the ripple.
-Vdiff  drive  0  dc 0 ac 0
+* One bit of 2 mV at the source, 1 mV into a matched pair of pads, for the
+* pulse response.
+Vdiff  drive  0  dc 0 ac 0 pulse(0 2m {2 * ui} 10p 10p {ui - 10p} 1)
 Ep     srcp   quiet  drive 0  0.5
 En     srcn   quiet  drive 0 -0.5
 Rsp    srcp   padp   50
@@ -44,6 +48,9 @@ Rsn    srcn   padn   50
 * corner temperature as a node voltage, in degrees C
 Btemp  tnode  0  v=temper
 Rtemp  tnode  0  1k  noisy=0
+
+* mismatch switch as a node, so that the control block can tell the nominal run
+Vmm    mmnode  0  {MC_MM_SWITCH}
 
 Xdut   padp padn outp outn speed pd iref vdd 0 raimatch
 Cout_p outp 0 30f
@@ -58,6 +65,8 @@ let offset_stage1 = (v(xdut.xlim.ap) - v(xdut.xlim.an)) * 1e3
 let offset_stage2 = (v(xdut.xlim.bp) - v(xdut.xlim.bn)) * 1e3
 let temp_c = v(tnode)
 set temp_c = "$&temp_c"
+let nominal = 1 - v(mmnode)
+set nominal = "$&nominal"
 echo "offset_out_mv = $&offset"
 echo "offset_ctle_mv = $&offset_ctle"
 echo "offset_stage1_mv = $&offset_stage1"
@@ -143,5 +152,40 @@ echo "offset_in_mv = $&offset_in"
 echo "noise_term_mv = $&noise_term"
 echo "offset_term_mv = $&offset_term"
 echo "sensitivity_mv = $&sensitivity"
+set out_rms = "$&out_rms"
+
+* ------------------------------------------------------------------------------
+* Noise through the eye opening per unit launch, nominal run only
+* ------------------------------------------------------------------------------
+
+* The pulse response of one small bit is sampled at its peak and at every
+* bit time from two before it to twelve after it.  The opening per unit launch
+* is the peak less the sum of the other samples' magnitudes, with the matched
+* launch (1 mV) as the unit.  The mismatched runs skip it, because the chain's
+* linear response hardly moves with the seed and the transient costs seconds.
+if $nominal = 1
+  let stop = 17 * ui
+  let tstep = ui / 100
+  tran $&tstep $&stop
+  let pulse = (v(outp) - v(outn) - (v(outp)[0] - v(outn)[0])) / 1m
+  meas tran pulse_peak max pulse
+  meas tran pulse_at max_at pulse
+  let isi = 0
+  let k = -2
+  while k <= 12
+    if k <> 0
+      let at = pulse_at + k * $&ui
+      meas tran cursor find pulse at=$&at
+      let isi = isi + abs(cursor)
+    end
+    let k = k + 1
+  end
+  let eye_gain = pulse_peak - isi
+  let in_eye = $out_rms / eye_gain
+  let noise_term_eye = 2 * 7.03 * in_eye
+  echo "eye_gain = $&eye_gain"
+  echo "in_rms_eye_mv = $&in_eye"
+  echo "noise_term_eye_mv = $&noise_term_eye"
+end
 .endc
 .end
