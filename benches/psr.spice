@@ -4,10 +4,11 @@ psr: supply ripple and noise at the settled loop
 * ==============================================================================
 
 * Each seed settles once, and the ripple, gain and noise analyses share the
-* operating point.  This ngspice is built with KLU, which refuses .noise, so
-* the sparse solver is forced.  The operating point goes straight to source
-* stepping, because gmin stepping fails at ff_cold and 1 Gb/s.
-.option sparse gminsteps=0
+* operating point.  KLU solves the operating points and the AC runs, and the
+* noise run switches to the sparse solver, because this ngspice refuses .noise
+* under KLU.  The operating point goes straight to source stepping, because
+* gmin stepping fails at ff_cold and 1 Gb/s.
+.option klu gminsteps=0
 
 .include ip/raimatch.spice
 .param speed=1
@@ -109,6 +110,7 @@ meas ac gain_nyquist find gain at=$&nyquist
 set gain_flat = "$&gain_flat"
 set gain_nyquist = "$&gain_nyquist"
 
+option sparse
 noise v(outp, outn) Vdiff dec 20 100k $&rate 1
 set integrated = $curplot
 
@@ -166,6 +168,7 @@ set out_rms = "$&out_rms"
 if $nominal = 1
   let stop = 17 * ui
   let tstep = ui / 100
+  option klu
   tran $&tstep $&stop
   let pulse = (v(outp) - v(outn) - (v(outp)[0] - v(outn)[0])) / 1m
   meas tran pulse_peak max pulse
