@@ -34,27 +34,29 @@ Cout_n outn 0 30f
 * Zero crossing of the output
 * ------------------------------------------------------------------------------
 
-* Three sweeps close in on the crossing, each across two steps of the one
-* before it, so the last steps the pads by 0.2 mV.  The last two windows are
-* nearly linear: at tt, seeds 1 and 2 gave 5.219 and 14.438 mV, against
-* 5.199 and 14.434 mV from 93 points with the sparse solver.  The first sweep
-* spans 60 mV at the pads either way, over six sigma of the offset.
+* Secant steps on the drive from two operating points 10 mV either side of
+* zero at the pads.  With the loop closed the output is a slow, nearly linear
+* function of the input, so four more steps leave it well under a microvolt.
 .control
-dc Vdiff -0.12 0.12 0.02
-let vout = v(outp) - v(outn)
-meas dc coarse find v(drive) when vout=0
-let low = coarse - 0.02
-let high = coarse + 0.02
-dc Vdiff $&low $&high 0.002
-let vout = v(outp) - v(outn)
-meas dc middle find v(drive) when vout=0
-let low = middle - 0.002
-let high = middle + 0.002
-dc Vdiff $&low $&high 0.0004
-let vin = v(padp) - v(padn)
-let vout = v(outp) - v(outn)
-meas dc vin_zero find vin when vout=0
-let offset = vin_zero * 1e3
+set drive = -0.02
+alter vdiff dc = $drive
+op
+let out = v(outp) - v(outn)
+set out_old = "$&out"
+set drive_old = $drive
+set drive = 0.02
+repeat 5
+  alter vdiff dc = $drive
+  op
+  let out = v(outp) - v(outn)
+  let next = ($drive) - out * (($drive) - ($drive_old)) / (out - ($out_old))
+  set drive_old = $drive
+  set out_old = "$&out"
+  set drive = "$&next"
+end
+let offset = (v(padp) - v(padn)) * 1e3
+let residual = out * 1e6
 echo "offset_mv = $&offset"
+echo "offset_residual_uv = $&residual"
 .endc
 .end
