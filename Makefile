@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRBS    := build/prbs/prbs7_2g.spice build/prbs/prbs7_1g.spice build/prbs/prbs7_2g_wake.spice
 
-.PHONY: all layout prbs model test check records crossings datasheet margin-ctle margin-loss margin-launch margins model-sets model-prbs15 seeded-noise clean
+.PHONY: all layout prbs model flow test check records crossings datasheet margin-ctle margin-loss margin-launch margins model-sets model-prbs15 seeded-noise clean
 
 # main job
 EYE_RUN := build/signoff/raimatch.sim.eye2g/spec/eye2g/tt
@@ -86,6 +86,17 @@ build/prbs/prbs7_1g.spice: tools/prbs.py
 build/prbs/prbs7_2g_wake.spice: tools/prbs.py
 	$(PYTHON) tools/prbs.py --rate 2e9 --patterns 1 --start 10e-6 --name prbs7_2g_wake --out $@
 
+# calibration logic
+# The stock OpenROAD flow places and routes rtl/raimatch_cal.sv once, ahead
+# of the checks, because every sign-off corner runs the logic_flow bench and
+# the flow must not run four times.  That bench reads this build.
+FLOW_ODB := build/flow/results/sky130hd/raimatch_cal/base/6_final.odb
+
+flow: $(FLOW_ODB)
+
+$(FLOW_ODB): rtl/raimatch_cal.sv rtl/flow.sh rtl/flow/config.mk rtl/flow/constraint.sdc
+	rtl/flow.sh build
+
 # Python packages
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -95,7 +106,7 @@ build/requirements.stamp: requirements.txt
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-check: build/requirements.stamp prbs layout model test
+check: build/requirements.stamp prbs layout model flow test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
