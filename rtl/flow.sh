@@ -83,4 +83,10 @@ FLOW_MODE=power FLOW_LIB=$kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib FLOW_RESULTS
     openroad -no_init -exit "$root/rtl/flow/report.tcl" > "$out/power.log" 2>&1 \
     || { tail -20 "$out/power.log"; exit 1; }
 grep "^# cells\|^pd_" "$out/power.log"
+
+# routed netlist through both testbenches
+SIGNOFF_DIR=$out "$root/rtl/tb/run.sh" search "$results/6_final.v" \
+    | sed -n "s/^logic_failures = /netlist_failures = /p; /^fail/s/^/# /p"
+SIGNOFF_DIR=$out "$root/rtl/tb/run.sh" reset "$results/6_final.v" \
+    | sed -n "s/^logic_unknowns = /netlist_unknowns = /p; /^unknown/s/^/# /p"
 [ -f "$work/cost.txt" ] && sed 's/^/# /' "$work/cost.txt"

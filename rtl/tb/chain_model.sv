@@ -15,35 +15,37 @@ module chain_model (
 );
 
     // chain, per mode (index is SPEED)
-    real gain [0:1];
-    real offset_mv [0:1];
-    real step_mv;
+    real    gain [0:1];
+    real    offset_mv [0:1];
+    real    step_mv;
 
     // comparator
-    real comparator_mv;
-    real flip_steps;
+    real    comparator_mv;
+    real    flip_steps;
     integer seed;
+    integer random_decisions;
 
     // settling that the search must leave ahead of each STROBE
-    real settle_ns;
-    real last_change_ns;
+    real    settle_ns;
+    real    last_change_ns;
     integer early_strobes;
     integer strobes_without_hold;
 
     initial begin
-        gain[0]       = 4.6;
-        gain[1]       = 3.9;
-        offset_mv[0]  = 0.0;
-        offset_mv[1]  = 0.0;
-        step_mv       = 0.6;
-        comparator_mv = 0.0;
-        flip_steps    = 0.0;
-        seed          = 1;
-        settle_ns     = 50.0;
-        last_change_ns = 0.0;
-        early_strobes = 0;
+        gain[0]              = 4.6;
+        gain[1]              = 3.9;
+        offset_mv[0]         = 0.0;
+        offset_mv[1]         = 0.0;
+        step_mv              = 0.6;
+        comparator_mv        = 0.0;
+        flip_steps           = 0.0;
+        seed                 = 1;
+        random_decisions     = 0;
+        settle_ns            = 50.0;
+        last_change_ns       = 0.0;
+        early_strobes        = 0;
         strobes_without_hold = 0;
-        cmp = 1'bx;
+        cmp                  = 1'bx;
     end
 
     function automatic real output_mv();
@@ -79,9 +81,10 @@ module chain_model (
         margin = seen - comparator_mv;
         band   = flip_steps * step_mv * gain[(speed === 1'b1) ? 1 : 0];
         #2;
-        if (margin > -band && margin < band)
+        if (margin > -band && margin < band) begin
             cmp <= $random(seed) & 1;
-        else
+            random_decisions = random_decisions + 1;
+        end else
             cmp <= margin > 0.0;
     end
 

@@ -27,6 +27,9 @@ module raimatch_cal_reset_tb;
         .cmp    (cmp)
     );
 
+    // time from PD rising to the first check, longer for the routed netlist
+    real response_ns = 0.5;
+
     integer unknowns = 0;
     bit     checking = 1'b0;
     bit     clock_on = 1'b0;
@@ -61,12 +64,13 @@ module raimatch_cal_reset_tb;
 
     initial begin
         $timeformat(-9, 1, " ns", 0);
+        void'($value$plusargs("response_ns=%f", response_ns));
         chain.offset_mv[0] = 9.0;
         chain.offset_mv[1] = -14.0;
 
         // PD rises before the clock or SPEED is known
         #3  pd = 1'b1;
-        #0.5 checking = 1'b1;
+        #(response_ns) checking = 1'b1;
         #5  clk = 1'b0;
         clock_on = 1'b1;
         #400 speed = 1'b0;

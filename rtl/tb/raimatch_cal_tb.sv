@@ -29,6 +29,10 @@ module raimatch_cal_tb;
     localparam int READY_LIMIT_CYCLES = 200;
     localparam int TIMEOUT_CYCLES     = 600;
 
+    // Checks after a PD or SPEED edge wait this long.  The routed netlist's
+    // unit-delay models need more than the RTL.
+    real response_ns = 1.0;
+
     integer failures = 0;
     integer searches = 0;
     integer ready_cycles = 0;
@@ -140,6 +144,7 @@ module raimatch_cal_tb;
         int     n;
 
         $timeformat(-9, 1, " ns", 0);
+        void'($value$plusargs("response_ns=%f", response_ns));
 
         // READY time at 10 MHz, both modes
         chain.offset_mv[0] = 5.0;
@@ -186,6 +191,9 @@ module raimatch_cal_tb;
             chain.offset_mv[speed] = -36.0 + 72.0 * ($random(offset_seed) & 1023) / 1023.0;
             wake(periods[trial % 3], 1.25, "random flips", cycles);
         end
+        $display("random decisions: %0d", chain.random_decisions);
+        if (chain.random_decisions < 100)
+            fail($sformatf("only %0d decisions fell inside the random band", chain.random_decisions));
         chain.flip_steps = 0.0;
         chain.comparator_mv = 0.0;
 
@@ -227,7 +235,7 @@ module raimatch_cal_tb;
                 fail("READY high before the search ended");
             speed = 1'b1;
             start = $realtime;
-            #1;
+            #(response_ns);
             if (ready !== 1'b0)
                 fail("READY high after a SPEED change in the search");
             wait_ready(start, cycles);
@@ -240,7 +248,7 @@ module raimatch_cal_tb;
             #(period_ns / 3.0);
             speed = 1'b0;
             start = $realtime;
-            #1;
+            #(response_ns);
             if (ready !== 1'b0)
                 fail("READY still high 1 ns after a SPEED change");
             if (hold !== 1'b0)
@@ -269,7 +277,7 @@ module raimatch_cal_tb;
             repeat (at_cycles[i]) @(posedge clk);
             #3;
             pd = 1'b1;
-            #1;
+            #(response_ns);
             check_reset_state("PD in the search");
             repeat (20) @(posedge clk);
             check_reset_state("PD held with CLK running");
@@ -296,7 +304,7 @@ module raimatch_cal_tb;
 
         quiet = 1'b0;
         speed = 1'b1;
-        #1;
+        #(response_ns);
         if (ready !== 1'b0)
             fail("READY still high after a SPEED change with CLK stopped");
         #5000;
@@ -305,7 +313,7 @@ module raimatch_cal_tb;
 
         // back to the trimmed mode
         speed = 1'b0;
-        #1;
+        #(response_ns);
         if (ready !== 1'b1)
             fail("READY low in the trimmed mode with CLK stopped");
 
@@ -325,7 +333,7 @@ module raimatch_cal_tb;
         stop_clock();
         quiet = 1'b0;
         pd = 1'b1;
-        #1;
+        #(response_ns);
         check_reset_state("PD with CLK stopped");
         #1000;
         check_reset_state("PD held with CLK stopped");
