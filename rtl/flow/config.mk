@@ -11,6 +11,8 @@ export SDC_FILE           = $(RTL_ROOT)/rtl/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # corners
+# The kit has no Liberty at 1.62 V and 105 C or at 1.98 V, so the nearest
+# below ss_hot's supply and ff_cold's are used.
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
