@@ -90,11 +90,14 @@ build/prbs/prbs7_2g_wake.spice: tools/prbs.py
 # The stock OpenROAD flow places and routes rtl/raimatch_cal.sv once, ahead
 # of the checks, because every sign-off corner runs the logic_flow bench and
 # the flow must not run four times.  That bench reads this build.
+# It also writes the logic's power-down current for the powerdown bench.
 FLOW_ODB := build/flow/results/sky130hd/raimatch_cal/base/6_final.odb
+FLOW_PD  := build/flow/logic_pd_current.spice
 
-flow: $(FLOW_ODB)
+flow: $(FLOW_ODB) $(FLOW_PD)
 
-$(FLOW_ODB): rtl/raimatch_cal.sv rtl/flow.sh rtl/flow/config.mk rtl/flow/constraint.sdc
+$(FLOW_ODB) $(FLOW_PD) &: rtl/raimatch_cal.sv rtl/flow.sh rtl/flow/config.mk rtl/flow/constraint.sdc \
+                         rtl/flow/pd_power_tb.sv rtl/flow/report.tcl
 	rtl/flow.sh build
 
 # Python packages

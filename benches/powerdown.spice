@@ -4,6 +4,7 @@ powerdown: VDD current and parked levels with PD high
 * ==============================================================================
 
 .include ip/raimatch.spice
+.include build/flow/logic_pd_current.spice
 .param speed=1
 
 * ------------------------------------------------------------------------------
@@ -18,6 +19,11 @@ Rspl  speed  0      {speed > 0.5 ? 1t : 1k}
 Vpdh  pdh    0      {vdd}
 Rpd   pdh    pd     1k
 Iref  vdd    iref   0
+
+* calibration logic
+* The logic runs in Icarus, not here, so its current with PD high and CLK at
+* 50 MHz, from the routed netlist's power (make flow), is drawn from VDD.
+Ilogic vdd   0      {logic_pd_current}
 
 * idle input, 50 ohm a side to VDD
 Rsp   vdd    padp   50
