@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PRBS    := build/prbs/prbs7_2g.spice build/prbs/prbs7_1g.spice build/prbs/prbs7_2g_wake.spice
 
-.PHONY: all layout prbs model flow test check records crossings datasheet margin-ctle margin-loss margin-launch margins model-sets model-prbs15 seeded-noise clean
+.PHONY: all layout prbs model flow cosim test check records crossings datasheet margin-ctle margin-loss margin-launch margins model-sets model-prbs15 seeded-noise clean
 
 # main job
 EYE_RUN := build/signoff/raimatch.sim.eye2g/spec/eye2g/tt
@@ -100,6 +100,20 @@ $(FLOW_ODB) $(FLOW_PD) &: rtl/raimatch_cal.sv rtl/flow.sh rtl/flow/config.mk rtl
                          rtl/flow/pd_power_tb.sv rtl/flow/report.tcl
 	rtl/flow.sh build
 
+# the same logic compiled for the wake bench's d_cosim instance
+# UNIT_DELAY is left empty, because d_cosim's own output delay stands for the
+# clock-to-output time.
+KIT_VERILOG := $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+COSIM_VVP   := build/cosim/raimatch_cal.vvp
+
+cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): rtl/raimatch_cal.sv benches/raimatch_cal_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s raimatch_cal_cosim -o $@ \
+	    benches/raimatch_cal_cosim.sv rtl/raimatch_cal.sv \
+	    $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
 # Python packages
 build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -109,7 +123,7 @@ build/requirements.stamp: requirements.txt
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-check: build/requirements.stamp prbs layout model flow test
+check: build/requirements.stamp prbs layout model flow cosim test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
