@@ -475,8 +475,13 @@ table lists its five cases.
      - No planted circuit fault moves a figure of the model, since the
        CTLE is drawn.
      - major
-     - Not yet done.
-     - None yet. ``ctle_switch_on_speed`` stays a listed miss.
+     - The same slip is planted in ``layout/ctle.py``: the switch's gate
+       bar is drawn onto the CTLE's local copy of SPEED, and its via to the
+       SPEEDB line is left out.
+     - ``ctle_switch_on_speed_layout`` in ``signoff/raimatch.toml``, built
+       with ``make layout`` and caught by ``model_switch_rise`` (-1.055 dB
+       at tt on the model bench with the patch, against at least -0.4 dB).
+       ``ctle_switch_on_speed`` stays a listed miss.
    * - E3
      - The untrimmed offset is measured at 2 Gb/s only.
      - minor
@@ -486,14 +491,18 @@ table lists its five cases.
      - The noise term alone exceeds the 5 mV goal at ss_hot and 2 Gb/s,
        and its flat-band referral is cautious by about 1.5 times.
      - minor
-     - Not yet done.
-     - None yet. ``sensitivity_5mv`` in ``signoff/pending``.
+     - The psr deck's nominal runs also take the pulse response of one
+       small bit and refer the noise through its eye opening (the peak less
+       the magnitudes at the other bit times) per unit of matched launch.
+     - ``sensitivity_noise_eye``, beside ``sensitivity_noise``. Lower noise
+       needs its own design step, and ``sensitivity_5mv`` stays in
+       ``signoff/pending``.
    * - E5
      - ``make margin-loss`` fails on a clean clone, because nothing makes
        ``build/margin/`` first.
      - minor
-     - Not yet done.
-     - None yet.
+     - The rule that writes the scaled channel makes its folder.
+     - ``make margins``, see the README's margin records.
 
 8. Cases of the review of the offset trim plan
 ==============================================
