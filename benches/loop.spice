@@ -39,7 +39,7 @@ Xctle   drp drn sp sn vbn vbc speedb vdd 0                   ctle
 Xlim    drn drp outp outn vbn vbc vdd 0                      limiter
 Xbias   iref speed pd speedb pdb vbn vbc vdd 0             bias
 Xclamp  vdd 0                                                clamp
-Xloop   senp senn sp sn vbn speedb pdb vdd vssl              offset_loop
+Xloop   senp senn sp sn vbn speedb pdb 0 vdd vssl            offset_loop
 Rlvss   vssl  0  {r_loop_vss}
 
 Cw_drp  drp  0  20f

@@ -2,7 +2,7 @@
 * offset_loop.spice    offset-cancellation loop, Miller integrator and auxiliary pair
 * ==============================================================================
 
-.subckt offset_loop outp outn sp sn vbn speedb pdb vdd vss
+.subckt offset_loop outp outn sp sn vbn speedb pdb hold vdd vss
 
 * ------------------------------------------------------------------------------
 * Filter resistors
@@ -13,6 +13,24 @@
 * power-down (pdb has no load inside the cell).
 XRfp  outp  fp   vss  sky130_fd_pr__res_high_po  w=0.35  l=500
 XRfn  outn  fn   vss  sky130_fd_pr__res_high_po  w=0.35  l=500
+
+* ------------------------------------------------------------------------------
+* Hold switch
+* ------------------------------------------------------------------------------
+
+* HOLD high shorts fp to fn, so the integrator sees no error while the trim
+* is searched and the loop keeps its state. fp and fn sit near the output
+* common mode, 0.1 to 0.3 V below VDD, where the pfet carries the switch.
+XMhn  fp     hold   fn   vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2
++     ad=0.6  as=1.2  pd=4.6  ps=9.2
+XMhp  fp     holdb  fn   vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.15  nf=2
++     ad=0.6  as=1.2  pd=4.6  ps=9.2
+
+* HOLD complement
+XMin  holdb  hold   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2
++     ad=0.6  as=1.2  pd=4.6  ps=9.2
+XMip  holdb  hold   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.15  nf=2
++     ad=0.6  as=1.2  pd=4.6  ps=9.2
 
 * ------------------------------------------------------------------------------
 * Integrator stage

@@ -101,5 +101,5 @@ Cw_vbc  vbc  vss  50f
 * offset-cancellation loop, into the CTLE sources, with the drawn loop's tail
 * contacts and ring from its sources to its vss port
 Rlvss   vssl  vss    {r_loop_vss}
-Xloop   outp outn sp sn vbn speedb pdb vdd vssl               offset_loop
+Xloop   outp outn sp sn vbn speedb pdb vss vdd vssl           offset_loop
 .ends raimatch

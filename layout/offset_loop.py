@@ -14,7 +14,8 @@ auxiliary pair; the integrator pair; the Miller capacitors, each in its own
 n-well; and the shunt capacitors on gn and gp.  Rf stands at the outer edge as
 a serpentine of five legs, and each load leg above it.  Two met3 spines a side
 carry fp (outer) and gn (inner) up the cell, and Rz lies under the outer one
-between fp and the Miller gates.
+between fp and the Miller gates.  The hold switch and its inverter sit left of the
+tail ring, below the mirrored halves, and reach fn over met4.
 
 Tail path resistance
 --------------------
@@ -54,6 +55,8 @@ MT2 = (12, 6.0, 0.5)
 MS = (8, 6.0, 0.15)
 MST = (1, 4.0, 0.5)
 MSS = (2, 4.0, 0.15)
+HOLD_NF, HOLD_W, HOLD_L = 2, 2.0, 0.15                   # hold switch and its inverter, 2 fingers of 2/0.15 um
+HOLD_X0, HOLD_Y0, HOLD_GAP = -39.0, -0.5, 2.0             # switch block's lower-left corner, gap between columns
 T, INNER = 0.6, 0.8                                       # ring bar, and its gap to the devices
 
 SERP_X0 = 44.0
@@ -107,6 +110,7 @@ class OffsetLoop:
         self.miller(c)
         self.shunt(c)
         self.filters(c)
+        self.hold_switch(c)
         self.rails(c)
         c.box(BOUNDARY, -self.x_max, self.y_min, self.x_max, self.y_max)
         self.size = (2 * self.x_max, self.y_max - self.y_min)
@@ -421,6 +425,94 @@ class OffsetLoop:
         self.top = max(self.shunt_top, self.load_head[3], self.serp_top)
 
     # --------------------------------------------------------------------------
+    # hold switch: nfets in a p-tap ring, pfets in an n-well above, left of the tail
+    # --------------------------------------------------------------------------
+    def hold_switch(self, c):
+        """The switch (left column) and the HOLD inverter (right column) sit below the mirrored
+        halves, so they need no mirror image.  fp joins the left spine on met2, fn the right
+        spine over met4, and vdd comes down on met4 from the top bar."""
+        b = c.at(HOLD_X0, HOLD_Y0)
+        dl = row_width(HOLD_NF, HOLD_L)
+        left, right = T + INNER, T + INNER + dl + HOLD_GAP
+        width = right + dl + INNER + T
+        fn_x = (left + dl + 0.6, left + dl + 1.0)
+        holdb_x = (right - 0.6, right - 0.2)
+        hold_x = (right + dl + 0.1, right + dl + 0.5)
+        tracks = {"a": (0.15, 0.55), "b": (0.8, 1.2), "c": (1.45, 1.85)}
+
+        # nfets: Mhn (fn, fp, fn) and Min (vss, holdb, vss), gates on the bottom bars
+        ring(b, 0.0, 0.0, width, 0.0 + T + 1.2 + HOLD_W + 1.0 + T, T, T, PSDM, metal=True)
+        d1 = T + 1.2
+        xs_l, bars_l, _ = fingers(b, left, d1, HOLD_NF, HOLD_W, HOLD_L, SD, "n", bars=(True, False))
+        xs_r, bars_r, _ = fingers(b, right, d1, HOLD_NF, HOLD_W, HOLD_L, SD, "n", bars=(True, False))
+        n_top = d1 + HOLD_W + 1.0 + T
+        self.hold_rows(b, d1, xs_l, xs_r, tracks, fn_x, holdb_x, "vss", width)
+        bx1, by1, bx2, by2 = bars_l["bottom"]
+        for box in (bars_l["bottom"], bars_r["bottom"]):
+            cut_array(b, MCON, box[0] + 0.06, box[1] + 0.08, box[2] - 0.06, box[3] - 0.08)
+        b.box(M1, bx1, by1 - 0.05, hold_x[1], by2 + 0.05)
+        via(b, 1, hold_x[0], by1 - 0.05, hold_x[1], by2 + 0.05)
+        via(b, 2, hold_x[0], by1 - 0.05, hold_x[1], by2 + 0.05)
+        hold_low = by1 - 0.05
+        b.label("hold", M1, (left + right) / 2 + dl / 2, (by1 + by2) / 2, w=0.3, h=0.3)
+
+        # vss: the ring's right bar over to the tail ring's left bar
+        b.box(M1, width - T, 2.0, self.tail_ring[0] - HOLD_X0 + T, 3.0)
+
+        # pfets: Mhp (fn, fp, fn) gate holdb and Mip (vdd, holdb, vdd) gate hold, on the top bars
+        p0 = n_top + 1.7
+        p_top = p0 + T + INNER + HOLD_W + 0.3 + 0.33 + 1.0 + T
+        ring(b, 0.0, p0, width, p_top, T, T, NSDM, metal=True)
+        b.box(NWELL, -WELL, p0 - WELL, width + WELL, p_top + WELL)
+        d1 = p0 + T + INNER
+        xs_l, bars_l, _ = fingers(b, left, d1, HOLD_NF, HOLD_W, HOLD_L, SD, "p", bars=(False, True))
+        xs_r, bars_r, _ = fingers(b, right, d1, HOLD_NF, HOLD_W, HOLD_L, SD, "p", bars=(False, True))
+        self.hold_rows(b, d1, xs_l, xs_r, tracks, fn_x, holdb_x, "vdd", width)
+        for box, x_to in ((bars_l["top"], holdb_x), (bars_r["top"], hold_x)):
+            gx1, gy1, gx2, gy2 = box
+            cut_array(b, MCON, gx1 + 0.06, gy1 + 0.08, gx2 - 0.06, gy2 - 0.08)
+            via(b, 1, gx1, gy1 - 0.05, gx2, gy2 + 0.3)
+            b.box(M2, min(gx1, x_to[0]), gy1 - 0.05, max(gx2, x_to[1]), gy2 + 0.3)
+            via(b, 2, x_to[0], gy1 - 0.05, x_to[1], gy2 + 0.3)
+            gate_top = gy2 + 0.3
+        b.box(M3, holdb_x[0], T + 1.2 + tracks["c"][0], holdb_x[1], gate_top)
+        b.box(M3, hold_x[0], hold_low, hold_x[1], gate_top)
+
+        # fn up to met4 and across to the right spine
+        fn_top = p_top + 1.2
+        b.box(M3, fn_x[0], T + 1.2 + tracks["a"][0], fn_x[1], fn_top + 0.8)
+        via(b, 3, fn_x[0], fn_top, fn_x[1], fn_top + 0.8)
+        y1, y2 = HOLD_Y0 + fn_top, HOLD_Y0 + fn_top + 0.8
+        c.box(M4, HOLD_X0 + fn_x[0], y1, F_SPINE[1], y2)
+        via(c, 3, F_SPINE[0], y1, F_SPINE[1], y2)
+
+        # vdd: a stack on the n-well ring's top bar, met4 up to the rail in rails()
+        self.hold_vdd = (HOLD_X0 + 0.6, HOLD_Y0 + p_top - T, HOLD_X0 + 2.0, HOLD_Y0 + p_top)
+        b.stack(0.6, p_top - T, 2.0, p_top, 1, 4)
+
+    def hold_rows(self, b, d1, xs_l, xs_r, tracks, fn_x, holdb_x, rail, width):
+        """met2 tracks over one row of the hold switch: fn (a) out to its met3 riser, the right
+        device's rail stripes (b) onto the ring's right bar, fp (c, left) out to the fp spine and
+        holdb (c, right) to its riser."""
+        ya = (d1 + tracks["a"][0], d1 + tracks["a"][1])
+        yb = (d1 + tracks["b"][0], d1 + tracks["b"][1])
+        yc = (d1 + tracks["c"][0], d1 + tracks["c"][1])
+        b.box(M2, xs_l[0] - 0.2, ya[0], fn_x[1], ya[1])
+        for xc in (xs_l[0], xs_l[2]):
+            cut_array(b, VIA1, xc - 0.075, ya[0] + 0.085, xc + 0.075, ya[1] - 0.085)
+        via(b, 2, fn_x[0], ya[0], fn_x[1], ya[1])
+        b.box(M2, xs_r[0] - 0.2, yb[0], width, yb[1])
+        for xc in (xs_r[0], xs_r[2]):
+            cut_array(b, VIA1, xc - 0.075, yb[0] + 0.085, xc + 0.075, yb[1] - 0.085)
+        cut_array(b, VIA1, width - T + 0.1, yb[0] + 0.085, width - 0.1, yb[1] - 0.085)
+        b.box(M2, -F_SPINE[1] - HOLD_X0, yc[0], xs_l[1] + 0.2, yc[1])
+        cut_array(b, VIA1, xs_l[1] - 0.075, yc[0] + 0.085, xs_l[1] + 0.075, yc[1] - 0.085)
+        via(b, 2, -F_SPINE[1] - HOLD_X0, yc[0], -F_SPINE[0] - HOLD_X0, yc[1])
+        b.box(M2, holdb_x[0], yc[0], xs_r[1] + 0.2, yc[1])
+        cut_array(b, VIA1, xs_r[1] - 0.075, yc[0] + 0.085, xs_r[1] + 0.075, yc[1] - 0.085)
+        via(b, 2, holdb_x[0], yc[0], holdb_x[1], yc[1])
+
+    # --------------------------------------------------------------------------
     # rails: vss on met3 and vdd on met4 along the top, ports
     # --------------------------------------------------------------------------
     def rails(self, c):
@@ -429,6 +521,8 @@ class OffsetLoop:
         c.box(M3, -self.x_max + 0.5, vss_bar[0], self.x_max - 0.5, vss_bar[1])
         c.box(M4, -self.x_max + 0.5, vdd_bar[0], self.x_max - 0.5, vdd_bar[1])
         lx1, ly1, lx2, ly2 = self.load_head
+        hx1, hy1, hx2, _ = self.hold_vdd
+        c.box(M4, hx1, hy1, hx2, vdd_bar[1])
         for sign in (-1, 1):
             side = c.at(0, 0, sign)
             # load heads up to vdd

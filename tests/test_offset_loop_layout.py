@@ -34,7 +34,7 @@ def test_ports(drawn):
         for shape in cell.shapes(index).each():
             if shape.is_text():
                 texts.add(shape.text_string)
-    assert texts == {"outp", "outn", "sp", "sn", "vbn", "speedb", "pdb", "vdd", "vss"}
+    assert texts == {"outp", "outn", "sp", "sn", "vbn", "speedb", "pdb", "hold", "vdd", "vss"}
 
 
 @pytest.mark.parametrize("layer", [(66, 20), (65, 20), (86, 20), (66, 13), (65, 44), (64, 20)])

@@ -247,7 +247,7 @@ Vrampa rampa 0 {RAMP}
 Vrampb rampb 0 0
 {CHAIN.format(c="a")}
 {CHAIN.format(c="b")}
-Xloopb outpb outnb spb snb vbnb speedbb pdbb vdd 0 offset_loop
+Xloopb outpb outnb spb snb vbnb speedbb pdbb 0 vdd 0 offset_loop
 
 .control
 op
