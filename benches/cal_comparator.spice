@@ -47,7 +47,7 @@ echo "input_cap_ff = $&cin"
 * ------------------------------------------------------------------------------
 
 * sampled half a nanosecond before each strobe falls
-save v(cmp) v(strobe) v(xcmp.outa) v(xcmp.outb)
+save v(cmp) v(strobe) v(xcmp.outa) v(xcmp.outb) i(vdd)
 tran 50p 160n
 let expect = vector(8) * 0
 let expect[0] = 1
@@ -63,6 +63,12 @@ while k < 8
   let k = k + 1
 end
 echo "decision_errors = $&wrong"
+
+* supply current, held in reset and after a decision
+meas tran idd_reset find i(vdd) at=149.5n
+meas tran idd_decided find i(vdd) at=159.5n
+let idd_ua = (abs(idd_reset) + abs(idd_decided)) * 1e6
+echo "static_current_ua = $&idd_ua"
 
 * ------------------------------------------------------------------------------
 * Offset by bisection, SWAP low and high
