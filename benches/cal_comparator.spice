@@ -6,9 +6,10 @@ cal_comparator: calibration comparator offset and decisions
 .include ip/cal_comparator.spice
 .param speed=1
 
-* Limiter output common mode below VDD at idle, within 40 mV at every corner
-* (0.22 to 0.29 V at 2 Gb/s and 0.11 to 0.15 V at 1 Gb/s, receiver at its
-* operating point)
+* drop of the limiter output's idle common mode below VDD
+* The receiver's operating point puts it 0.22 to 0.29 V below VDD at 2 Gb/s
+* and 0.11 to 0.15 V below at 1 Gb/s over the four corners, so one value a
+* mode is used.
 .param cm_drop = {speed > 0.5 ? 0.26 : 0.13}
 .csparam vth = {vdd / 2}
 
@@ -47,7 +48,7 @@ echo "input_cap_ff = $&cin"
 * ------------------------------------------------------------------------------
 
 * sampled half a nanosecond before each strobe falls
-save v(cmp) v(strobe) v(xcmp.outa) v(xcmp.outb) i(vdd)
+save v(cmp)
 tran 50p 160n
 let expect = vector(8) * 0
 let expect[0] = 1
@@ -64,39 +65,27 @@ while k < 8
 end
 echo "decision_errors = $&wrong"
 
-* supply current, held in reset and after a decision
-meas tran idd_reset find i(vdd) at=149.5n
-meas tran idd_decided find i(vdd) at=159.5n
-let idd_ua = (abs(idd_reset) + abs(idd_decided)) * 1e6
-echo "static_current_ua = $&idd_ua"
-
 * ------------------------------------------------------------------------------
 * Offset by bisection, SWAP low and high
 * ------------------------------------------------------------------------------
 
-* Nine evaluations each close in on the flip from +-40 mV to 0.16 mV. Each
-* one is a fresh strobe from reset, and the time from the strobe edge to
-* outa and outb parting by VDD/2 is kept.
-* The loop's state is kept in shell variables, because each tran starts a
-* new plot and the vectors of the last one drop out of reach.
-set delay = 0
+* Nine evaluations each close in on the flip to 0.16 mV, each a fresh strobe
+* from reset. The span is set off from zero by 0.05 mV, so that no step of a
+* run without mismatch lands on a perfectly balanced latch, which never
+* resolves without noise. The loop's state is kept in shell variables,
+* because each tran starts a new plot and the vectors of the last one drop
+* out of reach.
 set sides = ( 0 1 )
 foreach side $sides
   let swap_v = $side * vth * 2
   alter @vswp[pwl] = [ 0 $&swap_v 1 $&swap_v ]
-  set low = -40e-3
-  set high = 40e-3
+  set low = -40.05e-3
+  set high = 39.95e-3
   repeat 9
     let mid = ($low + $high) / 2
     set mid = "$&mid"
     alter @vd[pwl] = [ 0 $mid 1 $mid ]
     tran 50p 20n
-    meas tran t_edge when v(strobe)=$&vth rise=1
-    let parted = abs(v(xcmp.outa) - v(xcmp.outb))
-    meas tran t_part when parted=$&vth rise=1
-    let resolve = t_part - t_edge
-    let delay = ($delay) + (resolve - ($delay)) * (resolve gt ($delay))
-    set delay = "$&delay"
     meas tran decision find v(cmp) at=19.5e-9
     let up = abs((decision gt vth) - $side)
     let high = ($high) + (($mid) - ($high)) * up
@@ -104,16 +93,30 @@ foreach side $sides
     set high = "$&high"
     set low = "$&low"
   end
-  let flip = ($low + $high) / 2 * 1e3
+  let flip = ($low + $high) / 2
   set flip_$side = "$&flip"
 end
-let offset = $flip_0
-let offset_swapped = $flip_1
+
+* ------------------------------------------------------------------------------
+* Resolution at 1 mV beyond the flip
+* ------------------------------------------------------------------------------
+
+* time from the strobe edge to outa and outb parting by VDD/2, SWAP low
+let drive = $flip_0 + 1e-3
+alter @vswp[pwl] = [ 0 0 1 0 ]
+alter @vd[pwl] = [ 0 $&drive 1 $&drive ]
+save v(strobe) v(xcmp.outa) v(xcmp.outb)
+tran 50p 20n
+meas tran t_edge when v(strobe)=$&vth rise=1
+let parted = abs(v(xcmp.outa) - v(xcmp.outb))
+meas tran t_part when parted=$&vth rise=1
+let resolve_ns = (t_part - t_edge) * 1e9
+let offset = $flip_0 * 1e3
+let offset_swapped = $flip_1 * 1e3
 let chopped = (offset + offset_swapped) / 2
-let delay_ns = $delay * 1e9
 echo "offset_mv = $&offset"
 echo "offset_swapped_mv = $&offset_swapped"
 echo "chopped_mv = $&chopped"
-echo "resolve_ns = $&delay_ns"
+echo "resolve_ns = $&resolve_ns"
 .endc
 .end

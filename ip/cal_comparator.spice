@@ -16,17 +16,17 @@ XMsw1p swapb    swap     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
 
 * STROBE, buffered twice
 * The second inverter's pfet is weak on purpose. It turns the latch's tail on
-* over about 1 ns, so the kick that the falling tail couples into the input
-* gates stays small and the swap gates' mismatch does not turn it into an
-* offset that chopping leaves behind (0.69 mV sigma at tt against 2.7 mV with
-* a 3/0.15 um pfet).
+* over a few nanoseconds, so the kick that the falling tail couples into the
+* input gates stays small, and the swap gates' mismatch cannot turn it into
+* an offset that chopping leaves behind. With a 3/0.15 um pfet that residue
+* was 2.7 mV sigma at tt, and with 0.42/1 um it was still 1.57 mV at ss_cold.
 XMst1n strobeb  strobe   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +      ad=0.126  as=0.126  pd=1.44  ps=1.44
 XMst1p strobeb  strobe   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15
 +      ad=0.252  as=0.252  pd=2.28  ps=2.28
 XMst2n clk      strobeb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15
 +      ad=0.126  as=0.126  pd=1.44  ps=1.44
-XMst2p clk      strobeb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=1
+XMst2p clk      strobeb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2
 +      ad=0.126  as=0.126  pd=1.44  ps=1.44
 
 * ------------------------------------------------------------------------------
