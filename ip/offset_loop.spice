@@ -21,15 +21,29 @@ XRfn  outn  fn   vss  sky130_fd_pr__res_high_po  w=0.35  l=500
 * HOLD high shorts fp to fn, so the integrator sees no error while the trim
 * is searched and the loop keeps its state. fp and fn sit near the output
 * common mode, 0.1 to 0.3 V below VDD, where the pfet carries the switch.
-XMhn  fp     hold   fn   vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2
-+     ad=0.6  as=1.2  pd=4.6  ps=9.2
-XMhp  fp     holdb  fn   vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.15  nf=2
-+     ad=0.6  as=1.2  pd=4.6  ps=9.2
+* Each side is two fingers in series, and the inverter is split in two
+* halves either side of it, so that the drawn row mirrors fp onto fn. HOLDB
+* and the n-well follow VDD while the loop runs, and any share of them that
+* fn sees and fp does not turns VDD ripple into an output offset: a first
+* drawing with the inverter on one side took psr from -85 to -47 dB at tt
+* (no mismatch).
+XMhn1 fp     hold   hn   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15
++     ad=0.6  as=0.3  pd=4.6  ps=2.3
+XMhn2 hn     hold   fn   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15
++     ad=0.3  as=0.6  pd=2.3  ps=4.6
+XMhp1 fp     holdb  hp   vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15
++     ad=0.6  as=0.3  pd=4.6  ps=2.3
+XMhp2 hp     holdb  fn   vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15
++     ad=0.3  as=0.6  pd=2.3  ps=4.6
 
-* HOLD complement
-XMin  holdb  hold   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2
+* HOLD complement, in two halves
+XMin1 holdb  hold   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2
 +     ad=0.6  as=1.2  pd=4.6  ps=9.2
-XMip  holdb  hold   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.15  nf=2
+XMin2 holdb  hold   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  nf=2
++     ad=0.6  as=1.2  pd=4.6  ps=9.2
+XMip1 holdb  hold   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.15  nf=2
++     ad=0.6  as=1.2  pd=4.6  ps=9.2
+XMip2 holdb  hold   vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.15  nf=2
 +     ad=0.6  as=1.2  pd=4.6  ps=9.2
 
 * ------------------------------------------------------------------------------

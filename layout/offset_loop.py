@@ -14,8 +14,8 @@ auxiliary pair; the integrator pair; the Miller capacitors, each in its own
 n-well; and the shunt capacitors on gn and gp.  Rf stands at the outer edge as
 a serpentine of five legs, and each load leg above it.  Two met3 spines a side
 carry fp (outer) and gn (inner) up the cell, and Rz lies under the outer one
-between fp and the Miller gates.  The hold switch and its inverter sit left of the
-tail ring, below the mirrored halves, and reach fn over met4.
+between fp and the Miller gates.  The hold switch and the two halves of its inverter
+form a mirrored row of their own between the integrator pair and the Miller capacitors.
 
 Tail path resistance
 --------------------
@@ -55,8 +55,8 @@ MT2 = (12, 6.0, 0.5)
 MS = (8, 6.0, 0.15)
 MST = (1, 4.0, 0.5)
 MSS = (2, 4.0, 0.15)
-HOLD_NF, HOLD_W, HOLD_L = 2, 2.0, 0.15                   # hold switch and its inverter, 2 fingers of 2/0.15 um
-HOLD_X0, HOLD_Y0, HOLD_GAP = -39.0, -0.5, 2.0             # switch block's lower-left corner, gap between columns
+HOLD_W, HOLD_L = 2.0, 0.15                                # hold switch and inverter halves, fingers of 2/0.15 um
+HOLD_GAP = 2.0                                            # switch to each inverter half
 T, INNER = 0.6, 0.8                                       # ring bar, and its gap to the devices
 
 SERP_X0 = 44.0
@@ -94,6 +94,12 @@ def res_across(c, xc, yc, l):
     return [(xc + y1 - half, yc + x1, xc + y2 - half, yc + x2) for x1, y1, x2, y2 in heads]
 
 
+def span(xs, ys):
+    """Box corners from an x pair in either order and a y pair."""
+    x1, x2 = sorted(xs)
+    return x1, ys[0], x2, ys[1]
+
+
 def row_width(nf, l):
     return nf * (SD + l) + SD
 
@@ -107,10 +113,10 @@ class OffsetLoop:
         self.tail(c)
         self.pair(c)
         self.stage(c)
+        self.hold_switch(c)
         self.miller(c)
         self.shunt(c)
         self.filters(c)
-        self.hold_switch(c)
         self.rails(c)
         c.box(BOUNDARY, -self.x_max, self.y_min, self.x_max, self.y_max)
         self.size = (2 * self.x_max, self.y_max - self.y_min)
@@ -367,7 +373,7 @@ class OffsetLoop:
     # Miller capacitors: pfet, gate on fp, body, sources and drains on gn
     # --------------------------------------------------------------------------
     def miller(self, c):
-        y0 = self.stage_ring[3] + 2.0 + WELL
+        y0 = self.switch_top + 2.0 + WELL
         for sign in (-1, 1):
             top, right = self.cap_rows(c.at(0, 0, sign), 1.0 + WELL, y0, CAP_ROWS, "p", F_SPINE, G_SPINE)
         self.miller_top = top + WELL
@@ -390,7 +396,7 @@ class OffsetLoop:
         y0 = 0.0
         xl = SERP_X0 + RF_LEGS * PITCH + 1.0
         yl = self.shunt_y0
-        xz, yz = sum(F_SPINE) / 2, self.stage_ring[3] + 3.0
+        xz, yz = sum(F_SPINE) / 2, self.switch_top + 3.0
         for sign, out in ((-1, "outp"), (1, "outn")):
             side = c.at(0, 0, sign)
             heads = serpentine(side, SERP_X0, y0, RF_LEGS, PITCH)
@@ -425,92 +431,104 @@ class OffsetLoop:
         self.top = max(self.shunt_top, self.load_head[3], self.serp_top)
 
     # --------------------------------------------------------------------------
-    # hold switch: nfets in a p-tap ring, pfets in an n-well above, left of the tail
+    # hold switch: nfets in a p-tap ring, pfets in an n-well above, between the
+    # integrator and the Miller capacitors
     # --------------------------------------------------------------------------
     def hold_switch(self, c):
-        """The switch (left column) and the HOLD inverter (right column) sit below the mirrored
-        halves, so they need no mirror image.  fp joins the left spine on met2, fn the right
-        spine over met4, and vdd comes down on met4 from the top bar."""
-        b = c.at(HOLD_X0, HOLD_Y0)
-        dl = row_width(HOLD_NF, HOLD_L)
-        left, right = T + INNER, T + INNER + dl + HOLD_GAP
-        width = right + dl + INNER + T
-        fn_x = (left + dl + 0.6, left + dl + 1.0)
-        holdb_x = (right - 0.6, right - 0.2)
-        hold_x = (right + dl + 0.1, right + dl + 0.5)
+        """Each ring holds the switch (fp, mid, fn: two fingers in series) at the centre and one
+        half of the HOLD inverter on either side, so the row mirrors about x = 0 in its nets as
+        well as its shapes, and holdb, which sits at VDD while the loop runs, reaches fp and fn
+        alike.  hold comes up the axis on met4 from the bottom edge, vdd down it from the rail."""
+        dl = row_width(2, HOLD_L)
+        inv = dl / 2 + HOLD_GAP
+        half = inv + dl + INNER + T
+        riser = (dl / 2 + 0.8, dl / 2 + 1.2)
         tracks = {"a": (0.15, 0.55), "b": (0.8, 1.2), "c": (1.45, 1.85)}
 
-        # nfets: Mhn (fn, fp, fn) and Min (vss, holdb, vss), gates on the bottom bars
-        ring(b, 0.0, 0.0, width, 0.0 + T + 1.2 + HOLD_W + 1.0 + T, T, T, PSDM, metal=True)
-        d1 = T + 1.2
-        xs_l, bars_l, _ = fingers(b, left, d1, HOLD_NF, HOLD_W, HOLD_L, SD, "n", bars=(True, False))
-        xs_r, bars_r, _ = fingers(b, right, d1, HOLD_NF, HOLD_W, HOLD_L, SD, "n", bars=(True, False))
+        # nfets: gates on the bottom bars, all hold
+        y0 = self.stage_ring[3] + 2.0
+        d1 = y0 + T + 1.2
         n_top = d1 + HOLD_W + 1.0 + T
-        self.hold_rows(b, d1, xs_l, xs_r, tracks, fn_x, holdb_x, "vss", width)
-        bx1, by1, bx2, by2 = bars_l["bottom"]
-        for box in (bars_l["bottom"], bars_r["bottom"]):
-            cut_array(b, MCON, box[0] + 0.06, box[1] + 0.08, box[2] - 0.06, box[3] - 0.08)
-        b.box(M1, bx1, by1 - 0.05, hold_x[1], by2 + 0.05)
-        via(b, 1, hold_x[0], by1 - 0.05, hold_x[1], by2 + 0.05)
-        via(b, 2, hold_x[0], by1 - 0.05, hold_x[1], by2 + 0.05)
-        hold_low = by1 - 0.05
-        b.label("hold", M1, (left + right) / 2 + dl / 2, (by1 + by2) / 2, w=0.3, h=0.3)
+        ring(c, -half, y0, half, n_top, T, T, PSDM, metal=True)
+        bars = self.hold_row(c, d1, "n", (True, False), inv, half, tracks, riser)
+        for bx1, by1, bx2, by2 in bars:
+            cut_array(c, MCON, bx1 + 0.06, by1 + 0.08, bx2 - 0.06, by2 - 0.08)
+        by1, by2 = bars[0][1] - 0.1, bars[0][3] - 0.02
+        c.box(M1, -inv - dl, by1, inv + dl, by2)
+        c.stack(-0.2, by1, 0.2, by2, 1, 4)
+        hold_low = by1
+        for sx in (-1, 1):
+            c.box(M1, sx * (half - 1.6), self.stage_ring[3] - T, sx * (half - 0.6), y0 + T)
 
-        # vss: the ring's right bar over to the tail ring's left bar
-        b.box(M1, width - T, 2.0, self.tail_ring[0] - HOLD_X0 + T, 3.0)
+        # hold up the axis from the bottom edge, where it is labelled
+        c.box(M4, -0.2, self.y_min + 0.5, 0.2, by2)
+        c.label("hold", M4, 0.0, self.y_min + 0.9, w=0.3, h=0.3)
 
-        # pfets: Mhp (fn, fp, fn) gate holdb and Mip (vdd, holdb, vdd) gate hold, on the top bars
-        p0 = n_top + 1.7
-        p_top = p0 + T + INNER + HOLD_W + 0.3 + 0.33 + 1.0 + T
-        ring(b, 0.0, p0, width, p_top, T, T, NSDM, metal=True)
-        b.box(NWELL, -WELL, p0 - WELL, width + WELL, p_top + WELL)
-        d1 = p0 + T + INNER
-        xs_l, bars_l, _ = fingers(b, left, d1, HOLD_NF, HOLD_W, HOLD_L, SD, "p", bars=(False, True))
-        xs_r, bars_r, _ = fingers(b, right, d1, HOLD_NF, HOLD_W, HOLD_L, SD, "p", bars=(False, True))
-        self.hold_rows(b, d1, xs_l, xs_r, tracks, fn_x, holdb_x, "vdd", width)
-        for box, x_to in ((bars_l["top"], holdb_x), (bars_r["top"], hold_x)):
-            gx1, gy1, gx2, gy2 = box
-            cut_array(b, MCON, gx1 + 0.06, gy1 + 0.08, gx2 - 0.06, gy2 - 0.08)
-            via(b, 1, gx1, gy1 - 0.05, gx2, gy2 + 0.3)
-            b.box(M2, min(gx1, x_to[0]), gy1 - 0.05, max(gx2, x_to[1]), gy2 + 0.3)
-            via(b, 2, x_to[0], gy1 - 0.05, x_to[1], gy2 + 0.3)
-            gate_top = gy2 + 0.3
-        b.box(M3, holdb_x[0], T + 1.2 + tracks["c"][0], holdb_x[1], gate_top)
-        b.box(M3, hold_x[0], hold_low, hold_x[1], gate_top)
+        # pfets: the switch's gate (holdb) on its bottom bar, the inverter halves' (hold) on
+        # their top bars
+        p0 = n_top + 1.7 + WELL
+        d1 = p0 + T + 1.2
+        p_top = d1 + HOLD_W + 0.3 + 0.33 + 1.0 + T
+        ring(c, -half, p0, half, p_top, T, T, NSDM, metal=True)
+        c.box(NWELL, -half - WELL, p0 - WELL, half + WELL, p_top + WELL)
+        bars = self.hold_row(c, d1, "p", None, inv, half, tracks, riser)
+        gx1, gy1, gx2, gy2 = bars[1]
+        cut_array(c, MCON, gx1 + 0.06, gy1 + 0.08, gx2 - 0.06, gy2 - 0.08)
+        gy1, gy2 = gy1 - 0.1, gy2 - 0.02
+        c.box(M1, gx1, gy1, gx2, gy2)
+        via(c, 1, -0.3, gy1, 0.3, gy2)
+        c.box(M2, -riser[1], gy1, riser[1], gy2)
+        for sx in (-1, 1):
+            via(c, 2, *span((sx * riser[0], sx * riser[1]), (gy1, gy2)))
+        for bx1, by1, bx2, by2 in (bars[0], bars[2]):
+            cut_array(c, MCON, bx1 + 0.06, by1 + 0.08, bx2 - 0.06, by2 - 0.08)
+        ty1, ty2 = bars[0][1] + 0.02, bars[0][3] + 0.1
+        c.box(M1, -inv - dl, ty1, inv + dl, ty2)
+        c.stack(-0.2, ty1, 0.2, ty2, 1, 3)
+        c.box(M3, -0.2, hold_low, 0.2, ty2)
 
-        # fn up to met4 and across to the right spine
-        fn_top = p_top + 1.2
-        b.box(M3, fn_x[0], T + 1.2 + tracks["a"][0], fn_x[1], fn_top + 0.8)
-        via(b, 3, fn_x[0], fn_top, fn_x[1], fn_top + 0.8)
-        y1, y2 = HOLD_Y0 + fn_top, HOLD_Y0 + fn_top + 0.8
-        c.box(M4, HOLD_X0 + fn_x[0], y1, F_SPINE[1], y2)
-        via(c, 3, F_SPINE[0], y1, F_SPINE[1], y2)
+        # holdb risers on met3, from the nfets' holdb track to the pfets'
+        yb = self.stage_ring[3] + 2.0 + T + 1.2 + tracks["b"][0]
+        for sx in (-1, 1):
+            c.box(M3, *span((sx * riser[0], sx * riser[1]), (yb, d1 + tracks["b"][1])))
 
         # vdd: a stack on the n-well ring's top bar, met4 up to the rail in rails()
-        self.hold_vdd = (HOLD_X0 + 0.6, HOLD_Y0 + p_top - T, HOLD_X0 + 2.0, HOLD_Y0 + p_top)
-        b.stack(0.6, p_top - T, 2.0, p_top, 1, 4)
+        self.hold_vdd = (-0.4, p_top - T, 0.4, p_top)
+        c.stack(-0.4, p_top - T, 0.4, p_top, 1, 4)
+        self.switch_top = p_top + WELL
 
-    def hold_rows(self, b, d1, xs_l, xs_r, tracks, fn_x, holdb_x, rail, width):
-        """met2 tracks over one row of the hold switch: fn (a) out to its met3 riser, the right
-        device's rail stripes (b) onto the ring's right bar, fp (c, left) out to the fp spine and
-        holdb (c, right) to its riser."""
-        ya = (d1 + tracks["a"][0], d1 + tracks["a"][1])
-        yb = (d1 + tracks["b"][0], d1 + tracks["b"][1])
-        yc = (d1 + tracks["c"][0], d1 + tracks["c"][1])
-        b.box(M2, xs_l[0] - 0.2, ya[0], fn_x[1], ya[1])
-        for xc in (xs_l[0], xs_l[2]):
-            cut_array(b, VIA1, xc - 0.075, ya[0] + 0.085, xc + 0.075, ya[1] - 0.085)
-        via(b, 2, fn_x[0], ya[0], fn_x[1], ya[1])
-        b.box(M2, xs_r[0] - 0.2, yb[0], width, yb[1])
-        for xc in (xs_r[0], xs_r[2]):
-            cut_array(b, VIA1, xc - 0.075, yb[0] + 0.085, xc + 0.075, yb[1] - 0.085)
-        cut_array(b, VIA1, width - T + 0.1, yb[0] + 0.085, width - 0.1, yb[1] - 0.085)
-        b.box(M2, -F_SPINE[1] - HOLD_X0, yc[0], xs_l[1] + 0.2, yc[1])
-        cut_array(b, VIA1, xs_l[1] - 0.075, yc[0] + 0.085, xs_l[1] + 0.075, yc[1] - 0.085)
-        via(b, 2, -F_SPINE[1] - HOLD_X0, yc[0], -F_SPINE[0] - HOLD_X0, yc[1])
-        b.box(M2, holdb_x[0], yc[0], xs_r[1] + 0.2, yc[1])
-        cut_array(b, VIA1, xs_r[1] - 0.075, yc[0] + 0.085, xs_r[1] + 0.075, yc[1] - 0.085)
-        via(b, 2, holdb_x[0], yc[0], holdb_x[1], yc[1])
+    def hold_row(self, c, d1, kind, bars, inv, half, tracks, riser):
+        """One ring's devices and met2 tracks: the switch at the centre, fp on its left stripe and
+        fn on its right one, each taken out to its spine (c); the inverter halves' rail stripes
+        to the ring's side bars (a) and their holdb stripes to the risers (b).  Returns the
+        gate bars of the left half, the switch and the right half."""
+        dl = row_width(2, HOLD_L)
+        inverter_bars = bars or (False, True)
+        switch_bars = bars or (True, False)
+        xs, found = {}, []
+        for name, x0, side in (("left", -inv - dl, inverter_bars), ("switch", -dl / 2, switch_bars),
+                               ("right", inv, inverter_bars)):
+            stripes, boxes, _ = fingers(c, x0, d1, 2, HOLD_W, HOLD_L, SD, kind, bars=side)
+            xs[name] = stripes
+            found.append(boxes["bottom" if side[0] else "top"])
+        ya, yb, yc = ((d1 + a, d1 + b) for a, b in (tracks["a"], tracks["b"], tracks["c"]))
+        for sx, name, spine in ((-1, "left", F_SPINE), (1, "right", F_SPINE)):
+            outer, middle, inner = xs[name] if sx < 0 else xs[name][::-1]
+            # rail stripes onto the side bar
+            c.box(M2, *span((sx * half, inner - sx * 0.2), ya))
+            for xc in (outer, inner):
+                cut_array(c, VIA1, xc - 0.075, ya[0] + 0.085, xc + 0.075, ya[1] - 0.085)
+            cut_array(c, VIA1, *span((sx * (half - T + 0.1), sx * (half - 0.1)), (ya[0] + 0.085, ya[1] - 0.085)))
+            # holdb stripe over to its riser
+            c.box(M2, *span((middle + sx * 0.2, sx * riser[0]), yb))
+            cut_array(c, VIA1, middle - 0.075, yb[0] + 0.085, middle + 0.075, yb[1] - 0.085)
+            via(c, 2, *span((sx * riser[0], sx * riser[1]), yb))
+            # fp (left) and fn (right) from the switch's outer stripe out to the spine
+            end = xs["switch"][0] if sx < 0 else xs["switch"][2]
+            c.box(M2, *span((sx * spine[1], end - sx * 0.2), yc))
+            cut_array(c, VIA1, end - 0.075, yc[0] + 0.085, end + 0.075, yc[1] - 0.085)
+            via(c, 2, *span((sx * spine[0], sx * spine[1]), yc))
+        return found
 
     # --------------------------------------------------------------------------
     # rails: vss on met3 and vdd on met4 along the top, ports
