@@ -1,6 +1,6 @@
 hold: offset loop held from the start, released at 5 us
 * ==============================================================================
-* hold.spice    loop held by HOLD, then released, with the comparator
+* hold.spice    loop held by HOLD, then released, comparator on the outputs
 * ==============================================================================
 
 * KLU rather than the default sparse solver, because the offset loop's
@@ -11,7 +11,6 @@ hold: offset loop held from the start, released at 5 us
 .include ip/cal_comparator.spice
 .param speed=1
 .param offset_mv=20
-.csparam vth = {vdd / 2}
 
 * ------------------------------------------------------------------------------
 * Supply, mode and HOLD
@@ -92,6 +91,11 @@ Cout_n  outn 0  30f
 * ------------------------------------------------------------------------------
 
 * ten strobes at 50 MHz before the release and nine at the end
+* The comparator is here as the limiter's load and for its kick on the
+* outputs. Its decisions are not read: with this run's 5 ns steps ngspice
+* does not resolve the latch's regeneration, which takes steps of tens of
+* picoseconds, and a 43 mV input was decided the wrong way (tt, 1 Gb/s).
+* The comparator's own bench judges its decisions.
 
 Vstb   strobe 0  pwl(0 0 4800n 0 4800.1n {vdd} 4810n {vdd} 4810.1n 0
 +                 4820n 0 4820.1n {vdd} 4830n {vdd} 4830.1n 0
@@ -117,7 +121,7 @@ Xcmp   outp outn strobe swap cmp vdd 0 cal_comparator
 Ccmp   cmp 0 5f
 
 .control
-save v(outp) v(outn) v(xloop.gn) v(xloop.gp) v(xloop.fp) v(xloop.fn) v(cmp)
+save v(outp) v(outn) v(xloop.gn) v(xloop.gp) v(xloop.fp) v(xloop.fn)
 tran 2n 12u 0 5n
 let vout = v(outp) - v(outn)
 let integ = v(xloop.gn) - v(xloop.gp)
@@ -132,19 +136,16 @@ meas tran gp_held find v(xloop.gp) at=5u
 meas tran integ_1u find integ at=1u
 meas tran integ_5u find integ at=5u
 meas tran filter_held avg filter from=4u to=5u
-meas tran cmp_held find v(cmp) at=4.9895u
 let held_mv = held * 1e3
 let integ_mv = integ_5u * 1e3
 let integ_drift_mv = (integ_5u - integ_1u) * 1e3
 let filter_mv = filter_held * 1e3
-let decision_held = cmp_held gt vth
 echo "offset_held_mv = $&held_mv"
 echo "integrator_gn_v = $&gn_held"
 echo "integrator_gp_v = $&gp_held"
 echo "integrator_diff_mv = $&integ_mv"
 echo "integrator_drift_mv = $&integ_drift_mv"
 echo "filter_input_held_mv = $&filter_mv"
-echo "cmp_held = $&decision_held"
 
 * ------------------------------------------------------------------------------
 * Released
@@ -152,12 +153,9 @@ echo "cmp_held = $&decision_held"
 meas tran released avg vout from=11u to=12u
 let size = abs(vout - released)
 meas tran t_settled when size=5m cross=last
-meas tran cmp_released find v(cmp) at=11.9695u
 let settle_us = (t_settled - 5u) * 1e6
 let released_mv = released * 1e3
-let decision_released = cmp_released gt vth
 echo "settle_us = $&settle_us"
 echo "offset_released_mv = $&released_mv"
-echo "cmp_released = $&decision_released"
 .endc
 .end
