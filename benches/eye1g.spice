@@ -9,6 +9,7 @@ eye1g: PRBS7 at 1 Gb/s through the 6 dB channel, low-power mode
 .option klu
 
 .include ip/raimatch.spice
+.include benches/trim_code.spice
 .include benches/channel.spice
 .include build/prbs/prbs7_1g.spice
 .param speed=0
@@ -25,7 +26,7 @@ Iref  vdd    iref   50u
 * source, channel and receiver
 Xsrc  txp  txn  vdd  prbs7_1g
 Xch   txp  txn  padp  padn  0  channel
-Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

@@ -49,10 +49,17 @@ Routn  outn   0  1g
 Rspeed speed  0  1g
 Rpd    pd     0  1g
 Riref  iref   0  1g
+Rcode0 code0  0  1g
+Rcode1 code1  0  1g
+Rcode2 code2  0  1g
+Rcode3 code3  0  1g
+Rcode4 code4  0  1g
+Rcode5 code5  0  1g
+Rcode6 code6  0  1g
 Cop    outp   0  30f
 Con    outn   0  30f
 
-Xdut  padp padn outp outn speed pd iref vdd vss raimatch
+Xdut  padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd vss raimatch
 
 .control
 save v(padp) v(vdd) v(vss) v(iref) i(vshort)

@@ -4,6 +4,7 @@ margin1g: PRBS7 at 1 Gb/s through a scaled channel with a scaled launch, low-pow
 * ==============================================================================
 
 .include ip/raimatch.spice
+.include benches/trim_code.spice
 .include build/margin/channel_scaled.spice
 .include build/prbs/prbs7_1g.spice
 .param speed=0
@@ -28,7 +29,7 @@ Rln   ln   chn  50
 
 * channel and receiver
 Xch   chp  chn  padp  padn  0  channel
-Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

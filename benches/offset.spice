@@ -9,6 +9,7 @@ offset: input-referred offset of the receiver
 .option klu
 
 .include ip/raimatch.spice
+.include benches/trim_code.spice
 .param speed=1
 
 Vdd    vdd    0  {vdd}
@@ -26,7 +27,7 @@ En     srcn   vdd  drive 0 -0.5
 Rsp    srcp   padp  50
 Rsn    srcn   padn  50
 
-Xdut   padp padn outp outn speed pd iref vdd 0 raimatch
+Xdut   padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd 0 raimatch
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

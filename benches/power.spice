@@ -9,6 +9,7 @@ power: VDD power with PRBS7 data at the mode's rate
 .option klu
 
 .include ip/raimatch.spice
+.include benches/trim_code.spice
 .include build/prbs/prbs7_2g.spice
 .include build/prbs/prbs7_1g.spice
 .param speed=1
@@ -31,7 +32,7 @@ Bsn   sn   vdd  v = {speed > 0.5 ? 1 : 0} * (v(n2g) - v(vdd)) + {speed > 0.5 ? 0
 Rsp   sp   padp  50
 Rsn   sn   padn  50
 
-Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

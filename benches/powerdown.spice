@@ -4,6 +4,7 @@ powerdown: VDD current and parked levels with PD high
 * ==============================================================================
 
 .include ip/raimatch.spice
+.include benches/trim_code.spice
 .param speed=1
 
 * ------------------------------------------------------------------------------
@@ -23,7 +24,7 @@ Iref  vdd    iref   0
 Rsp   vdd    padp   50
 Rsn   vdd    padn   50
 
-Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

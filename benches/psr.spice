@@ -10,6 +10,7 @@ psr: supply ripple and noise at the settled loop
 .option sparse gminsteps=0
 
 .include ip/raimatch.spice
+.include benches/trim_code.spice
 .param speed=1
 
 * bit rate and Nyquist frequency of the mode
@@ -45,7 +46,7 @@ Rsn    srcn   padn   50
 Btemp  tnode  0  v=temper
 Rtemp  tnode  0  1k  noisy=0
 
-Xdut   padp padn outp outn speed pd iref vdd 0 raimatch
+Xdut   padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd 0 raimatch
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

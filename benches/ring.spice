@@ -9,6 +9,7 @@ ring: limiter overshoot with runs of 16 ones and zeros at the largest input
 .option klu
 
 .include ip/raimatch.spice
+.include benches/trim_code.spice
 .param speed=1
 .param ui  = {speed > 0.5 ? 500p : 1n}
 .param ramp = 125p
@@ -35,7 +36,7 @@ Rsn   sn     padn   50
 Vbp   bp     vdd    pwl(0  0.1  1.8n  0.1  {1.8n + ramp}  0)
 Vbn   bn     vdd    pwl(0 -0.1  1.8n -0.1  {1.8n + ramp}  0)
 
-Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

@@ -4,6 +4,7 @@ seeded_noise: PRBS7 at 2 Gb/s, small launch, seeded noise at the pads
 * ==============================================================================
 
 .include ip/raimatch.spice
+.include benches/trim_code.spice
 .include benches/channel.spice
 .include build/noise_check/prbs7_2g_long.spice
 .param speed=1
@@ -57,7 +58,7 @@ Cflt  flt    0     125f
 Enp   padp   rxp   flt 0  0.5
 Enn   padn   rxn   flt 0 -0.5
 
-Xdut  padp  padn  outp  outn  speed  pd  iref  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

@@ -11,6 +11,7 @@
 .include clamp.spice
 .include offset_loop.spice
 .include esd_cross.spice
+.include trim_dac.spice
 
 * strap resistances of the drawn core, clamp, CTLE and offset loop, written by
 * their layout scripts (make layout)
@@ -25,7 +26,7 @@
 * tenth of the node.  Any further load on the line nodes adds its share here.
 .param cnode_line = 291f
 
-.subckt raimatch padp padn outp outn speed pd iref vdd vss
+.subckt raimatch padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd vss
 
 * pads, met5 area and fringe
 Cpadp  padp  vss  100f
@@ -102,4 +103,7 @@ Cw_vbc  vbc  vss  50f
 * contacts and ring from its sources to its vss port
 Rlvss   vssl  vss    {r_loop_vss}
 Xloop   outp outn sp sn vbn speedb pdb vdd vssl               offset_loop
+
+* offset trim into the CTLE sources
+Xdac    sp sn code0 code1 code2 code3 code4 code5 code6 vbn speedb vdd vss  trim_dac
 .ends raimatch
