@@ -76,44 +76,44 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127
   let rest = $code
   let bit = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e12
-  let low = 1e3 + bit * 1e12
+  let high = 1e3 + (1 - bit) * 1e9
+  let low = 1e3 + bit * 1e9
   alter rcode0h = $&high
   alter rcode0l = $&low
   let bit = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e12
-  let low = 1e3 + bit * 1e12
+  let high = 1e3 + (1 - bit) * 1e9
+  let low = 1e3 + bit * 1e9
   alter rcode1h = $&high
   alter rcode1l = $&low
   let bit = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e12
-  let low = 1e3 + bit * 1e12
+  let high = 1e3 + (1 - bit) * 1e9
+  let low = 1e3 + bit * 1e9
   alter rcode2h = $&high
   alter rcode2l = $&low
   let bit = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e12
-  let low = 1e3 + bit * 1e12
+  let high = 1e3 + (1 - bit) * 1e9
+  let low = 1e3 + bit * 1e9
   alter rcode3h = $&high
   alter rcode3l = $&low
   let bit = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e12
-  let low = 1e3 + bit * 1e12
+  let high = 1e3 + (1 - bit) * 1e9
+  let low = 1e3 + bit * 1e9
   alter rcode4h = $&high
   alter rcode4l = $&low
   let bit = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e12
-  let low = 1e3 + bit * 1e12
+  let high = 1e3 + (1 - bit) * 1e9
+  let low = 1e3 + bit * 1e9
   alter rcode5h = $&high
   alter rcode5l = $&low
   let bit = rest - 2 * floor(rest / 2)
   let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e12
-  let low = 1e3 + bit * 1e12
+  let high = 1e3 + (1 - bit) * 1e9
+  let low = 1e3 + bit * 1e9
   alter rcode6h = $&high
   alter rcode6l = $&low
   op

@@ -34,7 +34,7 @@ XMm3  mirror  mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  w=32  l=2  nf=4
 XMo   gate    mirror  vdd  vdd  sky130_fd_pr__pfet_01v8  w=32  l=2  nf=4
 +     ad=4.64  as=6.96  pd=33.16  ps=49.74
 
-* diode of thirteen units, and thirteen more switched in at 2 Gb/s
+* diode of seventeen units, and seventeen more switched in at 2 Gb/s
 * Built of single units like the DAC's own, because the kit's model gives a
 * device of many fingers a different current per finger than a single one.
 XMd0  gate  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
@@ -63,6 +63,14 @@ XMd11  gate  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMd12  gate  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMd13  gate  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMd14  gate  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMd15  gate  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMd16  gate  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMh0  half  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMh1  half  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
@@ -89,8 +97,39 @@ XMh11  half  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMh12  half  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMh13  half  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMh14  half  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMh15  half  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMh16  half  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=4
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMs   gate  speed  half  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15
 +     ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* supply share of the diode current
+* A share of the diode current comes from VDD through poly, so that the step
+* follows (VDD - VGS) / R beside IREF. The slow corners run at 1.62 V with RS
+* high and the fast one at 1.98 V with RS low, so the share narrows the
+* step's spread over the corners. Each leg is split round a MOS capacitor, and
+* the gate carries more, to keep VDD ripple out of the units.
+XRa1  vdd  fa  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
+XRa2  fa  gate  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
+XMfa  vss  fa  vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=8  nf=2
++     ad=2.9  as=5.8  pd=20.58  ps=41.16
+XRb1  vdd  fb  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
+XRb2  fb  half  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
+XMfb  vss  fb  vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=8  nf=2
++     ad=2.9  as=5.8  pd=20.58  ps=41.16
+XMg0  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
++     ad=5.8  as=8.7  pd=41.16  ps=61.74
+XMg1  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
++     ad=5.8  as=8.7  pd=41.16  ps=61.74
+XMg2  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
++     ad=5.8  as=8.7  pd=41.16  ps=61.74
+XMg3  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
++     ad=5.8  as=8.7  pd=41.16  ps=61.74
 
 * SPEED again, from SPEEDB
 XMsp  speed  speedb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
@@ -200,7 +239,7 @@ XMn6  sn  bar6  tail6  vss  sky130_fd_pr__nfet_01v8  w=32  l=0.15  nf=64
 +     ad=4.64  as=4.785  pd=50.56  ps=52.14
 
 * ------------------------------------------------------------------------------
-* Units, 2.5 uA each at tt
+* Units, about 2.5 uA each at tt
 * ------------------------------------------------------------------------------
 
 * One instance a unit, so that every bit holds exactly its share of units.

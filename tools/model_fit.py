@@ -198,6 +198,7 @@ def _rms_db(model, data):
 # Transistor deck
 # ------------------------------------------------------------------------------
 
+# Both chains carry the trim DAC at code 63, the code of the untrimmed receiver.
 # Chain A has no offset loop and gives each block's transfer as the ratio of its
 # output to its input, each block loaded by the next. Chain B closes the loop
 # and is the reference for the peaking and the loop corner. The DC sweep moves
@@ -207,6 +208,7 @@ Xcore{c}  inp{c} inp{c} inp{c} inp{c} inp{c} inn{c} inn{c} inn{c} inn{c} inn{c} 
 Xctle{c}  drp{c} drn{c} sp{c} sn{c} vbn{c} vbc{c} speedb{c} vdd 0  ctle
 Xlim{c}   drn{c} drp{c} outp{c} outn{c} vbn{c} vbc{c} vdd 0  limiter
 Xbias{c}  iref{c} speed 0 speedb{c} pdb{c} vbn{c} vbc{c} vdd 0  bias
+Xdac{c}   sp{c} sn{c} vdd vdd vdd vdd vdd vdd 0 vbn{c} speedb{c} vdd 0  trim_dac
 Iref{c}   vdd iref{c} 50u
 Cop{c}    outp{c} 0 30f
 Con{c}    outn{c} 0 30f
