@@ -62,7 +62,7 @@ Rctvss  vssct 0      {r_ctle_vss}
 Xcore  p1c p2c p3c p4c inp n1c n2c n3c n4c inn drp drn sp sn vddc vssc  rx_core
 Xctle  drp drn sp sn vbn vbc speedb vddct vssct                  ctle
 Xbias  iref speed pd speedb pdb vbn vbc vdd 0                    bias
-Xdac   sp sn code0 code1 code2 code3 code4 code5 code6 vbn speedb vdd 0  trim_dac
+Xdac   sp sn code0 code1 code2 code3 code4 code5 code6 vbn speedb pdb vdd 0  trim_dac
 
 * ------------------------------------------------------------------------------
 * Step, range and carries

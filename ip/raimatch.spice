@@ -105,5 +105,5 @@ Rlvss   vssl  vss    {r_loop_vss}
 Xloop   outp outn sp sn vbn speedb pdb vdd vssl               offset_loop
 
 * offset trim into the CTLE sources
-Xdac    sp sn code0 code1 code2 code3 code4 code5 code6 vbn speedb vdd vss  trim_dac
+Xdac    sp sn code0 code1 code2 code3 code4 code5 code6 vbn speedb pdb vdd vss  trim_dac
 .ends raimatch

@@ -2,7 +2,7 @@
 * trim_dac.spice    seven-bit offset trim current DAC
 * ==============================================================================
 
-.subckt trim_dac sp sn code0 code1 code2 code3 code4 code5 code6 vbn speedb vdd vss
+.subckt trim_dac sp sn code0 code1 code2 code3 code4 code5 code6 vbn speedb pdb vdd vss
 
 * ------------------------------------------------------------------------------
 * Local reference
@@ -114,14 +114,23 @@ XMs   gate  speed  half  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15
 * high and the fast one at 1.98 V with RS low, so the share narrows the
 * step's spread over the corners. Each leg is split round a MOS capacitor, and
 * the gate carries more, to keep VDD ripple out of the units.
-XRa1  vdd  fa  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
+XRa1  topa  fa  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
 XRa2  fa  gate  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
 XMfa  vss  fa  vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=8  nf=2
 +     ad=2.9  as=5.8  pd=20.58  ps=41.16
-XRb1  vdd  fb  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
+XRb1  topb  fb  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
 XRb2  fb  half  vss  sky130_fd_pr__res_high_po  w=0.35  l=50
 XMfb  vss  fb  vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=8  nf=2
 +     ad=2.9  as=5.8  pd=20.58  ps=41.16
+* The legs are cut in power-down, where VBN alone would not stop the units.
+* The switches sit at VDD with a full VDD of gate drive, because at the gate
+* end an nfet starved the legs at ss_cold.
+XMpa  topa  pd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15
++     ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMpb  topb  pd  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2  l=0.15
++     ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMpd  gate  pd  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMg0  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
 +     ad=5.8  as=8.7  pd=41.16  ps=61.74
 XMg1  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
@@ -130,6 +139,12 @@ XMg2  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
 +     ad=5.8  as=8.7  pd=41.16  ps=61.74
 XMg3  vss  gate  vss  vss  sky130_fd_pr__nfet_01v8  w=40  l=8  nf=4
 +     ad=5.8  as=8.7  pd=41.16  ps=61.74
+
+* PD again, from PDB
+XMqp  pd  pdb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
++     ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMqn  pd  pdb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
++     ad=0.145  as=0.145  pd=1.58  ps=1.58
 
 * SPEED again, from SPEEDB
 XMsp  speed  speedb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
@@ -239,7 +254,7 @@ XMn6  sn  bar6  tail6  vss  sky130_fd_pr__nfet_01v8  w=32  l=0.15  nf=64
 +     ad=4.64  as=4.785  pd=50.56  ps=52.14
 
 * ------------------------------------------------------------------------------
-* Units, about 2.5 uA each at tt
+* Units, about 2.4 uA each at tt
 * ------------------------------------------------------------------------------
 
 * One instance a unit, so that every bit holds exactly its share of units.

@@ -208,7 +208,7 @@ Xcore{c}  inp{c} inp{c} inp{c} inp{c} inp{c} inn{c} inn{c} inn{c} inn{c} inn{c} 
 Xctle{c}  drp{c} drn{c} sp{c} sn{c} vbn{c} vbc{c} speedb{c} vdd 0  ctle
 Xlim{c}   drn{c} drp{c} outp{c} outn{c} vbn{c} vbc{c} vdd 0  limiter
 Xbias{c}  iref{c} speed 0 speedb{c} pdb{c} vbn{c} vbc{c} vdd 0  bias
-Xdac{c}   sp{c} sn{c} vdd vdd vdd vdd vdd vdd 0 vbn{c} speedb{c} vdd 0  trim_dac
+Xdac{c}   sp{c} sn{c} vdd vdd vdd vdd vdd vdd 0 vbn{c} speedb{c} pdb{c} vdd 0  trim_dac
 Iref{c}   vdd iref{c} 50u
 Cop{c}    outp{c} 0 30f
 Con{c}    outn{c} 0 30f
