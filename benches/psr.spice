@@ -11,6 +11,7 @@ psr: supply ripple and noise at the settled loop
 .option klu gminsteps=0
 
 .include ip/raimatch.spice
+.include benches/trim_code.spice
 .param speed=1
 
 * bit rate and Nyquist frequency of the mode
@@ -53,7 +54,7 @@ Rtemp  tnode  0  1k  noisy=0
 * mismatch switch as a node, so that the control block can tell the nominal run
 Vmm    mmnode  0  {MC_MM_SWITCH}
 
-Xdut   padp padn outp outn speed pd iref vdd 0 raimatch
+Xdut   padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd 0 raimatch
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 
