@@ -56,10 +56,14 @@ Rcode3 code3  0  1g
 Rcode4 code4  0  1g
 Rcode5 code5  0  1g
 Rcode6 code6  0  1g
+Rhold  hold   0  1g
+Rstrb  strobe 0  1g
+Rswap  swap   0  1g
+Rcmp   cmp    0  1g
 Cop    outp   0  30f
 Con    outn   0  30f
 
-Xdut  padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd vss raimatch
+Xdut  padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 hold strobe swap cmp vdd vss raimatch
 
 .control
 save v(padp) v(vdd) v(vss) v(iref) i(vshort)

@@ -29,7 +29,7 @@ Rln   ln   chn  50
 
 * channel and receiver
 Xch   chp  chn  padp  padn  0  channel
-Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  hold  strobe  swap  cmp  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

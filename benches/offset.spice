@@ -27,7 +27,7 @@ En     srcn   vdd  drive 0 -0.5
 Rsp    srcp   padp  50
 Rsn    srcn   padn  50
 
-Xdut   padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd 0 raimatch
+Xdut   padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 hold strobe swap cmp vdd 0 raimatch
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 

@@ -32,7 +32,7 @@ Bsn   sn   vdd  v = {speed > 0.5 ? 1 : 0} * (v(n2g) - v(vdd)) + {speed > 0.5 ? 0
 Rsp   sp   padp  50
 Rsn   sn   padn  50
 
-Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  hold  strobe  swap  cmp  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

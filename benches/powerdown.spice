@@ -30,7 +30,7 @@ Ilogic vdd   0      {logic_pd_current}
 Rsp   vdd    padp   50
 Rsn   vdd    padn   50
 
-Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  hold  strobe  swap  cmp  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

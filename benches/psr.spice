@@ -18,6 +18,7 @@ psr: supply ripple and noise at the settled loop
 .csparam rate    = {speed > 0.5 ? 2e9 : 1e9}
 .csparam nyquist = {speed > 0.5 ? 1e9 : 500e6}
 .csparam ui      = {speed > 0.5 ? 500p : 1n}
+.csparam vddval  = {vdd}
 .param   ui      = {speed > 0.5 ? 500p : 1n}
 
 * ------------------------------------------------------------------------------
@@ -54,11 +55,71 @@ Rtemp  tnode  0  1k  noisy=0
 * mismatch switch as a node, so that the control block can tell the nominal run
 Vmm    mmnode  0  {MC_MM_SWITCH}
 
-Xdut   padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd 0 raimatch
+Xdut   padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 hold strobe swap cmp vdd 0 raimatch
 Cout_p outp 0 30f
 Cout_n outn 0 30f
 
 .control
+
+* ------------------------------------------------------------------------------
+* Trim search
+* ------------------------------------------------------------------------------
+
+* Each seed gets the code that the calibration would load, found as the logic
+* finds it, with HOLD high.  The DAC is linear, so two operating points give
+* the code at which the output crosses zero.  That code and its neighbour
+* across the crossing are then checked, and the one with the smaller output
+* is kept, because the chopped search stops within a step of the crossing.
+alter vhold dc = $&vddval
+alter vcode dc = 32
+op
+let out = v(outp) - v(outn)
+set out_low = "$&out"
+alter vcode dc = 96
+op
+let out = v(outp) - v(outn)
+let guess = 32 - 64 * $out_low / (out - $out_low)
+let first = floor(guess + 0.5)
+if first < 0
+  let first = 0
+end
+if first > 127
+  let first = 127
+end
+set code_first = "$&first"
+
+alter vcode dc = $code_first
+op
+let out = v(outp) - v(outn)
+set out_first = "$&out"
+let second = $code_first + 1
+if out > 0
+  let second = $code_first - 1
+end
+if second < 0
+  let second = 0
+end
+if second > 127
+  let second = 127
+end
+set code_second = "$&second"
+
+alter vcode dc = $code_second
+op
+let out = v(outp) - v(outn)
+let code = $code_first
+if abs(out) < abs($out_first)
+  let code = $code_second
+end
+set code = "$&code"
+alter vcode dc = $code
+alter vhold dc = 0
+echo "trim_code = $code"
+
+* ------------------------------------------------------------------------------
+* Trimmed receiver with the loop released
+* ------------------------------------------------------------------------------
+
 op
 let offset = (v(outp) - v(outn)) * 1e3
 set offset_out = "$&offset"

@@ -22,7 +22,7 @@ Rpadn  padn   vdd   50
 Cop    outp   0     30f
 Con    outn   0     30f
 
-Xdut  padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd 0 raimatch
+Xdut  padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 hold strobe swap cmp vdd 0 raimatch
 
 .control
 * The clamp current is read in the clamp's own VDD strap, because the drawn

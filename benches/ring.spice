@@ -36,7 +36,7 @@ Rsn   sn     padn   50
 Vbp   bp     vdd    pwl(0  0.1  1.8n  0.1  {1.8n + ramp}  0)
 Vbn   bn     vdd    pwl(0 -0.1  1.8n -0.1  {1.8n + ramp}  0)
 
-Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  hold  strobe  swap  cmp  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

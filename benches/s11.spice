@@ -26,7 +26,7 @@ Ipadn  0  padn  dc 0  ac 0
 Cop    outp   0     30f
 Con    outn   0     30f
 
-Xdut  padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd 0 raimatch
+Xdut  padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 hold strobe swap cmp vdd 0 raimatch
 
 .control
 save v(padp) v(padn)

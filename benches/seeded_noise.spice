@@ -58,7 +58,7 @@ Cflt  flt    0     125f
 Enp   padp   rxp   flt 0  0.5
 Enn   padn   rxn   flt 0 -0.5
 
-Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  hold  strobe  swap  cmp  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

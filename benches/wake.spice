@@ -39,7 +39,7 @@ Xsrc  txp  txn  vdd  prbs7_2g_wake
 Xch   txp  txn  chp  chn  0  channel
 Voffp chp  padp  {offset_mv * 0.5m}
 Voffn chn  padn  {-offset_mv * 0.5m}
-Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  vdd  0  raimatch
+Xdut  padp  padn  outp  outn  speed  pd  iref  code0  code1  code2  code3  code4  code5  code6  hold  strobe  swap  cmp  vdd  0  raimatch
 Cop   outp  0  30f
 Con   outn  0  30f
 

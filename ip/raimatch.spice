@@ -12,6 +12,7 @@
 .include offset_loop.spice
 .include esd_cross.spice
 .include trim_dac.spice
+.include cal_comparator.spice
 
 * strap resistances of the drawn core, clamp, CTLE and offset loop, written by
 * their layout scripts (make layout)
@@ -26,7 +27,8 @@
 * tenth of the node.  Any further load on the line nodes adds its share here.
 .param cnode_line = 291f
 
-.subckt raimatch padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6 vdd vss
+.subckt raimatch padp padn outp outn speed pd iref code0 code1 code2 code3 code4 code5 code6
++                hold strobe swap cmp vdd vss
 
 * pads, met5 area and fringe
 Cpadp  padp  vss  100f
@@ -102,8 +104,12 @@ Cw_vbc  vbc  vss  50f
 * offset-cancellation loop, into the CTLE sources, with the drawn loop's tail
 * contacts and ring from its sources to its vss port
 Rlvss   vssl  vss    {r_loop_vss}
-Xloop   outp outn sp sn vbn speedb pdb vss vdd vssl           offset_loop
+Xloop   outp outn sp sn vbn speedb pdb hold vdd vssl          offset_loop
 
 * offset trim into the CTLE sources
 Xdac    sp sn code0 code1 code2 code3 code4 code5 code6 vbn speedb pdb vdd vss  trim_dac
+
+* calibration comparator on the limiter outputs, clocked only while the
+* logic searches
+Xcmp    outp outn strobe swap cmp vdd vss                      cal_comparator
 .ends raimatch
