@@ -65,11 +65,12 @@ Cout_n outn 0 30f
 * Trim search
 * ------------------------------------------------------------------------------
 
-* Each seed gets the code that the calibration would load, found as the logic
-* finds it, with HOLD high.  The DAC is linear, so two operating points give
-* the code at which the output crosses zero.  That code and its neighbour
-* across the crossing are then checked, and the one with the smaller output
-* is kept, because the chopped search stops within a step of the crossing.
+* Each seed gets the code that the calibration would load, found with HOLD
+* high.  The logic keeps a trial bit while the output is not too high, so it
+* ends on the largest code whose output is below zero, and chopping leaves
+* that code where the comparator has no offset of its own.  The DAC is
+* linear, so two operating points give the code at which the output crosses
+* zero; the code below the crossing and its neighbour above are then checked.
 alter vhold dc = $&vddval
 alter vcode dc = 32
 op
@@ -79,19 +80,18 @@ alter vcode dc = 96
 op
 let out = v(outp) - v(outn)
 let guess = 32 - 64 * $out_low / (out - $out_low)
-let first = floor(guess + 0.5)
+let first = floor(guess)
 if first < 0
   let first = 0
 end
-if first > 127
-  let first = 127
+if first > 126
+  let first = 126
 end
 set code_first = "$&first"
 
 alter vcode dc = $code_first
 op
 let out = v(outp) - v(outn)
-set out_first = "$&out"
 let second = $code_first + 1
 if out > 0
   let second = $code_first - 1
@@ -99,17 +99,25 @@ end
 if second < 0
   let second = 0
 end
-if second > 127
-  let second = 127
-end
+set out_first = "$&out"
 set code_second = "$&second"
 
 alter vcode dc = $code_second
 op
 let out = v(outp) - v(outn)
 let code = $code_first
-if abs(out) < abs($out_first)
+if $out_first > 0
   let code = $code_second
+  if out > 0
+    let code = $code_second - 1
+  end
+else
+  if out <= 0
+    let code = $code_second
+  end
+end
+if code < 0
+  let code = 0
 end
 set code = "$&code"
 alter vcode dc = $code

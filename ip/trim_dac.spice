@@ -156,65 +156,74 @@ XMsn  speed  speedb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 * Bit drivers
 * ------------------------------------------------------------------------------
 
-XMa0  bar0  code0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+* Filtered rail for the drivers.  A switch's gate sets its tail's voltage, and
+* each unit's finite output resistance turns VDD ripple there into a
+* differential current once the code is away from its middle (psr at tt,
+* 2 Gb/s, seed 1: -35.4 dB at code 80 on VDD, -46.9 dB at code 63).  The
+* drivers draw no static current, so the rail costs nothing in power-down.
+XRdrv vdd  vdrv  vss  sky130_fd_pr__res_high_po  w=0.35  l=10
+XMcd  vss  vdrv  vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=8  nf=2
++     ad=2.9  as=5.8  pd=20.58  ps=41.16
+
+XMa0  bar0  code0  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMb0  bar0  code0  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc0  bit0  bar0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMc0  bit0  bar0  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMe0  bit0  bar0  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-XMa1  bar1  code1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMa1  bar1  code1  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMb1  bar1  code1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc1  bit1  bar1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMc1  bit1  bar1  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMe1  bit1  bar1  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-XMa2  bar2  code2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMa2  bar2  code2  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMb2  bar2  code2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc2  bit2  bar2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMc2  bit2  bar2  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMe2  bit2  bar2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-XMa3  bar3  code3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMa3  bar3  code3  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMb3  bar3  code3  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc3  bit3  bar3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMc3  bit3  bar3  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMe3  bit3  bar3  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-XMa4  bar4  code4  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMa4  bar4  code4  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMb4  bar4  code4  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc4  bit4  bar4  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMc4  bit4  bar4  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMe4  bit4  bar4  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-XMa5  bar5  code5  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMa5  bar5  code5  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMb5  bar5  code5  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc5  bit5  bar5  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMc5  bit5  bar5  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMe5  bit5  bar5  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
 
-XMa6  bar6  code6  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMa6  bar6  code6  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMb6  bar6  code6  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc6  bit6  bar6  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
+XMc6  bit6  bar6  vdrv  vdd  sky130_fd_pr__pfet_01v8  w=1  l=0.15
 +     ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMe6  bit6  bar6  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15
 +     ad=0.145  as=0.145  pd=1.58  ps=1.58
