@@ -221,6 +221,8 @@ echo "in_rms_nyquist_mv = $&in_nyquist"
 echo "source_rms_in_mv = $&source_in"
 echo "source_noise_ratio = $&source_ratio"
 echo "offset_in_mv = $&offset_in"
+let residual = abs(offset_in)
+echo "residual_offset_mv = $&residual"
 echo "noise_term_mv = $&noise_term"
 echo "offset_term_mv = $&offset_term"
 echo "sensitivity_mv = $&sensitivity"

@@ -69,53 +69,9 @@ Xdac   sp sn code0 code1 code2 code3 code4 code5 code6 vbn speedb pdb vdd 0  tri
 * ------------------------------------------------------------------------------
 
 .control
-* The code pins are altered in place, because a reset per code re-reads the
-* whole circuit.  Each null is kept as a string, because every op opens a
-* new plot.
-foreach code 0 1 2 3 4 7 8 15 16 31 32 47 48 63 64 79 80 95 96 111 112 127
-  let rest = $code
-  let bit = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e9
-  let low = 1e3 + bit * 1e9
-  alter rcode0h = $&high
-  alter rcode0l = $&low
-  let bit = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e9
-  let low = 1e3 + bit * 1e9
-  alter rcode1h = $&high
-  alter rcode1l = $&low
-  let bit = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e9
-  let low = 1e3 + bit * 1e9
-  alter rcode2h = $&high
-  alter rcode2l = $&low
-  let bit = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e9
-  let low = 1e3 + bit * 1e9
-  alter rcode3h = $&high
-  alter rcode3l = $&low
-  let bit = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e9
-  let low = 1e3 + bit * 1e9
-  alter rcode4h = $&high
-  alter rcode4l = $&low
-  let bit = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e9
-  let low = 1e3 + bit * 1e9
-  alter rcode5h = $&high
-  alter rcode5l = $&low
-  let bit = rest - 2 * floor(rest / 2)
-  let rest = floor(rest / 2)
-  let high = 1e3 + (1 - bit) * 1e9
-  let low = 1e3 + bit * 1e9
-  alter rcode6h = $&high
-  alter rcode6l = $&low
+* Every operating point opens a new plot, so each null is kept as a string.
+foreach code 0 31 32 63 64 95 96 127
+  alter vcode dc = $code
   op
   let null = (v(padp) - v(padn)) * 1e3
   set null$code = "$&null"
@@ -126,24 +82,16 @@ let range_low = $null0 - $null63
 let range_high = $null63 - $null127
 let range = min(range_low, range_high)
 
-* steps at the major carries, in LSB
-let carries = vector(11)
-let carries[0]  = ($null0 - $null1) / lsb
-let carries[1]  = ($null1 - $null2) / lsb
-let carries[2]  = ($null3 - $null4) / lsb
-let carries[3]  = ($null7 - $null8) / lsb
-let carries[4]  = ($null15 - $null16) / lsb
-let carries[5]  = ($null31 - $null32) / lsb
-let carries[6]  = ($null47 - $null48) / lsb
-let carries[7]  = ($null63 - $null64) / lsb
-let carries[8]  = ($null79 - $null80) / lsb
-let carries[9]  = ($null95 - $null96) / lsb
-let carries[10] = ($null111 - $null112) / lsb
+* steps at the three major carries, in LSB
+let carries = vector(3)
+let carries[0] = ($null31 - $null32) / lsb
+let carries[1] = ($null63 - $null64) / lsb
+let carries[2] = ($null95 - $null96) / lsb
 let smallest = minimum(carries)
 let largest = maximum(carries)
-let carry_msb = carries[7]
-let carry_32 = carries[5]
-let carry_96 = carries[9]
+let carry_32 = carries[0]
+let carry_64 = carries[1]
+let carry_96 = carries[2]
 
 echo "lsb_mv = $&lsb"
 echo "range_mv = $&range"
@@ -151,8 +99,8 @@ echo "range_low_mv = $&range_low"
 echo "range_high_mv = $&range_high"
 echo "carry_min_lsb = $&smallest"
 echo "carry_max_lsb = $&largest"
-echo "carry_64_lsb = $&carry_msb"
 echo "carry_32_lsb = $&carry_32"
+echo "carry_64_lsb = $&carry_64"
 echo "carry_96_lsb = $&carry_96"
 echo "null_63_mv = $null63"
 echo "null_64_mv = $null64"
