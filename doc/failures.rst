@@ -656,3 +656,136 @@ res_high_po (about 5 kohm, at least 1/gm at every corner) in series with
 each Miller capacitor removed the rise (0.115 dB), and the phase margin went
 from 84 to 91.5 deg.
 
+
+10. Offset trim and calibration logic
+=====================================
+
+10.1 Fingered DAC bits
+----------------------
+
+The first DAC drew each bit as one device of many fingers, and its steps at
+the carries were up to 15% off. In the kit's model a device's current per
+finger depends on how many fingers it has. Every unit is now an instance of
+its own, and so is every finger of the DAC's local diode (``trim`` bench,
+schematic DAC).
+
+10.2 DAC current that moved with the mode
+-----------------------------------------
+
+The DAC's local diode is fed from IREF through a pfet mirror, whose output
+sits far from its diode at one mode and near it at the other. With short
+devices the current moved by up to 10% between modes at ss_cold. The mirror
+devices are now 32/2 um at a low overdrive.
+
+10.3 Step and range over the corners
+------------------------------------
+
+A DAC fed from IREF alone gives a step of dI x RS / 2, and RS moves by 1.38
+times over the corners (0.93 mV at ss_hot, 0.67 mV at ff_cold), so no size
+met both the 1 mV step and the 43.3 mV range (the worst ff_cold seed gave
+40.3 mV). A share of the diode current now comes from VDD through poly,
+which is high with RS at the slow corners and low at the fast one, and the
+spread fell to about 1.14 times. The first cut-off for that share, an nfet
+at the gate end, starved the leg at ss_cold (0.69 mV step). The cut-offs are
+now pfets at VDD, which is also why the cell takes PDB.
+
+10.4 Trimmed codes let VDD ripple in
+------------------------------------
+
+The bit drivers first ran from VDD. A switch's gate sets its tail's voltage,
+and each unit's finite output resistance turned VDD ripple there into a
+differential current once the code moved from its middle. At tt, 2 Gb/s and
+seed 1 the psr figure went from -46.9 dB at code 63 to -35.4 dB at the
+searched code 80. The drivers now run from a rail filtered by 10 kohm and an
+nfet capacitor, which gave -42.1 dB at code 80 (``psr``, every drawn block
+extracted, DAC schematic).
+
+10.5 Code pins tied through 1 Tohm
+----------------------------------
+
+Code pins tied to their rails through 1 kohm and 1 Tohm stalled the power
+transient at tt and 1 Gb/s (timestep too small). The far side is now 1 Gohm
+in the hbm deck, and the other decks drive the pins from a code source
+through 1 kohm.
+
+10.6 Comparator hysteresis
+--------------------------
+
+The SR latch's NAND gates load the StrongARM's outputs by a capacitance that
+follows the decision they hold, and the comparator showed 26 mV of
+hysteresis. Two inverters on each latch output now sit between them.
+
+10.7 Offset left by chopping
+----------------------------
+
+The falling tail kicks the input gates, and the swap gates' mismatched
+resistance turns that kick into an offset that changes with SWAP, so
+chopping left 2.7 mV sigma at tt. A weak 0.42/2 um pfet in the tail's STROBE
+buffer now slows the tail's edge, and the residue is 0.17 to 0.84 mV sigma
+over the corners. The slowest decision at 1 mV beyond the flip takes 4.19 ns
+(ss_hot, 1 Gb/s, worst seed), inside half a 50 MHz cycle
+(``cal_comparator``, schematic).
+
+10.8 Bench artefacts of the comparator
+--------------------------------------
+
+A perfectly balanced latch in a run without noise never resolves, so the
+bisection's span is offset by 0.05 mV. The resolution time is taken 1 mV
+beyond the flip, because one ss_cold seed came close to metastable at the
+last bisection step. The SR latch's operating point is metastable, and its
+static current is not reported.
+
+10.9 HOLD switch turned VDD ripple into the loop
+------------------------------------------------
+
+The first HOLD switch and its inverter were drawn to one side of the loop,
+and HOLDB and the n-well coupled into fn and not fp. The nominal psr figure
+rose from -85 to -47 dB at tt and 2 Gb/s, and the worst seed from -41.9 to
+-39.0 dB. The switch now sits in a mirrored row between the integrator and
+the Miller capacitors, with the inverter split either side, and the
+extraction gives fp and fn 0.647 and 0.651 fF to HOLDB and equal
+capacitance to VDD.
+
+10.10 Comparator decisions at coarse steps
+------------------------------------------
+
+A transient of the whole receiver at up to 5 ns a step decided a 43 mV
+input the wrong way, because the latch regenerates within a step. The wake
+bench makes every clock and logic edge a breakpoint, where ngspice restarts
+from a small step, and its searches end within a step of the linear DAC's
+crossing.
+
+10.11 d_cosim after an operating point
+--------------------------------------
+
+The wake bench first found its reference code by operating points ahead of
+the transient. Icarus cannot be started a second time in one ngspice run,
+so d_cosim saw no ports in the transient (mismatched XSPICE/co-simulator
+counts, 4/0 and 11/0) and the logic never ran. The bench now runs the
+transient alone and takes the reference from the trials that the logic
+itself strobes.
+
+10.12 Reset in the logic benches
+--------------------------------
+
+The asynchronous reset acts on a PD edge, so PD that starts at 1 in
+simulation left every flop unknown. The benches start PD unknown and then
+raise it. Icarus's ``$isunknown`` gave a false 1 on a concatenation of known
+bits, and the reset test uses a reduction XOR instead. The routed netlist's
+cell models need about 10 ns after a PD or SPEED edge at unit delay, which
+the benches take as a setting.
+
+10.13 Logic power from the timing tool
+--------------------------------------
+
+OpenROAD's power report carried the clock's activity through the clock gate
+with PD forced high and gave 105 uW. The activities now come from the routed
+netlist simulated with PD high, which gives 3.663 uW at 50 MHz with the
+clock net's own charge included.
+
+10.14 The flow four times at once
+---------------------------------
+
+signoff ran the flow bench at all four corners at once, and the four flows
+collided in one folder. ``make flow`` now places and routes the logic once
+ahead of the checks, and the bench reads that build.
