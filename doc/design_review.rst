@@ -485,8 +485,10 @@ table lists its five cases.
    * - E3
      - The untrimmed offset is measured at 2 Gb/s only.
      - minor
-     - Not yet done.
-     - None yet.
+     - The offset bench also runs at 1 Gb/s, and finds its crossing by
+       secant steps on operating points.
+     - ``offset_1g`` beside the locked ``offset`` row. Both speeds were also
+       run at every corner while the trim was sized (README section 1.12).
    * - E4
      - The noise term alone exceeds the 5 mV goal at ss_hot and 2 Gb/s,
        and its flat-band referral is cautious by about 1.5 times.
@@ -508,8 +510,7 @@ table lists its five cases.
 ==============================================
 
 One review read the plan for the offset trim and its calibration logic.
-The trim is not built yet, and the table lists the five cases with their
-planned fixes.
+The table lists its five cases with the fixes that were built.
 
 .. list-table::
    :header-rows: 1
@@ -524,31 +525,42 @@ planned fixes.
      - A trim DAC whose current halves with SPEED covers only 2.6 sigma at
        1 Gb/s.
      - major
-     - Planned: the DAC's current is the same in both modes.
-     - None yet, the DAC is not built.
+     - The DAC's units take their gate from a local diode whose width
+       halves with the mode, so its current is the same in both modes.
+     - ``trim_step``, ``trim_range`` and ``trim_monotonic`` at every corner
+       and both speeds with 30 seeds, and ``offset_1g``.
    * - T2
      - A search that stops where the comparator flips leaves the
        comparator's offset in the chain.
      - major
-     - Planned: a SWAP pair and a second, inverted search, with the mean
-       code loaded.
-     - None yet, the comparator is not built.
+     - The comparator sits behind a SWAP pair, the second search runs with
+       SWAP high and its decision inverted, and the mean code is loaded.
+     - ``comparator_offset`` and ``comparator_decision``, the logic bench's
+       comparator-offset cases (``logic_failures``), the planted fault
+       ``cal_swap_not_inverted``, and ``cal_code`` in the wake bench.
    * - T3
      - With CLK stopped after READY, a SPEED change never reaches a
        synchroniser.
      - major
-     - Planned: asynchronous reset on PD, SPEED latched at each search, and
-       READY cleared combinationally.
-     - None yet, the logic is not built.
+     - Asynchronous reset on PD, SPEED latched at each search, and READY
+       cleared combinationally while SPEED differs from it.
+     - The logic bench's SPEED, PD and stopped-clock cases
+       (``logic_failures``), the reset test (``logic_unknowns``), and both
+       on the routed netlist (``logic_netlist_failures``,
+       ``logic_netlist_unknowns``).
    * - T4
      - A free-running clock in power-down costs about 33 uA at 50 MHz.
      - major
-     - Planned: the kit's clock-gate cell ahead of every flop, and the
-       logic's power added to the power-down row.
-     - None yet, the logic is not built.
+     - sky130_fd_sc_hd__dlclkp_1 ahead of every flop, enabled by PD low.
+       The routed logic's current with PD high and CLK at 50 MHz is drawn
+       from VDD in the powerdown bench.
+     - ``pd_current`` (analog and logic together) and
+       ``logic_pd_current``.
    * - T5
      - The trim's runs were outside the CI budget.
      - major
-     - Planned: two operating points and a check per mismatched run, in
-       the merged psr deck.
-     - None yet.
+     - Two operating points and two checks per seed in the merged psr
+       deck, the DAC on a DAC-and-CTLE bench of eight operating points, one
+       logic transient a corner, and the cheaper offset and 1 Gb/s eye
+       benches.
+     - ``.ci/run``'s CPU time, in the README.
