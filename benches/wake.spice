@@ -102,8 +102,8 @@ end
 * reference code
 * The chain is sampled 1 ns before each STROBE, with HOLD high and the trial
 * code on the pins.  As in the benches with mismatch, two points of the linear
-* DAC give the code at which the output crosses zero: the trials nearest zero
-* on either side of it.
+* DAC, the trials nearest zero on either side, give the code at which the
+* output crosses zero, and the search's code is the last one below it.
 let above = 1e3
 let below = -1e3
 let code_above = 0
@@ -136,8 +136,10 @@ while trial <= 14
   let trial = trial + 1
 end
 let reference = code_below + (code_above - code_below) * (0 - below) / (above - below)
-let code_error = abs(final - reference)
-echo "reference_code = $&reference"
+let search = floor(reference)
+let code_error = abs(final - search)
+echo "crossing_code = $&reference"
+echo "search_code = $&search"
 
 * toggles of the logic's outputs after READY, on its own outputs' bridges
 let after = time gt (ready_s + 1n)
