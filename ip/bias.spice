@@ -56,9 +56,9 @@ XMp2  vbc   pg    vdd  vdd  sky130_fd_pr__pfet_01v8  w=4  l=0.5
 
 * Long and narrow, and set to split the stack between tails and cascodes. The
 * CTLE tail's drain sits at 0.32 V at tt and 0.23 V at ss_cold (ctle_ac,
-* schematic). Every limiter tail keeps at least 50 mV above VDSAT at ss_cold
-* and 1 Gb/s, and every limiter cascode 53 mV at ss_hot and 2 Gb/s
-* (limiter_headroom, schematic).
+* schematic). Every limiter tail keeps at least 46 mV above VDSAT at ss_cold
+* and 1 Gb/s, and every limiter cascode 23 mV at ss_hot and 2 Gb/s, with the
+* trim DAC's common-mode current (limiter_headroom, schematic).
 XMc2  vbc   vbc   vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=1.31
 +     ad=0.34  as=0.34  pd=2.68  ps=2.68
 

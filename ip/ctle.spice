@@ -16,8 +16,9 @@ XRln  vdd  drn  vss  sky130_fd_pr__res_high_po  w=5.73  l=3.2
 
 * 2 Gb/s shunt legs
 * They lift the first limiter stage's input common mode, which leaves its
-* cascode 44 mV above VDSAT at ss_hot with the offset loop's 75 uA a side in
-* the loads (limiter_headroom, schematic), and the pair 0.42 V at ss_hot and
+* cascode 23 mV above VDSAT at ss_hot with the offset loop's 75 uA and the
+* trim DAC's common-mode current in the loads (limiter_headroom, schematic,
+* make records), and the pair 0.42 V at ss_hot and
 * 0.54 V at ss_cold (ctle_ac, schematic, without the loop). Keep each
 * switch in series with its long leg, because VDD ripple moves the switch's
 * on-resistance and the load must not follow it.

@@ -8,7 +8,11 @@ termination, whose centre tap is filtered from VDD, and in the gates of a
 source-degenerated CTLE. A three-stage CML limiter drives 30 fF per side. An
 offset-cancellation loop low-passes the limiter output and feeds a small
 differential current back into the CTLE sources, which centres the whole chain
-and keeps VDD ripple out of the output. An RC-triggered clamp protects VDD to
+and keeps VDD ripple out of the output. A seven-bit trim DAC at the CTLE
+sources takes out the chain's offset ahead of the loop. Its code is found by
+the lane's calibration logic, a successive-approximation search through a
+chopped comparator on the limiter outputs, each time the lane wakes or
+changes speed. An RC-triggered clamp protects VDD to
 VSS, a pair of anti-parallel diodes between the pads takes pin-to-pin zaps,
 and a current mirror fed by a 50 uA reference sets every tail. SPEED low
 selects a 1 Gb/s low-power mode, which halves every tail and switches in more
@@ -23,11 +27,17 @@ CTLE peaking. PD high powers the lane down.
                                                   CT (filtered    CTLE --> LIM1 -> LIM2 -> LIM3 --> OUTP/OUTN
                                                    from VDD)        ^                       |    30 fF each side
                                                                     +---- offset loop <-----+
+                                                                    |     (HOLD)            |
+                                                                    +---- trim DAC          +--> [swap] comparator
+                                                                              ^ CODE[6:0]              | CMP   ^ STROBE, SWAP
+                                                                              +---- raimatch_cal <-----+-------+
+                                                                                    CLK, PD, SPEED --> READY
   PADN  (mirror image of PADP)
   Sk    ESD segment: nfet_01v8 to VSS and pfet_01v8 to VDD, gates off
   CROSS anti-parallel p+/n-well diodes between PADP and PADN
   CLAMP RC trigger, three inverters, 5000/0.18 um nfet_01v8, rail decoupling
   BIAS  IREF mirror, SPEED and PD decode, VBN and VBC to every tail
+  raimatch_cal  synthesised logic (sky130_fd_sc_hd), clock gated by PD
 ```
 
 The input must be AC-coupled, or driven by a transmitter that sets its own
@@ -57,6 +67,8 @@ The IP has the following ports.
 | SPEED | input | CMOS level, high for 2 Gb/s, low for 1 Gb/s |
 | PD | input | CMOS level, high for power-down |
 | IREF | input | 50 uA reference current sunk from VDD. The host must stop it while PD is high, and the IP then holds the pin at VSS |
+| CLK | input | CMOS level, 10 to 50 MHz. It must run from PD falling or a SPEED change until READY, and may stop once READY is high |
+| READY | output | CMOS level, high while the trim holds a code found in the present mode. It falls at once on a SPEED change, with or without CLK |
 | VDD, VSS | supply | 1.62 to 1.98 V, -40 to 105 C |
 
 ## 1. Results
