@@ -162,8 +162,8 @@ distance from the worst figure to the limit.
 
 The configuration's own rows hold the testbench, the rest state of the HBM
 zaps, the CTLE pair's gate-to-drain in every zap, the pin-to-pin zaps
-(section 4.6), the noise and sensitivity (section 4.8), the model's
-corner sets (section 4.5), the power-down mode (section 4.4) and the offset
+(section 4.7), the noise and sensitivity (section 4.9), the model's
+corner sets (section 4.6), the power-down mode (section 4.4) and the offset
 loop's gain and corner (section 4.3). They are met in the same run, except the stretch
 rows marked below.
 
@@ -452,7 +452,137 @@ offset more than 5 mV, or the CTLE sources' common mode more than 1 mV from
 its settled value. A PRBS7 burst at 2 Gb/s after it is received with no
 error at every corner.
 
-4.5 Behavioural model
+4.5 Offset trim and calibration
+-------------------------------
+
+A seven-bit binary-weighted DAC of 127 unit nfet current sources sinks a
+differential current from the CTLE sources. Each unit has its own tail and
+is steered to SP or SN by a pair of nfet switches, driven by its bit through
+two inverters in the cell. A current dI between the sources is cancelled by
+an input of dI x RS / 2, whatever the pair's gm, so the units take their
+gate from a local diode whose width halves with SPEED, and the DAC's current
+is the same in both modes. A share of the diode's current comes from VDD
+through poly, which narrows the step's spread over the corners. The bit
+drivers run from a rail filtered by 10 kohm and an nfet capacitor, which
+keeps VDD ripple off the switches' gates. PD cuts the supply share and pulls
+the units' gate to VSS. Raising the code raises OUTP less OUTN, and code 63
+is where the search ends without mismatch.
+
+A StrongARM comparator on the limiter outputs decides the sign of the
+output while STROBE is high. A pair of transmission gates ahead of it
+exchanges its inputs while SWAP is high, and an SR latch behind it holds
+CMP between evaluations. A transmission gate across the offset loop's filter
+input shorts it while HOLD is high, so the loop's correction stays at its
+zero state during the search while the integrator and the auxiliary pair run.
+
+The calibration logic, ``rtl/raimatch_cal.sv``, runs the search on CLK. Its
+flops are reset while PD is high, and sky130_fd_sc_hd__dlclkp_1 stops their
+clock there. The sequence after PD falls is given below, in cycles of CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Step
+     - Cycles
+     - Outputs
+   * - PD released through two flops, SPEED latched
+     - 2 to 3
+     - HOLD high, code 64
+   * - Bias settling
+     - 96
+     - HOLD high, code 64
+   * - First search, seven steps MSB first, each with 4 cycles of settling,
+       one of STROBE and one to read CMP
+     - 42
+     - the trial bit set, cleared when CMP says the output is too high
+   * - Second search, the same with SWAP high and the decision inverted
+     - 42
+     - SWAP high
+   * - Mean of the two codes, rounded up, loaded
+     - 1
+     - HOLD falls, READY rises, no output moves after this
+
+READY comes 184 cycles after PD falls, 18.4 us at 10 MHz (``logic``
+bench) and 3.65 us at 50 MHz (``wake`` bench, every corner). A SPEED change
+drops READY at once through a comparison with the latched SPEED, with or
+without CLK, and the search runs again once CLK runs. The input must be
+idle while the search runs, and CLK must run from PD falling or a SPEED
+change until READY.
+
+The trim's figures are given below. The DAC bench holds the line, the core,
+the CTLE, the bias and the DAC, and nulls the CTLE output with the pad
+voltage at eight codes. The figures are the worst of 30 seeds at every
+corner and both speeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Limit
+     - Worst
+   * - Step at the pads (``trim_step``)
+     - at most 1 mV
+     - 0.925 mV, ss_hot, 1 Gb/s
+   * - Range either way from code 63 (``trim_range``)
+     - at least 43.3 mV
+     - 48.13 mV, ff_cold, 1 Gb/s
+   * - Smallest step at the carries 31/32, 63/64 and 95/96 (``trim_monotonic``)
+     - above 0 LSB
+     - 0.70 LSB, ss_cold
+   * - Untrimmed input-referred offset, sigma of 30 seeds (``offset``, ``offset_1g``)
+     - reported
+     - 8.08 mV, ss_cold, 1 Gb/s
+   * - Residual input-referred offset after the trim and the loop (``trim_residual``)
+     - at most 0.5 mV
+     - 0.028 mV, tt, 2 Gb/s
+
+The range's floor is five times 8.66 mV, the largest untrimmed sigma
+measured before the trim was built (tt, 2 Gb/s). With the trim in the
+netlist the untrimmed sigma is 7.34 to 7.53 mV at 2 Gb/s and 6.69 to
+8.08 mV at 1 Gb/s over the corners (``offset`` bench at both speeds and
+every corner, run while the trim was sized), so the floor covers 5.4 sigma
+at the worst corner and speed. The comparator's own offset sigma is 3.6 to
+6.4 mV over the corners and speeds, and the residue after chopping 0.17 to
+0.84 mV sigma, at the limiter output (``cal_comparator`` bench, schematic,
+design runs). Referred to the pads through the chain's flat gain (4.6 to
+10.7), the worst residue is 0.18 mV, under a quarter of a step.
+
+The logic is placed and routed by the stock OpenROAD flow for sky130hd at
+50 MHz, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty and a 5% derate. The kit has no Liberty at 105 C and 1.62 V, so the
+slow corner is a little optimistic against ss_hot. Its figures are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Failures of the logic bench, RTL and routed netlist
+     - 0 and 0
+   * - Unknown outputs in the reset test, RTL and routed netlist
+     - 0 and 0
+   * - Routing DRC and antenna violations
+     - 0
+   * - Setup and hold slack, slow corner
+     - 9.440 ns and 0.675 ns
+   * - Setup and hold slack, fast corner
+     - 11.546 ns and 0.206 ns
+   * - Power with PD high and CLK at 50 MHz, tt Liberty
+     - 3.663 uW (2.035 uA), in ``pd_current``
+
+In the ``wake`` bench the logic runs in Icarus through d_cosim, with the
+comparator, the DAC and the HOLD switch as transistors, CLK at 50 MHz and a
+23 mV offset at the source. The loaded code is 77 at tt, ss_hot and ss_cold
+and 76 at ff_cold, where the search's code, the last below the output's
+zero, is 77 at every corner. At ff_cold both searches judged code 77, whose
+output stood 0.66 mV below zero, as too high. No output of the logic moves
+after READY, and the PRBS7 burst that follows has no error.
+
+4.6 Behavioural model
 ---------------------
 
 ``model/raimatch_rx.va`` is a Verilog-A model of the CTLE, the limiter and
@@ -546,7 +676,7 @@ eye at tt and 1,118.9 mV at ss_cold with no bit error, against 999.8 and
 ``doc/records/model_prbs15.txt``). The model takes 45 s of CPU time per
 simulated microsecond, and the transistors 30 times as much.
 
-4.6 ESD
+4.7 ESD
 -------
 
 The HBM rows zap PADP on the unpowered IP, with every other pin floating
@@ -648,7 +778,7 @@ slower and releases after the source is spent. The release therefore sits
 close to a point where the rail lifts again. A longer trigger would move it
 away, at a cost on the ramp row, and was not tried.
 
-4.7 Margins
+4.8 Margins
 -----------
 
 The eye rows are taken at the limiter's saturated output, so they show that
@@ -693,7 +823,7 @@ the launch sweep holds no noise. The real floor is set by the input-referred
 noise and the residual offset, and no noise run has been made. The searches
 were not refined below the coarse grid, and none was run at the crossings.
 
-4.8 Noise and sensitivity
+4.9 Noise and sensitivity
 -------------------------
 
 The ``psr`` bench, after its ripple analysis, runs ``.noise`` on the whole
@@ -851,7 +981,7 @@ planted schematic faults that no bench reaches now that their blocks are
 drawn, the power-down fault that no single missing gate can show
 (section 4.4), the 5 mV sensitivity goal and the missed 4 kV stretch rows.
 
-- The margin records of section 4.7 come from the extracted core before its
+- The margin records of section 4.8 come from the extracted core before its
   segments were contacted and before the clamp and the signal path were
   drawn, and were not run again. ``make crossings`` runs every block from
   its schematic.
@@ -860,7 +990,7 @@ drawn, the power-down fault that no single missing gate can show
 - The run from the core to the clamp (0.09 ohm a rail) and the wiring
   between the drawn blocks are estimates until a top level is drawn.
 - The eye and margin rows are noiseless transients. Noise enters only the
-  sensitivity (section 4.8) and the seeded-noise check.
+  sensitivity (section 4.9) and the seeded-noise check.
 - Fine margin sweeps on the model.
 - The offset row runs at tt only, as the specification sets.
 - The offset trim and its calibration logic are not built.
