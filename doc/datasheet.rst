@@ -325,9 +325,45 @@ The IP has the following ports.
      - 50 uA reference current, sunk by the IP from a source at VDD. The
        host must stop it while PD is high, and the IP then holds the pin at
        VSS
+   * - CLK
+     - input
+     - CMOS level, 10 to 50 MHz, for the calibration logic. It must run from
+       PD falling or a SPEED change until READY, and may stop once READY is
+       high
+   * - READY
+     - output
+     - CMOS level, high while the trim holds a code found in the present
+       mode. It falls at once on a SPEED change, with or without CLK
    * - VDD, VSS
      - supply
      - Supply and ground
+
+The analog macro, ``ip/raimatch.spice``, and the logic, ``rtl/raimatch_cal.sv``,
+are joined by the following signals inside the IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Signal
+     - From
+     - Description
+   * - CODE[6:0]
+     - logic
+     - Trim code, CODE[0] the LSB. Raising it raises OUTP less OUTN
+   * - HOLD
+     - logic
+     - High from reset until READY, shorts the offset loop's filter input
+   * - STROBE
+     - logic
+     - One CLK cycle high per search step, the comparator evaluates while high
+   * - SWAP
+     - logic
+     - High during the second search, exchanges the comparator's inputs
+   * - CMP
+     - macro
+     - The comparator's last decision, high when OUTP is above OUTN with SWAP
+       low
 
 The IP operates over the following conditions.
 
@@ -359,6 +395,10 @@ The IP operates over the following conditions.
      -
      - 6 dB
      -
+   * - CLK
+     - 10 MHz
+     -
+     - 50 MHz
 
 4. Application notes
 ====================
