@@ -343,9 +343,12 @@ repeated on the present design.
 
 ### 1.5 Logic and planted faults
 
-The specification asks for no logic. SPEED is decoded by one
-transistor-level inverter in the bias cell, so the IP has no RTL, no
-OpenROAD flow and no logic fault.
+The specification asks for no logic. The offset trim (section 1.12) adds
+the IP's only logic, `rtl/raimatch_cal.sv`, which runs the trim's search. It
+is checked by a self-checking testbench and a reset test in Icarus, and
+placed and routed by the stock OpenROAD flow for sky130hd (`make flow`).
+SPEED and PD are still decoded by transistor-level inverters in the bias
+cell.
 
 The planted faults are patches under `tests/faults/` that signoff applies to
 a copy of the project, each listed in a configuration. A patch to a drawn
@@ -365,6 +368,8 @@ extraction, so each drawn block carries a fault in its layout script.
 | `ctle_switch_on_speed` | the CTLE's peaking switch driven by SPEED instead of SPEEDB in its schematic | not caught since the CTLE is drawn, listed miss (it moved `model_switch_rise` to -1.00 dB at tt on the schematic) |
 | `segment_pfet_one_instance` | a segment's pfet instances merged into one device | not caught since the core is drawn, listed miss |
 | `segment_pfet_no_junction` | the ESD pfets' drain junction areas left out | not caught, listed miss |
+| `ctle_switch_on_speed_layout` | the CTLE's peaking switch gate drawn onto its local SPEED through a met3 jumper, its via to SPEEDB left out | `model_switch_rise` in the receiver (-1.055 dB at tt against at least -0.4 dB) |
+| `cal_swap_not_inverted` | the logic's second search takes its decision without inverting it for SWAP | `logic_failures` (999 failures) |
 
 ### 1.6 Drawn signal path
 
