@@ -17,15 +17,7 @@ module raimatch_cal_reset_tb;
 
     raimatch_cal dut (.*);
 
-    chain_model chain (
-        .code   (code),
-        .speed  (speed),
-        .pd     (pd),
-        .strobe (strobe),
-        .swap   (swap),
-        .hold   (hold),
-        .cmp    (cmp)
-    );
+    chain_model chain (.*);
 
     // time from PD rising to the first check, longer for the routed netlist
     real response_ns = 0.5;

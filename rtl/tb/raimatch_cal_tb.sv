@@ -15,15 +15,7 @@ module raimatch_cal_tb;
 
     raimatch_cal dut (.*);
 
-    chain_model chain (
-        .code   (code),
-        .speed  (speed),
-        .pd     (pd),
-        .strobe (strobe),
-        .swap   (swap),
-        .hold   (hold),
-        .cmp    (cmp)
-    );
+    chain_model chain (.*);
 
     // 20 us at 10 MHz
     localparam int READY_LIMIT_CYCLES = 200;
