@@ -38,8 +38,11 @@ Con   outn  0  30f
 
 .save i(vdd)
 
-* The average skips the first 10 ns of bias settling.
-.tran 10p 70n 0 10p
+* The average skips the first 10 ns of bias settling.  At up to 10 ps a step
+* the run stopped at 66 ns at tt with the timestep too small at the clamp's
+* VSS node, once the trim was in the netlist.  At up to 20 ps, the eye
+* benches' step, it gave 16.075 mW at tt and 2 Gb/s.
+.tran 10p 70n 0 20p
 .meas tran supply_a avg i(vdd) from=10n to=70n
 .meas tran power_mw param='-supply_a * vdd * 1e3'
 .end

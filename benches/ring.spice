@@ -47,8 +47,11 @@ Con   outn  0  30f
 .csparam fall = {2n + 48*ui}
 .csparam next = {2n + 64*ui}
 .csparam ui   = {ui}
-* 10 ps steps keep the overshoot within 0.04 points of 5 ps steps (ss_hot)
-.tran 10p {2n + 66*ui} 0 10p
+* Steps of up to 20 ps give the overshoot of 5 ps steps within 0.003 points
+* (ss_hot, 1 Gb/s: 6.3786 against 6.3763%).  At up to 10 ps the runs at
+* 1 Gb/s stopped at 50 ns with the timestep too small at the clamp's VSS
+* node, once the trim was in the netlist.
+.tran 10p {2n + 66*ui} 0 20p
 
 .control
 run

@@ -552,7 +552,7 @@ change until READY.
 
 The trim's figures are given below. The DAC bench holds the line, the core,
 the CTLE, the bias and the DAC, and nulls the CTLE output with the pad
-voltage at eight codes. The figures are the worst of 30 seeds at every
+voltage at six codes. The figures are the worst of 30 seeds at every
 corner and both speeds.
 
 .. list-table::
@@ -568,7 +568,7 @@ corner and both speeds.
    * - Range either way from code 63 (``trim_range``)
      - at least 43.3 mV
      - 48.13 mV, ff_cold, 1 Gb/s
-   * - Smallest step at the carries 31/32, 63/64 and 95/96 (``trim_monotonic``)
+   * - Smallest step at the carries 31/32 and 63/64 (``trim_monotonic``)
      - above 0 LSB
      - 0.70 LSB, ss_cold
    * - Untrimmed input-referred offset, sigma of 30 seeds (``offset``, ``offset_1g``)

@@ -559,8 +559,8 @@ The table lists its five cases with the fixes that were built.
    * - T5
      - The trim's runs were outside the CI budget.
      - major
-     - Two operating points and two checks per seed in the merged psr
-       deck, the DAC on a DAC-and-CTLE bench of eight operating points, one
-       logic transient a corner, and the cheaper offset and 1 Gb/s eye
-       benches.
+     - Two operating points and one check per seed in the merged psr
+       deck, the DAC on a DAC-and-CTLE bench of six operating points, one
+       logic transient a corner that also serves as the wake-up bench, and
+       the cheaper offset, ring and 1 Gb/s eye benches.
      - ``.ci/run``'s CPU time, in the README.
