@@ -33,9 +33,11 @@ Con   outn  0  30f
 .save v(outp) v(outn)
 
 * The record runs eight unit intervals past the last bit for the latency search.
-* Steps of 20 ps put five on each 100 ps source edge.
+* Every source edge is a breakpoint, where ngspice restarts from a small step,
+* so the bits run at up to 40 ps a step.  At ff_cold that gave 835.30 mV
+* against 835.45 mV at 20 ps.
 .control
-tran 20p 194.5n 0 20p
+tran 40p 194.5n 0 40p
 let diff = v(outp) - v(outn)
 wrdata eye.txt diff
 .endc
