@@ -10,6 +10,7 @@ eye1g: PRBS7 at 1 Gb/s through the 6 dB channel, low-power mode
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .include benches/channel.spice
 .include build/prbs/prbs7_1g.spice
 .param speed=0

@@ -10,6 +10,7 @@ eye2g: PRBS7 at 2 Gb/s through the 6 dB channel
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .include benches/channel.spice
 .include build/prbs/prbs7_2g.spice
 .param speed=1

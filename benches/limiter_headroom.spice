@@ -5,6 +5,7 @@ limiter_headroom: tail and cascode headroom of each limiter stage
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .param speed=1
 
 * supply, mode and reference

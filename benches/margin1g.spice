@@ -5,6 +5,7 @@ margin1g: PRBS7 at 1 Gb/s through a scaled channel with a scaled launch, low-pow
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .include build/margin/channel_scaled.spice
 .include build/prbs/prbs7_1g.spice
 .param speed=0

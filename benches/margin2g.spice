@@ -5,6 +5,7 @@ margin2g: PRBS7 at 2 Gb/s through a scaled channel with a scaled launch
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .include build/margin/channel_scaled.spice
 .include build/prbs/prbs7_2g.spice
 .param speed=1

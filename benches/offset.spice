@@ -10,6 +10,7 @@ offset: input-referred offset of the receiver
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .param speed=1
 
 Vdd    vdd    0  {vdd}

@@ -10,6 +10,7 @@ power: VDD power with PRBS7 data at the mode's rate
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .include build/prbs/prbs7_2g.spice
 .include build/prbs/prbs7_1g.spice
 .param speed=1

@@ -6,6 +6,7 @@ powerdown: VDD current and parked levels with PD high
 .include ip/raimatch.spice
 .include build/flow/logic_pd_current.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .param speed=1
 
 * ------------------------------------------------------------------------------

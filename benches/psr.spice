@@ -12,6 +12,7 @@ psr: supply ripple and noise at the settled loop
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .param speed=1
 
 * bit rate and Nyquist frequency of the mode

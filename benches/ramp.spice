@@ -5,6 +5,7 @@ raimatch supply ramp
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 
 .param speed=1
 

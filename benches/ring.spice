@@ -10,6 +10,7 @@ ring: limiter overshoot with runs of 16 ones and zeros at the largest input
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .param speed=1
 .param ui  = {speed > 0.5 ? 500p : 1n}
 .param ramp = 125p

@@ -5,6 +5,7 @@ raimatch return loss
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 
 .param speed=1
 .param pd=0

@@ -5,6 +5,7 @@ seeded_noise: PRBS7 at 2 Gb/s, small launch, seeded noise at the pads
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
+.include benches/comparator_rest.spice
 .include benches/channel.spice
 .include build/noise_check/prbs7_2g_long.spice
 .param speed=1
