@@ -789,3 +789,36 @@ clock net's own charge included.
 signoff ran the flow bench at all four corners at once, and the four flows
 collided in one folder. ``make flow`` now places and routes the logic once
 ahead of the checks, and the bench reads that build.
+
+10.15 Comparator latch balanced at the operating point
+------------------------------------------------------
+
+With no noise, the operating point can leave the comparator's SR latch
+balanced between its states, where it drew 50 uA at tt and 97 uA at ff_cold
+in the powerdown bench (CI run of commit aa6fad2). The nominal decks now
+set CMP low for the transients' first point and hint it to the operating
+points (``benches/comparator_rest.spice``), which gave 2.04 to 2.38 uA over
+the corners with the logic's 2.035 uA included.
+
+10.16 Timestep too small after the trim
+---------------------------------------
+
+With the trim in the netlist, the power bench at tt and the ring bench at
+1 Gb/s stopped at 66 ns and 50 ns, with the timestep too small at the clamp's
+VSS node, at up to 10 ps a step. Removing the DAC, the comparator, the HOLD
+switch or the DAC's filtered rail one at a time did not cure it. At up to
+20 ps a step both run, and the ring's overshoot agrees with 5 ps steps
+within 0.003 points (ss_hot, 1 Gb/s).
+
+10.17 The search's operating points in CI
+-----------------------------------------
+
+Each operating point of the psr deck goes through source stepping and costs
+1 to 3 s, and the first search of two operating points and two checks made
+the deck's 248 runs take 115 minutes of CI's summed run time, against 45
+before (CI run of commit aa6fad2, stopped before its faults). A DC sweep over the codes, which starts
+each point from the last, cost as much, because a step in the code flips
+several bits at once, and fewer source steps moved the operating point.
+The search now checks one code and takes its neighbours from the measured
+slope, the trim bench runs six codes, the two eye benches step at up to
+40 ps, and the ring and power benches at up to 20 ps.
