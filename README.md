@@ -50,13 +50,17 @@ sinks 4 to 8 mA through the termination would pull the pads towards ground.
 The offset loop low-passes the limiter output through 500 kohm a side into
 a Miller integrator, whose 9 pF feedback capacitors take the loop's DC gain
 to 24.3 dB or more at every corner while its closed-loop corner stays at
-most 351 kHz (`loop` bench, CI run of section 1.11, extracted loop). The
-residual output offset over the 30 psr seeds has a standard deviation of
-2.2 to 3.5 mV at 2 Gb/s (largest 8.5 mV, ss_hot) and 1.5 to 2.1 mV at 1 Gb/s (largest 6.3 mV), against 18 to 22 mV at 2 Gb/s with the earlier loop (`psr`, CI run
-of commit 3461abf). The input-referred offset is reported and not trimmed.
-Its sigma over the 30 seeds is 8.66 mV (`offset`, tt), against 7.60 mV
-with the earlier loop (CI run of commit 1b524c0). What the loop leaves still
-sets part of the sensitivity (section 1.7).
+most 351 kHz (`loop` bench, CI run of commit 106d8bf, extracted loop).
+Before the trim, the residual output offset over the 30 psr seeds had a
+standard deviation of 2.2 to 3.5 mV at 2 Gb/s (largest 8.5 mV, ss_hot) and
+1.5 to 2.1 mV at 1 Gb/s (largest 6.3 mV), against 18 to 22 mV at 2 Gb/s with
+the earlier loop (`psr`, CI runs of commits 106d8bf and 3461abf).
+
+The trim takes the chain's offset out before the loop starts. The untrimmed
+input-referred offset has a sigma of 7.39 mV at 2 Gb/s and 6.71 mV at
+1 Gb/s over 30 seeds at tt (`offset`, CI run of section 1.11), and after
+the trim and the loop the largest residual over the psr seeds at every
+corner and speed is 0.064 mV (section 1.12).
 
 The IP has the following ports.
 
@@ -567,11 +571,16 @@ redrawn with the PD inverter and four power-down devices (91.02 x 31.40 um,
 2,877 um2), and `signoff/bias.toml` signs it off alone.
 
 The power-down rows come from the `powerdown`, `s11` and `wake` benches, in
-the CI run named in section 1.11, with every drawn block extracted.
+the CI run named in section 1.11, with every drawn block extracted and the
+trim DAC and the comparator from their schematics. The calibration logic
+draws nothing from VDD in ngspice, so the `powerdown` bench draws the routed
+logic's current with PD high and CLK at 50 MHz (`make flow`, 2.035 uA at
+tt) from VDD beside the analog part. The analog part alone drew 0.046 uA
+at tt before the trim was built.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| pd_current: VDD current, PD high, IREF stopped | at most 5 uA at tt | 0.046 uA | 0.314 uA | 0.001 uA | 0.016 uA |
+| pd_current: VDD current, PD high, IREF stopped, the logic's 2.035 uA included | at most 5 uA at tt | 2.086 uA | 2.381 uA | 2.036 uA | 2.053 uA |
 | s11_pd: Sdd11 to 2 GHz with PD high, worst of both speeds | at most -10 dB | -25.30 dB | -16.31 dB | -19.44 dB | -24.34 dB |
 | wake_up: PD falling to the last node settled | at most 20 us | 5.36 us | 4.92 us | 3.54 us | 4.16 us |
 | wake_errors: errors in the PRBS7 burst after it | 0 | 0 | 0 | 0 | 0 |
@@ -580,17 +589,17 @@ The `powerdown` bench holds PD high for 30 us and averages the VDD current
 over the last 10 us. The outputs sit at VDD (the bench's
 `park_below_vdd_mv` prints 0), and IREF within 2 pV of VSS.
 
-The `wake` bench lowers PD at t = 0, with IREF started on the same edge and
-the input idle but offset by 23 mV at the pads, three sigma of the untrimmed
-receiver's offset, so that the offset loop must build its state from zero.
-It steps at up to 20 ns through 10 us and then sends one PRBS7 pattern at
-2 Gb/s through the channel, stepped by the stimulus's own edges. The
-wake-up time is the last instant at which VBN or VBC stood more than 1 mV,
-the output offset more than 5 mV, or the CTLE sources' common mode more than
-1 mV from its value just before the burst. From then on the receiver is in
-the state in which the burst is received with no error, and `wake_settled`
-holds the burst after that instant. The output offset is the last node to
-settle at every corner, through the loop's closed-loop corner.
+The `wake` bench lowers PD at t = 0, with IREF started on the same edge,
+CLK at 50 MHz and the input idle but offset by 23 mV at the source, so that
+the trim's search must move the code far from its middle. The calibration
+logic runs in Icarus through d_cosim (section 1.12). The bench steps at up
+to 20 ns, and every clock and logic edge is a breakpoint, through 10 us, and
+then sends one PRBS7 pattern at 2 Gb/s through the channel, stepped by the
+stimulus's own edges. The wake-up time is the last instant at which VBN or
+VBC stood more than 1 mV, the output offset more than 5 mV, or the CTLE
+sources' common mode more than 1 mV from its value just before the burst.
+From then on the receiver is in the state in which the burst is received
+with no error, and `wake_settled` holds the burst after that instant.
 
 The Verilog-A model has a PD pin. Its outputs park at `output_park`, the
 corner's VDD in the fitted sets, and its loop state is held at zero while
@@ -659,6 +668,118 @@ points on the extracted loop (doc/failures.rst 9.8).
 
 The offset bench's crossing at 45 points with KLU differs from that at 93
 points with the sparse solver by up to 0.02 mV (tt, seeds 1 and 2).
+
+### 1.12 Offset trim and calibration
+
+After the loop, what was left of the offset was still a third of the
+sensitivity at its worst seed. A seven-bit trim DAC now takes the chain's
+offset out ahead of the loop, and the lane finds its code by itself each
+time it wakes or changes speed (datasheet section 4.5).
+
+- The DAC (`ip/trim_dac.spice`) is 127 unit nfet current sources of 1/4 um,
+  each with its own tail and steered to SP or SN by a pair of nfet switches.
+  A current dI between the CTLE sources is cancelled by dI x RS / 2 at the
+  input, whatever the pair's gm. The units take their gate from a local
+  diode whose width halves with SPEED, so the current is the same in both
+  modes, and a share of the diode's current comes from VDD through poly,
+  which narrows the step's spread over the corners. The bit drivers run
+  from a filtered rail, because VDD ripple on the switches' gates reached
+  the output through the units' output resistance once the code left its
+  middle.
+- The comparator (`ip/cal_comparator.spice`) is a StrongARM latch behind a
+  pair of transmission gates that exchange its inputs (SWAP), with an SR
+  latch that holds CMP between evaluations.
+- HOLD shorts the offset loop's filter input through a transmission gate,
+  drawn as a mirrored row in the loop's layout, so that the loop's
+  correction stays at its zero state during the search.
+- The logic (`rtl/raimatch_cal.sv`) waits 96 cycles for the bias, runs two
+  searches of seven steps, the second with SWAP high and its decision
+  inverted, loads the mean code and raises READY, 184 cycles after PD falls.
+
+Own rows hold the DAC at every corner and both speeds with 30 seeds, on a
+bench of the line, the core, the CTLE, the bias and the DAC that nulls the
+CTLE output with the pad voltage.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| trim_step: step at the pads | at most 1 mV | STEP | STEPWHERE |
+| trim_range: offset cancelled either way from code 63 | at least 43.3 mV | RANGE | RANGEWHERE |
+| trim_monotonic: smallest step at the carries 31/32 and 63/64 | above 0 LSB | MONO | MONOWHERE |
+| trim_residual: input-referred offset after the trim and the loop, psr seeds | at most 0.5 mV | 0.064 mV | tt, 1 Gb/s, seed 2 |
+| trim_code_nominal: the search's code without mismatch | 63 | 63 | every corner and speed |
+| offset_1g: untrimmed offset at 1 Gb/s, sigma of 30 seeds (reported) | none | 6.71 mV | tt |
+| comparator_offset: comparator's offset, sigma of 30 seeds (reported) | none | CMPOFF | tt |
+| comparator_decision: wrong decisions at +-2 mV, SWAP low and high | 0 | 0 | every corner |
+
+The range's floor is five times 8.66 mV, the largest untrimmed sigma before
+the trim was built. With the trim in the netlist, the `offset` bench run at
+both speeds and every corner while the DAC was sized gave 7.34 to 7.53 mV
+at 2 Gb/s and 6.69 to 8.08 mV at 1 Gb/s (ss_cold), so the floor covers 5.4
+sigma at the worst corner and speed.
+
+Every psr seed is trimmed in the same run as the search would trim it: with
+HOLD high, two operating points of the linear DAC give the code below the
+output's zero, a third checks it, and the measured slope gives its
+neighbours. HOLD is then released, and the ripple, gain and noise runs
+follow at that code. The nominal benches drive code 63, which is what the
+search finds without mismatch at every corner and speed.
+
+The logic's own rows come from Icarus and the stock OpenROAD flow, which
+no SPICE corner reaches.
+
+| Row | Limit | Value |
+|---|---|---|
+| logic_failures: logic bench, 998 searches at 10, 27 and 50 MHz, RTL | 0 | 0 |
+| logic_ready: cycles from PD falling to READY at 10 MHz | at most 200 | 184 |
+| logic_unknowns: reset test, RTL | 0 | 0 |
+| logic_netlist_failures, logic_netlist_unknowns: both on the routed netlist | 0 | 0, 0 |
+| logic_flow_violations: routing DRC and antenna | 0 | 0 |
+| logic_setup_slow, logic_hold_slow: ss, 100 C, 1.60 V, 5% derate, 50 MHz | at least 0 ns | 9.440, 0.675 ns |
+| logic_setup_fast, logic_hold_fast: ff, -40 C, 1.95 V | at least 0 ns | 11.546, 0.206 ns |
+| logic_pd_current: the logic with PD high and CLK at 50 MHz (reported) | none | 2.035 uA |
+
+The kit has no Liberty at 105 C and 1.62 V, so the slow corner is a little
+optimistic against ss_hot. The logic's power-down current comes from the
+routed netlist simulated with PD high, because OpenROAD's power report
+carried the clock's activity through the clock gate (105 uW). The
+powerdown bench draws it from VDD, so `pd_current` holds the analog part
+and the logic together.
+
+The wake bench runs the logic in Icarus through d_cosim, with the DAC, the
+comparator and HOLD as transistors, CLK at 50 MHz from PD falling to 6 us,
+and a 23 mV offset at the source. Its bridges have 150 ps edges, and
+d_cosim's 400 ps delay stands for the flops' clock-to-output time.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| cal_ready: PD falling to READY | at most 20 us | READY_US | every corner |
+| cal_code: loaded code against the search's, the last code below the zero that two trials give | at most 1 | CALCODE | CALCODEWHERE |
+| cal_toggles: edges on the code, HOLD, STROBE and SWAP after READY | 0 | 0 | every corner |
+| wake_up, wake_errors, wake_settled | section 1.9 | WAKE | WAKEWHERE |
+
+At ff_cold both searches judged code 77, whose output stood 0.66 mV below
+zero at the limiter output, as too high, and the logic loaded 76. That is
+less than a tenth of a step at the pads.
+
+The sensitivity's two terms at the worst seed of each speed are given
+below, before the trim (CI run of commit 106d8bf) and after it.
+
+| Speed | Before: total, noise, offset | After: total, noise, offset | Where after |
+|---|---|---|---|
+| 2 Gb/s | 8.16, 6.56, 1.60 mV (ss_hot, seed 8) | 6.68, 6.62, 0.06 mV | ss_hot, seed 3 |
+| 1 Gb/s | 7.68 mV (ss_hot, seed 8) | 5.01, 4.92, 0.09 mV | ss_hot, seed 9 |
+
+The offset term is now at most 0.13 mV (tt, 1 Gb/s, seed 2), so the noise term alone sets the
+sensitivity, and the 5 mV goal is missed where the noise term exceeds it.
+The noise referred through the chain's own pulse response per unit launch
+(`sensitivity_noise_eye`, review case E4) is 6.10 mV at ss_hot and
+2 Gb/s, against 6.57 mV through the flat-band gain.
+
+The trim moved the locked psr row from -37.7 dB (ss_cold, 2 Gb/s, before)
+to -34.9 dB (ss_cold, 2 Gb/s, seed 5), because a trimmed code steers a differential current whose
+units feel VDD through their output resistance. The bit drivers' filtered
+rail took seed 1 at tt and 2 Gb/s from -35.4 to -42.1 dB at code 80, against
+-46.9 dB for the same seed at code 63.
 
 The datasheet is `doc/datasheet.rst`.
 
