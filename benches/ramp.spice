@@ -5,7 +5,6 @@ raimatch supply ramp
 
 .include ip/raimatch.spice
 .include benches/trim_code.spice
-.include benches/comparator_rest.spice
 
 .param speed=1
 
