@@ -822,3 +822,13 @@ several bits at once, and fewer source steps moved the operating point.
 The search now checks one code and takes its neighbours from the measured
 slope, the trim bench runs six codes, the two eye benches step at up to
 40 ps, and the ring and power benches at up to 20 ps.
+
+10.18 Held latch in an unpowered start
+--------------------------------------
+
+The comparator's latch state, set for the first point of every nominal
+deck, also reached the ramp bench, whose supply starts at 0 V. The held
+node discharged into the rails at the first step, and the clamp's strap
+carried 1.05 mA at 50 ps at ff_cold, against the 1 mA row (CI run of commit
+5544007). The ramp bench now leaves the state out, and gives 17.8 to
+21.7 uA over the corners, with the clamp's gate at most 0.21 V.

@@ -78,38 +78,39 @@ The IP has the following ports.
 ## 1. Results
 
 The figures below come from one `signoff run signoff/raimatch.toml`, the CI
-run of commit 106d8bf on a clean clone (section 1.11), at the four corners
+run of commit 411a146 on a clean clone (section 1.11), at the four corners
 of the specification (tt, ss_hot, ss_cold, ff_cold). Every leaf block is drawn and simulated from its Magic extraction,
 with the resistance that its layout script computes for its high-current
 paths: the core (rx_core, with the ESD segments, the termination and the
 CTLE input pair), the CTLE, the limiter, the bias, the offset loop and the
-rail clamp (sections 1.1, 1.2 and 1.6). Only the pin-to-pin diodes
-(esd_cross) and the wiring between the cells are schematic estimates, which
-is why signoff labels most rows "on the schematic". Each worst figure names
+rail clamp (sections 1.1, 1.2 and 1.6). The pin-to-pin diodes (esd_cross),
+the trim DAC and the calibration comparator, which are not drawn, and the
+wiring between the cells are schematic estimates, which is why signoff
+labels most rows "on the schematic". Each worst figure names
 its corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | prbs_tt, prbs_2g: bit errors, 2 Gb/s through the 6 dB channel | 0 | 0 | every corner | met |
 | prbs_1g: bit errors, 1 Gb/s | 0 | 0 | every corner | met |
-| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 833.8 mV | ff_cold | met |
-| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 383.6 mV | ff_cold | met |
+| eye_2g: vertical eye at 2 Gb/s | at least 150 mV | 835.3 mV | ff_cold | met |
+| eye_1g: vertical eye at 1 Gb/s | at least 200 mV | 385.2 mV | ff_cold | met |
 | s11_2g: Sdd11 to 2 GHz | at most -10 dB | -16.1 dB | ss_hot, 2 Gb/s | met |
 | s11_4g: Sdd11 to 4 GHz (stretch) | at most -10 dB | -15.6 dB | ss_hot, 2 Gb/s | met |
 | 2 kV HBM, CTLE gate-to-source, PS NS PD ND | at most 3.6 V | 1.76 V | ss_cold, PS | met |
 | 2 kV HBM, VDD to VSS, PS NS PD ND | at most 3.6 V | 2.16 V | ss_cold, ND | met |
 | 4 kV HBM, gate-to-source, PS NS PD ND (stretch) | at most 3.6 V | 2.42 V | ss_cold, PS | met |
 | 4 kV HBM, VDD to VSS (stretch) | at most 3.6 V | 2.47 V | ss_cold, ND | met |
-| psr: 100 MHz ripple at the output, worst of 30 seeds | at most -30 dB | -37.7 dB | ss_cold, 2 Gb/s, seed 9 | met |
+| psr: 100 MHz ripple at the output, worst of 30 trimmed seeds | at most -30 dB | -34.9 dB | ss_cold, 2 Gb/s, seed 5 | met |
 | loop_stability: offset loop phase margin | at least 60 deg | 91.5 deg | ss_cold, 2 Gb/s | met |
-| power_2g: power at 2 Gb/s | at most 22 mW | 15.16 mW | tt | met |
-| power_1g: power at 1 Gb/s | at most 11 mW | 8.38 mW | tt | met |
-| ring: overshoot at the largest input | at most 10% | 6.80% | ss_hot, 1 Gb/s | met |
-| ramp: current in the clamp's VDD strap in a 10 us power-up ramp | at most 1 mA | 21.6 uA | ff_cold | met |
-| offset: input-referred offset, sigma of 30 seeds (reported) | none | 8.66 mV | tt | reported |
+| power_2g: power at 2 Gb/s | at most 22 mW | 16.08 mW | tt | met |
+| power_1g: power at 1 Gb/s | at most 11 mW | 9.11 mW | tt | met |
+| ring: overshoot at the largest input | at most 10% | 6.38% | ss_hot, 1 Gb/s | met |
+| ramp: current in the clamp's VDD strap in a 10 us power-up ramp | at most 1 mA | 21.7 uA | ff_cold | met |
+| offset: untrimmed input-referred offset at 2 Gb/s, sigma of 30 seeds (reported) | none | 7.39 mV | tt | reported |
 | core_area: drawn core (reported) | none | 17,454 um2 | | reported |
-| model_peak_2g: model against transistors, peaking at 1 GHz | at most 1 dB | 0.115 dB | ss_cold | met |
-| model_peak_1g: model against transistors, peaking at 500 MHz | at most 1 dB | 0.299 dB | ss_hot | met |
+| model_peak_2g: model against transistors, peaking at 1 GHz | at most 1 dB | 0.124 dB | ss_hot | met |
+| model_peak_1g: model against transistors, peaking at 500 MHz | at most 1 dB | 0.259 dB | ss_hot | met |
 | conductance: ladder against the segments lumped on the pad, straps as wiring (reported) | none | 0.263 | ff_cold, ND | reported |
 
 The own rows of the configuration hold the bench channel, the HBM rest
@@ -131,15 +132,17 @@ goals not met.
 | cross_leakage: pin-to-pin diodes, lines at VDD and 100 mV apart (reported) | none | 1.39 nA | ss_hot | reported |
 | cross_c_diff: their differential capacitance a side (reported) | none | 47.4 fF | ss_hot | reported |
 | res_noise: one res_high_po's noise over sqrt(4kTR) | 0.9 to 1.1 | 1.000 | every corner | met |
-| source_noise: the 50 ohm sources' output noise over 4kT 100 ohm through their gain | 0.98 to 1.02 | 0.9997 | ss_hot, 2 Gb/s | met |
-| sensitivity_2g: 2 Gb/s, worst of 30 seeds (stretch) | at most 5 mV | 8.16 mV | ss_hot, seed 8 | missed (stretch) |
-| sensitivity_1g: 1 Gb/s, worst of 30 seeds (stretch) | at most 5 mV | 7.68 mV | ss_hot, seed 8 | missed (stretch) |
-| sensitivity_noise: its noise term, no mismatch (reported) | none | 6.58 mV | ss_hot, 2 Gb/s | reported |
-| sensitivity_offset: its offset term, worst seed (reported) | none | 2.80 mV | ss_hot, 1 Gb/s, seed 8 | reported |
-| model_switch_rise: fitted 500 MHz peaking, 1 Gb/s less 2 Gb/s | at least -0.4 dB | -0.184 dB | ss_hot | met |
+| source_noise: the 50 ohm sources' output noise over 4kT 100 ohm through their gain | 0.98 to 1.02 | 0.9996 to 1.0001 | every corner | met |
+| sensitivity_2g: 2 Gb/s, worst of 30 trimmed seeds (stretch) | at most 5 mV | 6.68 mV | ss_hot, seed 3 | missed (stretch) |
+| sensitivity_1g: 1 Gb/s, worst of 30 trimmed seeds (stretch) | at most 5 mV | 5.01 mV | ss_hot, seed 9 | missed (stretch) |
+| sensitivity_noise: its noise term, no mismatch (reported) | none | 6.57 mV | ss_hot, 2 Gb/s | reported |
+| sensitivity_noise_eye: the same referred through the pulse response's eye opening (reported) | none | 6.10 mV | ss_hot, 2 Gb/s | reported |
+| sensitivity_offset: its offset term, worst trimmed seed (reported) | none | 0.13 mV | tt, 1 Gb/s, seed 2 | reported |
+| model_switch_rise: fitted 500 MHz peaking, 1 Gb/s less 2 Gb/s | at least -0.4 dB | -0.180 dB | ss_hot | met |
 | model_set_match: committed model set against the fit | at most 0.05% | 0% | every corner | met |
-| pd_current, s11_pd, wake_up, wake_errors, wake_settled | section 1.9 | 0.046 uA, -16.31 dB, 5.36 us, 0, 4.64 us | tt, ss_hot, tt, every corner, tt | met |
-| loop_gain, loop_unity | at least 6 dB, at most 500 kHz | 24.27 dB, 351.1 kHz | ss_hot 1 Gb/s, ss_cold 2 Gb/s | met |
+| pd_current, s11_pd, wake_up, wake_errors, wake_settled | section 1.9 | 2.09 uA, -16.31 dB, 4.13 us, 0, 5.87 us | tt, ss_hot, ff_cold, every corner, ff_cold | met |
+| trim, logic and calibration rows | section 1.12 | | | met (cal_code at its limit, 1 at ff_cold) |
+| loop_gain, loop_unity | at least 6 dB, at most 500 kHz | 24.27 dB, 351.0 kHz | ss_hot 1 Gb/s, ss_cold 2 Gb/s | met |
 | channel_loss_1g, _0g1, _2g, channel_impedance | section 2 of the datasheet | 6.003, 1.249, 10.236 dB, 1.17% | tt | met |
 
 The HBM zaps are made on the unpowered IP, and their rows say so in their
@@ -702,13 +705,13 @@ CTLE output with the pad voltage.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| trim_step: step at the pads | at most 1 mV | STEP | STEPWHERE |
-| trim_range: offset cancelled either way from code 63 | at least 43.3 mV | RANGE | RANGEWHERE |
-| trim_monotonic: smallest step at the carries 31/32 and 63/64 | above 0 LSB | MONO | MONOWHERE |
+| trim_step: step at the pads | at most 1 mV | 0.925 mV | ss_hot, 1 Gb/s, seed 12 |
+| trim_range: offset cancelled either way from code 63 | at least 43.3 mV | 48.13 mV | ff_cold, 1 Gb/s, seed 14 |
+| trim_monotonic: smallest step at the carries 31/32 and 63/64 | above 0 LSB | 0.70 LSB | ss_cold, 2 Gb/s, seed 29 |
 | trim_residual: input-referred offset after the trim and the loop, psr seeds | at most 0.5 mV | 0.064 mV | tt, 1 Gb/s, seed 2 |
 | trim_code_nominal: the search's code without mismatch | 63 | 63 | every corner and speed |
 | offset_1g: untrimmed offset at 1 Gb/s, sigma of 30 seeds (reported) | none | 6.71 mV | tt |
-| comparator_offset: comparator's offset, sigma of 30 seeds (reported) | none | CMPOFF | tt |
+| comparator_offset: comparator's offset, sigma of 30 seeds (reported) | none | 5.61 mV | tt |
 | comparator_decision: wrong decisions at +-2 mV, SWAP low and high | 0 | 0 | every corner |
 
 The range's floor is five times 8.66 mV, the largest untrimmed sigma before
@@ -752,10 +755,10 @@ d_cosim's 400 ps delay stands for the flops' clock-to-output time.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| cal_ready: PD falling to READY | at most 20 us | READY_US | every corner |
-| cal_code: loaded code against the search's, the last code below the zero that two trials give | at most 1 | CALCODE | CALCODEWHERE |
+| cal_ready: PD falling to READY | at most 20 us | 3.65 us | every corner |
+| cal_code: loaded code against the search's, the last code below the zero that two trials give | at most 1 | 1 | ff_cold (0 elsewhere) |
 | cal_toggles: edges on the code, HOLD, STROBE and SWAP after READY | 0 | 0 | every corner |
-| wake_up, wake_errors, wake_settled | section 1.9 | WAKE | WAKEWHERE |
+| wake_up, wake_errors, wake_settled | section 1.9 | 4.13 us, 0, 5.87 us | ff_cold |
 
 At ff_cold both searches judged code 77, whose output stood 0.66 mV below
 zero at the limiter output, as too high, and the logic loaded 76. That is
