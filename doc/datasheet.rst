@@ -27,7 +27,7 @@ between the blocks are schematic estimates until a top level is drawn.
 ==========
 
 Every figure in the table below comes from one ``signoff run
-signoff/raimatch.toml``, the CI run of commit 106d8bf on a clean clone, over
+signoff/raimatch.toml``, the CI run of commit 411a146 on a clean clone, over
 the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 105 C, passives high),
 ss_cold (1.62 V, -40 C, passives high) and ff_cold (1.98 V, -40 C, passives
 low). Every drawn block is simulated from its Magic extraction with the
@@ -59,12 +59,12 @@ distance from the worst figure to the limit.
      - met
    * - eye_2g: vertical eye at the limiter output
      - >= 150 mV
-     - 833.8 mV
+     - 835.3 mV
      - ff_cold
-     - 683.8 mV
+     - 685.3 mV
    * - eye_1g: vertical eye at the limiter output
      - >= 200 mV
-     - 383.6 mV
+     - 385.2 mV
      - ff_cold
      - 183.6 mV
    * - s11_2g: Sdd11, DC to 2 GHz
@@ -84,9 +84,9 @@ distance from the worst figure to the limit.
      - 1.44 V
    * - psr: 100 MHz VDD ripple at the output, worst of 30 seeds
      - <= -30 dB
-     - -37.7 dB
-     - ss_cold, 2 Gb/s, seed 9
-     - 7.7 dB
+     - -34.9 dB
+     - ss_cold, 2 Gb/s, seed 5
+     - 4.9 dB
    * - loop_stability: offset loop phase margin
      - >= 60 deg
      - 91.5 deg
@@ -94,38 +94,38 @@ distance from the worst figure to the limit.
      - 31.5 deg
    * - power_2g
      - <= 22 mW
-     - 15.16 mW
+     - 16.08 mW
      - tt
-     - 6.84 mW
+     - 5.92 mW
    * - power_1g
      - <= 11 mW
-     - 8.38 mW
+     - 9.11 mW
      - tt
-     - 2.62 mW
+     - 1.89 mW
    * - ring: overshoot at the largest input
      - <= 10%
-     - 6.80%
+     - 6.38%
      - ss_hot, 1 Gb/s
-     - 3.20%
+     - 3.62%
    * - ramp: current in the clamp's VDD strap in a 10 us power-up ramp
      - <= 1 mA
-     - 21.6 uA
+     - 21.7 uA
      - ff_cold
      - met
    * - model_peak_2g: model against transistors, peaking at 1 GHz
      - <= 1 dB
-     - 0.115 dB
-     - ss_cold
-     - 0.89 dB
+     - 0.124 dB
+     - ss_hot
+     - 0.88 dB
    * - model_peak_1g: model against transistors, peaking at 500 MHz
      - <= 1 dB
-     - 0.299 dB
+     - 0.259 dB
      - ss_hot
-     - 0.70 dB
+     - 0.74 dB
    * - model_switch_rise (own row): fitted CTLE peaking at 500 MHz, 1 Gb/s
        less 2 Gb/s
      - >= -0.4 dB
-     - -0.184 dB
+     - -0.180 dB
      - ss_hot
      - 0.22 dB
    * - s11_4g: Sdd11 to 4 GHz (stretch)
@@ -145,7 +145,7 @@ distance from the worst figure to the limit.
      - 1.13 V
    * - offset: input-referred offset, sigma of 30 seeds (reported)
      - none
-     - 8.66 mV
+     - 7.39 mV
      - tt
      -
    * - core_area (reported)
@@ -234,16 +234,16 @@ rows marked below.
    * - sensitivity_2g, sensitivity_1g: sensitivity at a BER of 1e-12,
        worst of 30 seeds (stretch, missed)
      - <= 5 mV
-     - 8.16 mV, 7.68 mV
-     - ss_hot, seed 8
+     - 6.68 mV, 5.01 mV
+     - ss_hot, seeds 3 and 9
    * - sensitivity_noise: its noise term, no mismatch (reported)
      - none
-     - 6.58 mV
+     - 6.57 mV
      - ss_hot, 2 Gb/s
    * - sensitivity_offset: its offset term, worst seed (reported)
      - none
-     - 2.80 mV
-     - ss_hot, 1 Gb/s, seed 8
+     - 0.13 mV
+     - tt, 1 Gb/s, seed 2
    * - model_set_match: committed model set against the fit
      - <= 0.05%
      - 0%
@@ -458,6 +458,9 @@ the clamp are unchanged, so the return loss still holds. Both outputs park
 at VDD through the limiter's loads.
 
 The power-down figures are given below, with every drawn block extracted.
+The logic draws nothing from VDD in ngspice, so the powerdown bench draws
+the routed logic's 2.035 uA with PD high and CLK at 50 MHz (``make flow``)
+from VDD beside the analog part.
 
 .. list-table::
    :header-rows: 1
@@ -468,25 +471,27 @@ The power-down figures are given below, with every drawn block extracted.
      - ss_hot
      - ss_cold
      - ff_cold
-   * - VDD current, PD high, IREF stopped (limit 5 uA at tt)
-     - 0.046 uA
-     - 0.314 uA
-     - 0.001 uA
-     - 0.016 uA
+   * - VDD current, PD high, IREF stopped, CLK at 50 MHz, logic included
+       (limit 5 uA at tt)
+     - 2.086 uA
+     - 2.381 uA
+     - 2.036 uA
+     - 2.053 uA
    * - Sdd11 to 2 GHz, PD high, worst of both speeds (limit -10 dB)
      - -25.30 dB
      - -16.31 dB
      - -19.44 dB
      - -24.34 dB
-   * - Wake-up time (limit 20 us)
-     - 5.36 us
-     - 4.92 us
-     - 3.54 us
-     - 4.16 us
+   * - Wake-up time, the trim's search included (limit 20 us)
+     - 3.53 us
+     - 3.53 us
+     - 4.06 us
+     - 4.13 us
 
-The wake-up starts when PD falls, with IREF started on the same edge. The
-bias lines settle within 1.5 us, and the offset loop then takes out a
-23 mV input offset within the closed-loop corner's time. The wake-up time
+The wake-up starts when PD falls, with IREF started on the same edge and
+CLK running. The bias lines settle within 1.5 us, the trim's search runs
+until READY at 3.65 us (CLK at 50 MHz), and the offset loop then starts
+from what the trim leaves of a 23 mV input offset. The wake-up time
 is the last instant at which VBN or VBC stood more than 1 mV, the output
 offset more than 5 mV, or the CTLE sources' common mode more than 1 mV from
 its settled value. A PRBS7 burst at 2 Gb/s after it is received with no

@@ -79,7 +79,7 @@ The IP has the following ports.
 
 The figures below come from one `signoff run signoff/raimatch.toml`, the CI
 run of commit 411a146 on a clean clone (section 1.11), at the four corners
-of the specification (tt, ss_hot, ss_cold, ff_cold). Every leaf block is drawn and simulated from its Magic extraction,
+of the specification (tt, ss_hot, ss_cold, ff_cold). Every drawn leaf block is simulated from its Magic extraction,
 with the resistance that its layout script computes for its high-current
 paths: the core (rx_core, with the ESD segments, the termination and the
 CTLE input pair), the CTLE, the limiter, the bias, the offset loop and the
