@@ -1003,7 +1003,9 @@ main job runs. Each says in its title whether it comes from the schematic or
 an extraction. The committed eye, return-loss, HBM, psr and model plots were
 drawn by ``tools/plot.py``, with the target's titles, from the run folders of
 the CI run of commit 106d8bf, which hold the same runs at the same corners
-that ``make datasheet`` makes.
+that ``make datasheet`` makes. They show the receiver before the trim and
+were not drawn again. The main job's plots (the tt eye, S11 and the
+layouts) were drawn again on the trimmed receiver.
 
 .. image:: plots/eye2g_ff_cold.png
 .. image:: plots/eye1g_ff_cold.png
@@ -1024,7 +1026,8 @@ that ``make datasheet`` makes.
 The following were not run. Open items stand in ``signoff/pending``: four
 planted schematic faults that no bench reaches now that their blocks are
 drawn, the power-down fault that no single missing gate can show
-(section 4.4), the 5 mV sensitivity goal and the missed 4 kV stretch rows.
+(section 4.4), the 5 mV sensitivity goal, the missed 4 kV stretch rows and
+the drawings of the trim DAC and the comparator.
 
 - The margin records of section 4.8 come from the extracted core before its
   segments were contacted and before the clamp and the signal path were
@@ -1037,7 +1040,14 @@ drawn, the power-down fault that no single missing gate can show
 - The eye and margin rows are noiseless transients. Noise enters only the
   sensitivity (section 4.9) and the seeded-noise check.
 - Fine margin sweeps on the model.
-- The offset row runs at tt only, as the specification sets.
-- The offset trim and its calibration logic are not built.
-- The seeded-noise check and the model's PRBS15 record were not run again
-  on the receiver with the Miller loop.
+- The offset rows run at tt only, as the specification sets. The untrimmed
+  offset at the other corners comes from design runs of the offset bench.
+- The trim DAC and the comparator are not drawn, and are simulated from
+  their schematics.
+- The comparator's decisions inside the whole receiver are judged only in
+  the wake bench's transient, at 2 Gb/s and the nominal circuit.
+- The seeded-noise check, the model's PRBS15 record, ``make margins`` and
+  ``make crossings`` were not run again on the trimmed receiver, and
+  ``make datasheet`` was not run again.
+- The model has no trim, comparator or calibration logic. Its chain holds
+  the DAC at code 63.
