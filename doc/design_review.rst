@@ -504,7 +504,10 @@ table lists its five cases.
        ``build/margin/`` first.
      - minor
      - The rule that writes the scaled channel makes its folder.
-     - ``make margins``, see the README's margin records.
+     - ``make build/margin/channel_scaled.spice`` on a clean clone writes
+       the channel. ``make margins`` was not run again on the trimmed
+       receiver, so the margin records still show the core before its
+       segments were contacted.
 
 8. Cases of the review of the offset trim plan
 ==============================================
