@@ -465,12 +465,14 @@ table lists its five cases.
      - CI took 31 minutes and 210 CPU-minutes on 8 cores, against 25
        minutes and 150 CPU-minutes.
      - major
-     - The offset bench closes in on its crossing in three sweeps, the eye
-       benches step at 20 ps and the ring bench at 10 ps, and one psr deck
-       settles each seed once for the ripple, the gain and the noise. No
-       corner, seed or bit was dropped.
+     - The offset bench finds its crossing by secant steps on operating
+       points, the eye benches step at up to 40 ps and the ring and power
+       benches at up to 20 ps, and one psr deck runs the ripple, the gain
+       and the noise for each seed, with KLU but for the noise. No corner,
+       seed or bit was dropped.
      - ``.ci/run`` prints its CPU time, and the README gives it with its
-       commit.
+       commit (section 1.11). With the trim's search in every psr seed the
+       run is over the budget again, and the README says so.
    * - E2
      - No planted circuit fault moves a figure of the model, since the
        CTLE is drawn.

@@ -651,26 +651,35 @@ signal by at most 1.1% (ss_cold), taken from the unity-gain frequency.
 
 ### 1.11 Cost of CI
 
-`.ci/run` prints the CPU time of its children at the end. The run of commit
-106d8bf on a clean clone with an empty HOME took 22.8 minutes on 8 cores
-and 128.0 CPU-minutes (121.2 user and 6.8 system), with two simulations of
-another worktree beside it. That of commit 73a55bc took 38.7 minutes and
-204.7 CPU-minutes on the same machine, also beside other work, and included
-no power-down or wake-up bench. The run of commit 4035960, which changed
-only a bench comment, the pending list's reasons and the documents, took
-18.9 minutes and 122.5 CPU-minutes.
+`.ci/run` prints the CPU time of its children at the end. The clean-clone
+run of commit 411a146, with the trim, took CI_WALL on 8 cores and
+CI_CPU CPU-minutes (CI_USER user and CI_SYS system), with a 3-minute main
+job beside it for part of the run. That is over the budget of 25 minutes
+and 150 CPU-minutes. Before the trim, the run of commit 106d8bf took
+22.8 minutes and 128.0 CPU-minutes, and that of commit 73a55bc, before the
+benches were made cheaper, 38.7 minutes and 204.7 CPU-minutes.
 
-Every bench judges the same figures at the same corners, seeds and bits as
-before (doc/failures.rst 9.7 and 9.8). The offset bench closes in on its
-crossing in three sweeps of 45 points in all instead of 501 points. The eye
-benches step at 20 ps and the ring bench at 10 ps instead of 5 ps. One psr
-deck settles each seed for the ripple, the gain and the noise, in place of
-the psr and noise decks. The transient, zap and offset decks use KLU. The
-offset bench's DC sweep still falls into gmin stepping at about half its
-points on the extracted loop (doc/failures.rst 9.8).
+Most of the rise is the psr deck. Each of its 248 runs now finds its seed's
+code by three operating points with HOLD high before its own operating
+point, ripple, gain and noise runs, and each operating point goes through
+source stepping on a netlist that the DAC has made a fifth larger. The
+deck's runs summed to 110 minutes of run time under CI's load, against 45
+before (doc/failures.rst 10.17). A DC sweep over the codes and fewer source
+steps were tried and did not help or moved the figures. Meeting the
+budget needs operating points that start from the last one, or a search
+on a smaller netlist, and neither is built.
 
-The offset bench's crossing at 45 points with KLU differs from that at 93
-points with the sparse solver by up to 0.02 mV (tt, seeds 1 and 2).
+Every bench judges the same figures at the same corners, seeds and bits.
+The cheaper steps were checked against the finer ones:
+
+| Bench | Step | Against | Figure |
+|---|---|---|---|
+| offset | secant steps on operating points, six a seed | three DC sweeps of 45 points | 14.4335 and 5.19847 mV against 14.434 and 5.199 mV (tt, seeds 1 and 2) |
+| eye2g | up to 40 ps | 20 ps | 835.30 against 835.45 mV (ff_cold) |
+| eye1g | up to 40 ps | 20 ps | 385.17 against 385.18 mV (ff_cold) |
+| ring | up to 20 ps | 5 ps | 6.3786 against 6.3763% (ss_hot, 1 Gb/s) |
+| psr | KLU for the operating points and AC runs, sparse for the noise run | sparse throughout | the same gain, output noise and eye gain to six digits (tt, 2 Gb/s) |
+| trim | six codes | eight codes | the 95/96 carry moves the same units as 31/32 |
 
 ### 1.12 Offset trim and calibration
 
