@@ -555,7 +555,9 @@ without CLK, and the search runs again once CLK runs. The input must be
 idle while the search runs, and CLK must run from PD falling or a SPEED
 change until READY.
 
-The trim's figures are given below. The DAC bench holds the line, the core,
+The trim's figures are given below, from the CI run of commit 411a146 (every
+drawn block extracted, the DAC and the comparator from their schematics).
+The DAC bench holds the line, the core,
 the CTLE, the bias and the DAC, and nulls the CTLE output with the pad
 voltage at six codes. The figures are the worst of 30 seeds at every
 corner and both speeds.
@@ -576,12 +578,13 @@ corner and both speeds.
    * - Smallest step at the carries 31/32 and 63/64 (``trim_monotonic``)
      - above 0 LSB
      - 0.70 LSB, ss_cold
-   * - Untrimmed input-referred offset, sigma of 30 seeds (``offset``, ``offset_1g``)
+   * - Untrimmed input-referred offset, sigma of 30 seeds (``offset``,
+       ``offset_1g`` at tt; design runs at the other corners)
      - reported
      - 8.08 mV, ss_cold, 1 Gb/s
    * - Residual input-referred offset after the trim and the loop (``trim_residual``)
      - at most 0.5 mV
-     - 0.028 mV, tt, 2 Gb/s
+     - 0.064 mV, tt, 1 Gb/s
 
 The range's floor is five times 8.66 mV, the largest untrimmed sigma
 measured before the trim was built (tt, 2 Gb/s). With the trim in the
