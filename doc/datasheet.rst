@@ -945,9 +945,10 @@ runs of the CI run of commit 106d8bf.
 
 Sensitivity, peak-to-peak differential at the pads at a bit error ratio of
 1e-12, is 2 x 7.03 x the input-referred rms plus twice the input-referred
-residual offset, the output offset that the loop leaves divided by the 10 MHz
-gain. It is computed for each of the 30 psr seeds, and the worst seed is
-reported. The goal is at most 5 mV.
+residual offset, the output offset that the trim and the loop leave divided
+by the 10 MHz gain. It is computed for each of the 30 psr seeds, each
+trimmed as the calibration would trim it, and the worst seed is reported.
+The goal is at most 5 mV. The table gives the CI run of commit 411a146.
 
 .. list-table::
    :header-rows: 1
@@ -959,31 +960,35 @@ reported. The goal is at most 5 mV.
      - 1 Gb/s
      - offset term, 1 Gb/s
    * - tt
-     - 7.05 mV
-     - 1.53 mV
-     - 6.48 mV
-     - 2.55 mV
+     - 5.63 mV
+     - 0.04 mV
+     - 4.11 mV
+     - 0.13 mV
    * - ss_hot
-     - 8.16 mV
-     - 1.60 mV
-     - 7.67 mV
-     - 2.80 mV
+     - 6.68 mV
+     - 0.06 mV
+     - 5.01 mV
+     - 0.09 mV
    * - ss_cold
-     - 5.23 mV
-     - 0.55 mV
-     - 4.24 mV
-     - 0.86 mV
+     - 4.78 mV
+     - 0.02 mV
+     - 3.54 mV
+     - 0.07 mV
    * - ff_cold
-     - 6.25 mV
-     - 1.70 mV
-     - 5.74 mV
-     - 2.58 mV
+     - 4.67 mV
+     - 0.06 mV
+     - 3.33 mV
+     - 0.12 mV
 
 The figures are the worst seed of each corner and mode, and its offset
-term. With the Miller loop the noise term is the larger term at every
-corner. The goal is met only at ss_cold and 1 Gb/s. At 2 Gb/s the noise term
-alone exceeds 5 mV at tt and ss_hot, so the goal needs more gain ahead of
-the limiter or a narrower band there, beside an offset trim.
+term. With the trim the offset term is at most 0.13 mV, and the noise term
+sets the sensitivity. The goal is missed at 2 Gb/s at tt and ss_hot, where
+the noise term alone exceeds 5 mV, and by 0.009 mV at one seed at ss_hot and
+1 Gb/s. Meeting it needs more gain ahead of the limiter or a narrower band.
+Referred through the chain's own pulse response, the peak less the other
+bit times' magnitudes per unit of matched launch, the nominal noise term is
+6.10 mV at ss_hot and 2 Gb/s against 6.57 mV flat-band
+(``sensitivity_noise_eye``).
 
 A transient at tt and 2 Gb/s checks the prediction (``make seeded-noise``,
 ``doc/records/seeded_noise.txt``). A seeded trrandom source of the

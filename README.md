@@ -471,27 +471,26 @@ the mode's Nyquist frequency.
 
 Sensitivity, peak-to-peak differential at a bit error ratio of 1e-12, is
 2 x 7.03 x the input-referred rms plus twice the input-referred residual
-offset, the offset that the loop leaves at the output divided by the 10 MHz
-gain. The bench runs every one of the 30 psr seeds, and the rows take the
-worst seed of the sum. The goal of 5 mV is still missed at every corner but
-ss_cold at 1 Gb/s, and it stands in `signoff/pending`. The table gives each
-corner's worst seed from the same CI run, with the worst offset term of any
-seed and the nominal noise term.
+offset, the offset that the trim and the loop leave at the output divided
+by the 10 MHz gain. The bench trims and runs every one of the 30 psr seeds,
+and the rows take the worst seed of the sum. The table gives each corner's
+worst seed with its two terms, from the CI run of commit 411a146.
 
 | Corner | 2 Gb/s, worst seed | noise term | offset term | 1 Gb/s, worst seed | noise term | offset term |
 |---|---|---|---|---|---|---|
-| tt | 7.05 mV | 5.54 mV | 1.53 mV | 6.48 mV | 3.95 mV | 2.55 mV |
-| ss_hot | 8.16 mV | 6.58 mV | 1.60 mV | 7.67 mV | 4.89 mV | 2.80 mV |
-| ss_cold | 5.23 mV | 4.70 mV | 0.55 mV | 4.24 mV | 3.40 mV | 0.86 mV |
-| ff_cold | 6.25 mV | 4.57 mV | 1.70 mV | 5.74 mV | 3.17 mV | 2.58 mV |
+| tt | 5.63 mV | 5.60 mV | 0.04 mV | 4.11 mV | 3.99 mV | 0.13 mV |
+| ss_hot | 6.68 mV | 6.62 mV | 0.06 mV | 5.01 mV | 4.92 mV | 0.09 mV |
+| ss_cold | 4.78 mV | 4.77 mV | 0.02 mV | 3.54 mV | 3.48 mV | 0.07 mV |
+| ff_cold | 4.67 mV | 4.62 mV | 0.06 mV | 3.33 mV | 3.21 mV | 0.12 mV |
 
-With the Miller loop the worst sensitivity fell from 12.47 to 8.16 mV
-(ss_hot, 2 Gb/s) and from 12.47 to 7.67 mV (ss_hot, 1 Gb/s), and the worst
-offset term from 7.94 to 2.80 mV (CI runs of commits 1b524c0 and 106d8bf).
-The noise term did not move, and it alone exceeds 5 mV at tt and ss_hot at
-2 Gb/s. Meeting the goal there needs a lower noise term, for example more
-gain ahead of the limiter or a narrower band at 2 Gb/s, beside the offset
-trim.
+With the trim the worst sensitivity fell from 8.16 to 6.68 mV at 2 Gb/s
+and from 7.67 to 5.01 mV at 1 Gb/s (ss_hot), and the worst offset term from
+2.80 to 0.13 mV (CI runs of commits 106d8bf and 411a146). The noise term did
+not move, and the 5 mV goal is missed at every tt and ss_hot seed at
+2 Gb/s and at one ss_hot seed at 1 Gb/s, where the noise term alone comes
+to 4.92 mV. Meeting the goal needs a lower noise term, for example more
+gain ahead of the limiter or a narrower band at 2 Gb/s. The goal stands in
+`signoff/pending`.
 
 `make seeded-noise` checks the prediction with a transient at tt and
 2 Gb/s. A seeded trrandom source of the input-referred rms (0.394 mV at the
