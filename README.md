@@ -650,15 +650,13 @@ signal by at most 1.1% (ss_cold), taken from the unity-gain frequency.
 
 ### 1.11 Cost of CI
 
-`.ci/run` prints the CPU time of its children at the end. With the trim,
-no clean-clone run finished inside this session, so no CPU total is
-recorded for it. The sign-off of the receiver alone, before its planted
-faults, took 33 minutes on 8 cores in the run of commit 5544007 and
-29.5 minutes in that of commit 411a146, against a budget of 25 minutes for
-the whole run, and its benches' runs summed to 225 minutes of run time (psr 105, trim 33, hbm 28, wake 14). CI is
-over its budget again. Before the trim, the run of commit 106d8bf took
-22.8 minutes and 128.0 CPU-minutes, and that of commit 73a55bc, before the
-benches were made cheaper, 38.7 minutes and 204.7 CPU-minutes.
+`.ci/run` prints the CPU time of its children at the end. The clean-clone
+run of commit 411a146, with the trim, took 39.2 minutes on 8 cores and
+259.7 CPU-minutes (247.7 user and 12.0 system), with a 3-minute main job
+beside it for part of the run. It ended with raimatch SIGNOFF OPEN, its
+only open items the five listed fault misses. That is over the budget of 25
+minutes and 150 CPU-minutes. Before the trim, the run of commit 106d8bf took
+22.8 minutes and 128.0 CPU-minutes.
 
 Most of the rise is the psr deck. Each of its 248 runs now finds its seed's
 code by three operating points with HOLD high before its own operating
