@@ -641,17 +641,19 @@ parameter at the corner it runs, from AC runs of each block loaded by the
 next and from a slow transfer ramp of each stage, and compares the chain's
 peaking at the mode's Nyquist frequency with the transistors' (section 2).
 Peaking is the gain at 1 GHz (2 Gb/s) or 500 MHz (1 Gb/s) less the gain at
-10 MHz, above the loop's corner. At ss_hot the model gives 6.65 and 4.34 dB
-against 6.62 and 4.61 dB on the transistors.
+10 MHz, above the loop's corner. At ss_hot the model gives 6.76 and 4.62 dB
+against 6.64 and 4.88 dB on the transistors (``signoff sim
+signoff/raimatch.toml model --corner ss_hot`` on commit c793482, every drawn
+block extracted, the trim DAC from its schematic).
 
 ``make model-sets`` writes the fitted parameters of each corner to
 ``model/sets/<corner>.spice``, one ``.param`` line a parameter for both
 modes, and ``model/example.spice`` shows how to instantiate the model with a
-set. The committed sets come from commit 1b524c0 with every drawn block
+set. The committed sets come from commit 593366e with every drawn block
 extracted, and the own row ``model_set_match`` holds each at 0.05% of the
-model bench's fit in every CI run (0% at all four corners). The table below
-is read from the committed sets and gives the main parameters of the
-2 Gb/s mode.
+model bench's fit in every CI run (0% at all four corners in the CI run of
+commit 411a146). The table below is read from the committed sets, to three
+significant figures, and gives the main parameters of the 2 Gb/s mode.
 
 .. list-table::
    :header-rows: 1
@@ -663,30 +665,30 @@ is read from the committed sets and gives the main parameters of the
      - ss_cold
      - ff_cold
    * - ``loop_corner_2g``, loop corner (kHz)
-     - 171
-     - 151
-     - 372
-     - 173
+     - 159
+     - 159
+     - 369
+     - 157
    * - ``ctle_gain_2g``, CTLE DC gain
-     - 0.525
-     - 0.525
-     - 0.558
-     - 0.523
+     - 0.528
+     - 0.528
+     - 0.560
+     - 0.527
    * - ``ctle_zero_2g``, CTLE zero (MHz)
-     - 381
-     - 288
-     - 307
-     - 514
+     - 367
+     - 274
+     - 295
+     - 502
    * - ``ctle_pole1_2g``, CTLE first pole (GHz)
-     - 1.17
-     - 0.9
-     - 1.07
+     - 1.15
+     - 0.865
+     - 1.04
      - 1.53
    * - ``ctle_pole2_2g``, CTLE second pole (GHz)
-     - 7.37
-     - 6.13
-     - 6.61
-     - 8.95
+     - 7.43
+     - 6.20
+     - 6.65
+     - 8.99
    * - ``gain1_2g``, stage 1 gain
      - 2.65
      - 2.65
@@ -694,23 +696,23 @@ is read from the committed sets and gives the main parameters of the
      - 2.55
    * - ``swing1_2g``, stage 1 swing (V)
      - 0.468
-     - 0.539
-     - 0.508
-     - 0.397
+     - 0.538
+     - 0.507
+     - 0.396
    * - ``pole1_2g``, stage 1 pole (GHz)
-     - 4.27
+     - 4.26
      - 3.55
      - 3.77
-     - 5.22
+     - 5.21
    * - ``gain3_2g``, stage 3 gain
      - 2.99
      - 3.03
-     - 3.7
+     - 3.70
      - 2.82
    * - ``swing3_2g``, stage 3 swing (V)
      - 0.518
      - 0.597
-     - 0.57
+     - 0.570
      - 0.439
    * - ``pole3_2g``, stage 3 pole (GHz)
      - 7.96

@@ -569,3 +569,25 @@ The table lists its five cases with the fixes that were built.
        logic transient a corner that also serves as the wake-up bench, and
        the cheaper offset, ring and 1 Gb/s eye benches.
      - ``.ci/run``'s CPU time, in the README.
+
+9. Cases raised in the project's issues
+=======================================
+
+One case came from reading the documents against the committed files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - I1
+     - Datasheet section 4.6 and README section 1.8 gave the 1b524c0 fit,
+       refit four times since.
+     - minor
+     - The table reprinted from ``model/sets`` to three figures, and
+       593366e named.
+     - ``model_set_match`` in CI, and the table read against the sets.

@@ -524,10 +524,11 @@ the same reason, and it was not moved.
 `make model-sets` runs the model bench (`tools/model_fit.py`) at every
 corner and writes one parameter set a corner, `model/sets/<corner>.spice`,
 with a `.param` line for every parameter of both modes. The sets committed
-were fitted on commit 1b524c0, with every drawn block extracted. In CI the
+were fitted in commit 593366e, with every drawn block extracted. In CI the
 model bench compares its fit with the committed set of its corner, and the
 row `model_set_match` holds the largest difference at 0.05%, half the fit's
-fourth printed digit. It was 0% at every corner.
+fourth printed digit. It was 0% at every corner in the CI run of commit
+411a146.
 
 `model/example.spice` instantiates the model with a set (run it from
 `model/` after `make model`):
