@@ -232,6 +232,7 @@ margins: margin-ctle margin-loss margin-launch
 # The model bench fits every corner and leaves its fresh set beside the run.
 # The committed set is held against the fit by the bench itself, so a corner
 # whose committed set is stale or missing fails there and is still written.
+# The datasheet's table of the sets is then written from the new files.
 SET_CORNERS := tt ss_hot ss_cold ff_cold
 
 model-sets: build/requirements.stamp layout model
@@ -243,6 +244,7 @@ model-sets: build/requirements.stamp layout model
 	    [ -n "$$fresh" ] || { cat $$out.log; exit 1; }; \
 	    cp $$fresh model/sets/$$corner.spice; \
 	done
+	$(PYTHON) tools/set_table.py doc/datasheet.rst
 
 # PRBS15 record of the model, outside CI
 # PRBS15 at 2 Gb/s through the bench channel into the model with the tt and

@@ -588,6 +588,6 @@ One case came from reading the documents against the committed files.
      - Datasheet section 4.6 and README section 1.8 gave the 1b524c0 fit,
        refit four times since.
      - minor
-     - The table reprinted from ``model/sets`` to three figures, and
-       593366e named.
-     - ``model_set_match`` in CI, and the table read against the sets.
+     - ``make model-sets`` writes the table from ``model/sets``, and
+       593366e is named.
+     - ``tests/test_model_sets.py`` holds the table equal to the sets.

@@ -80,3 +80,40 @@ def test_sets_of_other_parameters_fail(change):
         committed["ctle_pole1_2g"] = 1e9
     with pytest.raises(model_fit.InputError):
         model_fit.set_difference_pct(FITTED, committed)
+
+
+# ------------------------------------------------------------------------------
+# Datasheet table
+# ------------------------------------------------------------------------------
+
+import set_table  # noqa: E402
+
+
+@pytest.mark.parametrize("value, scale, printed", [
+    (158550.0, 1e3, "159"),        # a half at the third figure rounds up
+    (0.560377, 1, "0.560"),        # a trailing zero is a figure
+    (1.0138e10, 1e9, "10.1"),
+    (864751000.0, 1e9, "0.865"),
+    (0.9996, 1, "1.00"),           # rounding up into the next decade
+])
+def test_three_figures(value, scale, printed):
+    assert set_table.three_figures(value, scale) == printed
+
+
+def test_datasheet_table_is_the_committed_sets():
+    text = (ROOT / "doc" / "datasheet.rst").read_text()
+    committed = set_table.table(set_table.read_sets(ROOT / "model" / "sets"))
+    assert set_table.current_table(text) == committed
+
+
+def test_table_is_written_between_the_markers():
+    old = set_table.BEGIN + "\nstale\n" + set_table.END + "\n"
+    text = "before\n\n" + old + "\nafter\n"
+    assert set_table.replace_table(text, "new\n") == "before\n\nnew\n\nafter\n"
+
+
+@pytest.mark.parametrize("text", ["no markers\n", set_table.END + "\n" + set_table.BEGIN + "\n",
+                                  2 * (set_table.BEGIN + "\n" + set_table.END + "\n")])
+def test_table_needs_its_markers_once_and_in_order(text):
+    with pytest.raises(ValueError):
+        set_table.replace_table(text, "new\n")
