@@ -65,22 +65,27 @@ def read_sets(folder):
     return {corner: model_fit.read_set(Path(folder) / f"{corner}.spice") for corner in CORNERS}
 
 
-def replace_table(text, new_table):
-    """text with the block between the markers replaced; both must be there once."""
+def _span(text):
+    """Start and end of the generated block; each marker must be there once, in order."""
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise ValueError("the document must hold each marker of the generated table once")
     start = text.index(BEGIN)
     end = text.index(END) + len(END) + 1
     if end <= start:
         raise ValueError("the end marker of the generated table comes before its start")
-    return text[:start] + new_table + text[end:]
+    return start, end
 
 
 def current_table(text):
-    """The block between the markers, as replace_table would overwrite it."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1:
-        raise ValueError("the document must hold each marker of the generated table once")
-    return text[text.index(BEGIN):text.index(END) + len(END) + 1]
+    """The generated block of the document, markers included."""
+    start, end = _span(text)
+    return text[start:end]
+
+
+def replace_table(text, new_table):
+    """The document with its generated block replaced by new_table."""
+    start, end = _span(text)
+    return text[:start] + new_table + text[end:]
 
 
 def main(argv=None):
